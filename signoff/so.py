@@ -320,13 +320,15 @@ def parse_lef(path):
     return size, pins, obs
 
 
-GDS_DRAW = {"li1": (67, 20), "met1": (68, 20)}
+GDS_DRAW = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20)}
 GDS_LABEL = {"li1": [(67, 5), (67, 16)], "met1": [(68, 5), (68, 16)]}
 MCON = (67, 44)
+VIA1 = (68, 44)
 
 
 def gds_net_geometry(gdsfile, cell):
-    """{net label: {"li1": Region, "met1": Region}} for every label on li1/met1, grown through mcon."""
+    """{net label: {"li1": Region, "met1": Region, "met2": Region}} for every label on li1/met1,
+    grown through mcon and via1 (flip-flops may route inside on met2)."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(gdsfile)
@@ -338,6 +340,7 @@ def gds_net_geometry(gdsfile, cell):
         return db.Region(top.begin_shapes_rec(li)) if li is not None else db.Region()
     draw = {k: reg(v).merged() for k, v in GDS_DRAW.items()}
     mcon = reg(MCON)
+    via1 = reg(VIA1)
     draw_polys = {k: db.Region(list(v.each())) for k, v in draw.items()}
     labels = {}
     for lay, lds in GDS_LABEL.items():
@@ -354,13 +357,16 @@ def gds_net_geometry(gdsfile, cell):
                 it.next()
     nets = {}
     for name, pts in labels.items():
-        g = {"li1": db.Region(), "met1": db.Region()}
+        g = {"li1": db.Region(), "met1": db.Region(), "met2": db.Region()}
         for lay, x, y in pts:
             probe = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
             g[lay] += draw[lay].interacting(probe)
-        for _ in range(6):   # grow li1 <-> mcon <-> met1
+        for _ in range(12):   # grow li1 <-> mcon <-> met1 <-> via1 <-> met2
             mc = mcon.interacting(g["li1"]) + mcon.interacting(g["met1"])
-            g2 = {"li1": draw["li1"].interacting(mc) + g["li1"], "met1": draw["met1"].interacting(mc) + g["met1"]}
+            v1 = via1.interacting(g["met1"]) + via1.interacting(g["met2"])
+            g2 = {"li1": draw["li1"].interacting(mc) + g["li1"],
+                  "met1": draw["met1"].interacting(mc) + draw["met1"].interacting(v1) + g["met1"],
+                  "met2": draw["met2"].interacting(v1) + g["met2"]}
             g2 = {k: v.merged() for k, v in g2.items()}
             if all(g2[k].area() == g[k].area() for k in g):
                 break
@@ -388,9 +394,9 @@ def lef_check(cell, celldir=None, lef=None, results=None, check="lef"):
     def rects(rs, layer):
         return db.Region([db.Box(u(r[1]), u(r[2]), u(r[3]), u(r[4])) for r in rs if r[0] == layer])
     problems, lines = [], []
-    # (b) every LEF pin rectangle on li1/met1 lies on the drawn geometry of the same net
+    # (b) every LEF pin rectangle on li1/met1/met2 lies on the drawn geometry of the same net
     for pn, pd in pins.items():
-        for layer in ("li1", "met1"):
+        for layer in ("li1", "met1", "met2"):
             lr = rects(pd["rects"], layer)
             if lr.is_empty():
                 continue
@@ -546,14 +552,34 @@ def array(cells, celldir=None, flip=True, ld=None, results=None):
         cur.append(s); cw += sw
     if cur:
         rows.append(cur)
+    # Latch-up (LU.2/LU.3, 15 um to a tap): a pair of wide cells (a flip-flop is
+    # up to ~25 um) leaves diffusion far from its segment's end taps. As in a
+    # placed block, whose tap checkerboard lets a row lean on the taps of the
+    # rows that share its wells, each cell row lies between two helper rows of
+    # taps every 20 sites (fill between): rows go H S H, and cell rows 1 4 7 ...
+    # alternate FS / N.
+    fills = sorted((c for c in A.fills if os.path.isfile(paths(c, celldir)["lef"])),
+                   key=lambda c: -lef_size(paths(c, celldir)["lef"])[0])
+    fw = {c: lef_size(paths(c, celldir)["lef"])[0] for c in fills}
+    def helper(W, r):
+        out, x = [], 0.0
+        while x < W - 1e-6:
+            out.append((A.tap, x, r)); x += tw
+            nxt = min(W, x + 20 * tw - tw)
+            for c in fills:
+                while x + fw[c] <= nxt + 1e-6:
+                    out.append((c, x, r)); x += fw[c]
+        return out
     place = []   # (cell, x, row)
-    for r, row in enumerate(rows):
+    for k, row in enumerate(rows):
+        r = 3 * k + 1
         x = 0.0
         for s in row:
             place.append((A.tap, x, r)); x += tw
             for c in s:
                 place.append((c, x, r)); x += width[c]
-        place.append((A.tap, x, r))
+        place.append((A.tap, x, r)); x += tw
+        place += helper(x, r - 1) + helper(x, r + 1)
     top = "glimmet_signoff_array"
     s = "drc off\n" + "".join(f"addpath {os.path.abspath(paths(c, celldir)['dir'])}\n" for c in set(cells) | {A.tap})
     s += f"load {top} -quiet\nbox 0 0 0 0\n"
@@ -572,7 +598,7 @@ def array(cells, celldir=None, flip=True, ld=None, results=None):
         for c, x, r in place:
             f.write(f"{r} {'N' if r % 2 == 0 else 'FS'} {x:.3f} {c}\n")
     rc, dt = magic(s, ld, "drc_magic")
-    info = f"; {len(place)} instances, {len(rows)} rows, {pairs} ordered abutment pairs"
+    info = f"; {len(place)} instances, {len(rows)} cell rows between tap rows, {pairs} ordered abutment pairs"
     if absent:
         info += f"; FAIL: {len(absent)} cells not built and left out: {' '.join(absent)}"
     tmp = os.path.join(ld, "results_raw")
@@ -981,6 +1007,8 @@ def main():
     ap.add_argument("--celldir", default=None)
     ap.add_argument("--srcdir", default=os.environ.get("SRCDIR", "cells"))
     ap.add_argument("--tap", default=os.environ.get("TAP", "glimmet_sc7t__tapvpwrvgnd_1"))
+    ap.add_argument("--fills", type=lambda v: v.split(","),
+                    default=[f"glimmet_sc7t__fill_{n}" for n in (1, 2, 4, 8)], help="fill cells for the array's tap rows")
     ap.add_argument("--results", default=None)
     ap.add_argument("--no-xor", action="store_true")
     A = ap.parse_intermixed_args()

@@ -83,11 +83,15 @@ proc glimmet::build::place_pins {signals groups width attempt} {
 }
 
 # Draw the devices and route them; when the routing does not close, retry
-# with other pin tracks and net orders, then with one more site of width.
+# with other pin tracks and net orders, then with more width: one site at the
+# end of a small cell, or a site of routing space in a large cell's placement
+# where the last attempt left most conflicts. Returns {width pins placement}.
 proc glimmet::build::route_cell {pl width signals sp} {
-    set X [expr {($width + 6) * $::glimmet::tpl::gx}]
-    for {set extra 0} {$extra <= 2} {incr extra} {
-        set w [expr {$width + 2 * $extra}]
+    set big [expr {[llength [dict get $pl cols]] > $::glimmet::place::exact_max}]
+    set rounds [expr {$big ? $::glimmet::place::max_gaps : 2}]
+    for {set round 0} {$round <= $rounds} {incr round} {
+        set w [expr {$big ? max($width, [dict get $pl width]) : $width + 2 * $round}]
+        set X [expr {($w + 6) * $::glimmet::tpl::gx}]
         box values [::glimmet::paint::u -1] [::glimmet::paint::u -1] [::glimmet::paint::u [expr {$X + 1}]] [::glimmet::paint::u 4]
         erase *
         ::glimmet::route::reset $w
@@ -105,8 +109,8 @@ proc glimmet::build::route_cell {pl width signals sp} {
         expr {srand(7)}
         # net by net with varied pin tracks and net orders first (fast, enough
         # for small cells), then negotiated congestion routing
-        set big [expr {[llength [dict get $pl cols]] > $::glimmet::place::exact_max}]
-        foreach mode {greedy negotiate} tries [list [expr {$big ? ($::glimmet::route::layers > 2 ? 40 : 0) : 40}] 3] {
+        set hot {}
+        foreach mode {greedy negotiate} tries [list [expr {$big ? 0 : 40}] [expr {$big ? 2 : 3}]] {
             for {set attempt 0} {$attempt < $tries} {incr attempt} {
                 array unset ::glimmet::route::own; array set ::glimmet::route::own $snap_own
                 array unset ::glimmet::route::keep; array set ::glimmet::route::keep {}
@@ -123,8 +127,7 @@ proc glimmet::build::route_cell {pl width signals sp} {
                     set rest [lsort -command [list apply {{gs a b} {expr {[llength [dict get $gs $a]] - [llength [dict get $gs $b]]}}} $groups] $rest]
                 }
                 if {$::glimmet::route::layers > 2} {
-                    # met2 cells: the nets with most terminals (the clocks) first,
-                    # while met2 is empty, then the local ones
+                    # met2 cells: the nets with most terminals (the clocks) first
                     set rest [lsort -decreasing -command [list apply {{gs a b} {expr {min(4, [llength [dict get $gs $a]]) - min(4, [llength [dict get $gs $b]])}}} $groups] $rest]
                 }
                 set order [concat [lsearch -all -inline -regexp [dict keys $groups] {^(VGND|VPWR)$}] $rest]
@@ -132,12 +135,15 @@ proc glimmet::build::route_cell {pl width signals sp} {
                     set fail [::glimmet::route::connect $groups $order]
                 } else {
                     set fail [::glimmet::negotiate::run $groups $order]
+                    lappend hot {*}$::glimmet::negotiate::hot
                 }
                 if {[info exists ::env(GLIMMET_DEBUG)] && $::env(GLIMMET_DEBUG) >= 2 && $fail ne "" && $attempt == 0} { ::glimmet::route::dump $fail $groups }
-                if {[info exists ::env(GLIMMET_DEBUG)]} { puts "DEBUG [exec date +%T] width $w $mode attempt $attempt fail '$fail' met2 $::glimmet::route::layers"; flush stdout }
-                if {$fail eq ""} { return [list $w $pins] }
+                if {[info exists ::env(GLIMMET_DEBUG)]} { puts "DEBUG [exec date +%T] width $w gaps [dict get $pl gaps] $mode attempt $attempt fail '$fail' met2 $::glimmet::route::layers"; flush stdout }
+                if {$fail eq ""} { return [list $w $pins $pl] }
             }
         }
+        # a large cell gets met2 before it gets wider
+        if {$big && $::glimmet::route::layers < 3} { set ::glimmet::route::layers 3 } elseif {$big} { set pl [::glimmet::place::widen $pl $hot] }
     }
     error "$sp: net $fail cannot be routed" {} GLIMMET
 }
@@ -184,9 +190,10 @@ proc glimmet::build::cell {root cell build} {
         # met2 inside the cell only as a last resort: when some vertical cut
         # of the placement carries more signal nets than li1/met1 can take
         set ::glimmet::route::layers [expr {[dict get $pl maxcut] > $::glimmet::tpl::cut_max_m1 ? 3 : 2}]
+        lassign [route_cell $pl $width $signals $sp] width pins pl
         dict set info met2 [expr {$::glimmet::route::layers > 2}]
-        lassign [route_cell $pl $width $signals $sp] width pins
         dict set info extra_sites [expr {($width - max([dict get $pl width], 2 * [dict get $h width])) / 2}]
+        dict set info gap_sites [llength [dict get $pl gaps]]
         ::glimmet::route::met1_area
         ::glimmet::paint::routing
         # name the inner nets too, so that extraction keeps the schematic's
@@ -212,6 +219,17 @@ proc glimmet::build::cell {root cell build} {
             # the pin holds a 0.26 um via1 landing at both access columns
             set x0 [expr {$i0 * $::glimmet::tpl::gx - 0.13}]; set x1 [expr {($i0 + 2) * $::glimmet::tpl::gx + 0.13}]
             set y [expr {$j * $::glimmet::tpl::gy}]
+            # a wire of the pin's net that passes just beyond an end of the pin
+            # would leave a 0.03 um notch against the taller pin: close it
+            foreach ie [list [expr {$i0 - 1}] [expr {$i0 + 3}]] {
+                set near 0
+                foreach jj [list [expr {$j - 1}] [expr {$j + 1}]] {
+                    if {[info exists ::glimmet::route::own(1,$ie,$jj)] && $::glimmet::route::own(1,$ie,$jj) eq $p} { set near 1 }
+                }
+                if {!$near} continue
+                set xe [expr {$ie * $::glimmet::tpl::gx}]
+                ::glimmet::paint::rect metal1 [expr {min($x0, $xe - 0.07)}] [expr {$y - 0.13}] [expr {max($x1, $xe + 0.07)}] [expr {$y + 0.13}]
+            }
             ::glimmet::paint::rect metal1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
             ::glimmet::paint::label_port $p metal1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}] $k [pin_class $p $devs] signal
         }

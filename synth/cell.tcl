@@ -277,6 +277,11 @@ proc glimmet::cell::draw_devices {pl ports} {
             rect poly [expr {$x - 0.135}] [expr {$yc - 0.165}] [expr {$x + 0.135}] [expr {$yc + 0.165}]
             rect polycont [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
             dict lappend ::glimmet::cell::pads [dict get $c gate] [format %.3f $x]
+            # the pad's li1 also covers the grid nodes (rows 6-7) that routing
+            # paints on it, so that a fanned pad leaves no 5 nm notch
+            set xg [expr {[dict get $c g] * $gx}]
+            rect locali [expr {min($x, $xg) - 0.085}] [expr {[lindex $::glimmet::tpl::gate_pad_rows_all 0] * $::glimmet::tpl::gy - 0.085}] \
+                [expr {max($x, $xg) + 0.085}] [expr {[lindex $::glimmet::tpl::gate_pad_rows_all end] * $::glimmet::tpl::gy + 0.085}]
             rect locali [expr {$x - 0.085}] [expr {$yc - 0.165}] [expr {$x + 0.085}] [expr {$yc + 0.165}]
             set net [dict get $c gate]
             set grp {}

@@ -72,6 +72,23 @@ proc glimmet::paint::routing {} {
         }
         rect viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     }
+    # same-net pads two rows apart in one column (the pathfinder allows
+    # them): fill the gap at pad width, or the 0.11 um notch breaks m1.2/m2.2
+    foreach arr {vias vias1} {
+        foreach k [array names $arr] {
+            lassign [split $k ,] i j
+            set net [set ${arr}($k)]
+            set x [expr {$i * $::glimmet::tpl::gx}]
+            foreach arr2 {vias vias1} {
+                set k2 $i,[expr {$j + 2}]
+                if {![info exists ${arr2}($k2)] || [set ${arr2}($k2)] ne $net} continue
+                set y0 [expr {$j * $::glimmet::tpl::gy}]; set y1 [expr {($j + 2) * $::glimmet::tpl::gy}]
+                set hw [expr {"vias1" in [list $arr $arr2] ? 0.16 : 0.145}]
+                rect metal1 [expr {$x - $hw}] $y0 [expr {$x + $hw}] $y1
+                if {$arr eq "vias1" && $arr2 eq "vias1"} { rect metal2 [expr {$x - 0.16}] $y0 [expr {$x + 0.16}] $y1 }
+            }
+        }
+    }
     # via1 (met2 cells only): Magic's via1 area 0.26 (one 0.15 cut, via.4a),
     # met1 and met2 pads 0.32 x 0.26 (via.5a / m2.5 0.085 on the left/right
     # pair), stretched to same-net neighbours as the mcon pads

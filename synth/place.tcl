@@ -13,6 +13,8 @@ namespace eval glimmet::place {
     variable tracks 5         ;# signal nets a vertical cut may carry before the placer pays for it
     variable separate {}      ;# storage-node pairs to keep apart (from the cell's hints)
     variable sep_target 12    ;# half-sites (2.76 um) wanted between such a pair's diffusions
+    variable over_weight 0.5  ;# per half-site and net that a cut carries over the track count
+    variable max_gaps 12      ;# sites of routing space the router may ask for in a large cell
 }
 
 # Width of a column order (list of {col on op}).
@@ -67,12 +69,16 @@ proc glimmet::place::cost_of {cols seq} {
     foreach net [array names lo] {
         if {$hi($net) > $lo($net)} { lappend ev [list $lo($net) 1] [list $hi($net) -1]; incr span [expr {$hi($net) - $lo($net)}] }
     }
-    set cut 0; set maxcut 0
+    # and how far the cuts over the track count stretch (half-sites x nets)
+    set cut 0; set maxcut 0; set over 0; set x0 0
     foreach e [lsort -integer -index 0 [lsort -integer -index 1 -decreasing $ev]] {
+        set x [lindex $e 0]
+        incr over [expr {($x - $x0) * max(0, $cut - $::glimmet::place::tracks)}]
+        set x0 $x
         incr cut [lindex $e 1]
         if {$cut > $maxcut} { set maxcut $cut }
     }
-    return [expr {$w + 6.0 * max(0, $maxcut - $::glimmet::place::tracks) + 0.05 * $span + 0.5 * $sep}]
+    return [expr {$w + 6.0 * max(0, $maxcut - $::glimmet::place::tracks) + $::glimmet::place::over_weight * $over + 0.05 * $span + 0.5 * $sep}]
 }
 
 # Simulated annealing from the greedy order: swap two columns, move one,
@@ -298,18 +304,48 @@ proc glimmet::place::run {devs {separate {}}} {
     } elseif {[llength $cols]} {
         dfs $cols [lrepeat [llength $cols] 0] {} {-1 0 {} {}}
     }
+    return [layout $cols $bestseq {}]
+}
+
+# One more site of routing space where the router's conflicts (their x, in
+# half-sites) crowd most: before the first column right of that spot.
+proc glimmet::place::widen {pl hot} {
+    set best -1; set x 0
+    foreach i [lsort -integer -unique $hot] {
+        set n 0
+        foreach h $hot { if {abs($h - $i) <= 3} { incr n } }
+        if {$n > $best} { set best $n; set x $i }
+    }
+    set gaps [dict get $pl gaps]
+    set cand {}
+    set k 0
+    foreach c [dict get $pl cols] {
+        if {$k ni $gaps} { lappend cand [list [expr {abs([dict get $c g] - 1 - $x)}] $k] }
+        incr k
+    }
+    if {![llength $cand]} { return $pl }
+    lappend gaps [lindex [lsort -real -index 0 $cand] 0 1]
+    return [layout [dict get $pl colset] [dict get $pl seq] $gaps]
+}
+
+# Positions of a column order; gaps: the order's indices before which a site
+# of routing space is left (the router asks for them where it is congested).
+proc glimmet::place::layout {cols seq gaps} {
     set state {-1 0 {} {}}
     set placed {}
-    foreach item $bestseq {
+    set k 0
+    foreach item $seq {
         lassign $item c on op
         set col [lindex $cols $c]
+        if {$k in $gaps} { lset state 0 [expr {[lindex $state 0] + 2}] }
         lassign [step $state $col $on $op] state
         lappend placed [dict merge $col [dict create g [lindex $state 0] on $on op $op]]
+        incr k
     }
     set lastg [expr {[llength $placed] ? [lindex $state 0] : 0}]
     set width [expr {$lastg + 3}]
     if {$width % 2} { incr width }
-    return [dict create width $width cols $placed maxcut [maxcut $placed] {*}[diffusion $placed]]
+    return [dict create width $width cols $placed maxcut [maxcut $placed] colset $cols seq $seq gaps $gaps {*}[diffusion $placed]]
 }
 
 # The most signal nets that cross one vertical cut of a placement.
