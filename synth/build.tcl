@@ -191,6 +191,11 @@ proc glimmet::build::cell {root cell build} {
         # of the placement carries more signal nets than li1/met1 can take
         set ::glimmet::route::layers [expr {[dict get $pl maxcut] > $::glimmet::tpl::cut_max_m1 ? 3 : 2}]
         lassign [route_cell $pl $width $signals $sp] width pins pl
+        if {[info exists ::env(GLIMMET_DEBUG)]} {
+            set fh [open $cell.route w]
+            foreach a {own vias vias1} { puts $fh [list $a [array get ::glimmet::route::$a]] }
+            close $fh
+        }
         dict set info met2 [expr {$::glimmet::route::layers > 2}]
         dict set info extra_sites [expr {($width - max([dict get $pl width], 2 * [dict get $h width])) / 2}]
         dict set info gap_sites [llength [dict get $pl gaps]]

@@ -254,12 +254,20 @@ proc glimmet::route::met1_area {} {
             set nk $L,[expr {$i+$di}],[expr {$j+$dj}]
             if {[info exists own($nk)] && $own($nk) eq $net} { set alone 0 }
         }
-        if {!$alone} continue
+        # a via1 pad (0.32 x 0.26) meets m1.6 by itself
+        if {!$alone || ($L == 1 && [info exists ::glimmet::route::vias1($i,$j)])} continue
         foreach {di dj} {1 0 -1 0 0 1 0 -1} {
-            if {[free $L [expr {$i+$di}] [expr {$j+$dj}] $net]} {
-                set own($L,[expr {$i+$di}],[expr {$j+$dj}]) $net
-                break
+            set ni [expr {$i+$di}]; set nj [expr {$j+$dj}]
+            if {![free $L $ni $nj $net]} continue
+            # paint joins a diagonal same-net pair through its corners: those
+            # must be clear of other nets too
+            set ok 1
+            foreach {ei ej} {1 1 1 -1 -1 1 -1 -1} {
+                set dk $L,[expr {$ni+$ei}],[expr {$nj+$ej}]
+                if {![info exists own($dk)] || $own($dk) ne $net} continue
+                if {![free $L [expr {$ni+$ei}] $nj $net] || ![free $L $ni [expr {$nj+$ej}] $net]} { set ok 0 }
             }
+            if {$ok} { set own($L,$ni,$nj) $net; break }
         }
     }
 }
