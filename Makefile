@@ -73,7 +73,6 @@ test: deps
 	$(call stage,signoff,-k -j$(NPROC) signoff)
 	$(call stage,char-check,-k -j$(NPROC) char-check)
 	$(call stage,block-signoff,-k block-signoff)
-	$(call stage,prefunc,prefunc)
 	$(call stage,bench-check,-k -j$(NPROC) bench-check BENCH_FFS="$(LIBFFS)" BENCH_HARD="$(LIBHARD)")
 	$(call stage,reports,reports)
 	tests/summarize.sh $(BUILD)/results

@@ -743,8 +743,9 @@ def _components(li1, met1, mcon):
 
 
 def dmg_cut(gds, cell, dry=False):
-    """split an li1 wire of an inner (non-port) net by a 0.2 um cut between two of its licons; the cut is
-    accepted only if, with met1 and mcon taken into account, the licons end up on >= 2 separate nets"""
+    """split an li1 wire of an inner (non-port) net by a 0.2 um cut between two of its licons (else a met1
+    wire between two of its mcons); the cut is accepted only if, with met1 and mcon taken into account,
+    the contacts end up on >= 2 separate nets"""
     import klayout.db as db
     ly, c = load_flat(gds, cell)
     l1, lc, lm, l2 = ly.layer(67, 20), ly.layer(66, 44), ly.layer(67, 44), ly.layer(68, 20)
@@ -794,9 +795,44 @@ def dmg_cut(gds, cell, dry=False):
                     ly.write(gds)
                     return f"cut li1 of an inner net with strip {strip.left*ly.dbu:.3f},{strip.bottom*ly.dbu:.3f};" \
                            f"{strip.right*ly.dbu:.3f},{strip.top*ly.dbu:.3f}: its licons now on {len(comps)} separate nets"
+    # no li1 wire to cut (a cell that joins its inner nets on met1): cut a met1
+    # wire of an inner net between two of its mcons the same way
+    for k, (layer, poly) in enumerate(polys):
+        if layer != "met1" or find(k) in labelled:
+            continue
+        pr = regs[k]
+        cons = list(mcon.interacting(pr).each())
+        if len(cons) < 2:
+            continue
+        cs = sorted([q.bbox().center() for q in cons], key=lambda p: (p.x, p.y))
+        for a in cs:
+            for b in cs:
+                if (b.x - a.x, b.y - a.y) <= (0, 0):
+                    continue
+                bb = poly.bbox()
+                if abs(b.x - a.x) >= abs(b.y - a.y):
+                    m = (a.x + b.x) // 2; strip = db.Box(m - w // 2, bb.bottom - 10, m + w // 2, bb.top + 10)
+                else:
+                    m = (a.y + b.y) // 2; strip = db.Box(bb.left - 10, m - w // 2, bb.right + 10, m + w // 2)
+                if not mcon.interacting(db.Region(strip)).is_empty():
+                    continue
+                new_m1 = ((met1 - pr) + (pr - db.Region(strip))).merged()
+                p2, r2, f2 = _components(li1, new_m1, mcon)
+                comps = set()
+                for q in cons:
+                    qr = db.Region(q)
+                    comps |= {f2(i) for i, r in enumerate(r2) if p2[i][0] == "li1" and not r.interacting(qr).is_empty()}
+                if len(comps) >= 2:
+                    if dry:
+                        return True
+                    c.shapes(l2).clear()
+                    c.shapes(l2).insert(new_m1)
+                    ly.write(gds)
+                    return f"cut met1 of an inner net with strip {strip.left*ly.dbu:.3f},{strip.bottom*ly.dbu:.3f};" \
+                           f"{strip.right*ly.dbu:.3f},{strip.top*ly.dbu:.3f}: its mcons now on {len(comps)} separate nets"
     if dry:
         return False
-    raise RuntimeError("no inner li1 wire found")
+    raise RuntimeError("no inner li1 or met1 wire found")
 
 
 def spice_ports(spice, cell):
@@ -841,14 +877,17 @@ def cell_info(cell):
 
 
 def dmg_storage_contact(gds, cell):
-    """remove the gate contact of a storage node whose gates have only that one contact"""
+    """remove the gate contact of a storage node's gate poly (each strapped gate run has exactly one);
+    storage nodes with a single gate contact first, else the first contact of the first storage node"""
     import klayout.db as db
     info = cell_info(cell)
     ly, c = load_flat(gds, cell)
     lc = ly.layer(66, 44)
-    for net in info["storage"] or sorted(info["pads"]):
+    nets = info["storage"] or sorted(info["pads"])
+    nets = sorted(nets, key=lambda n: len(info["pads"].get(n, [])) != 1)   # stable: single-contact nodes first
+    for net in nets:
         xs = info["pads"].get(net, [])
-        if len(xs) != 1:
+        if not xs:
             continue
         x = int(round(xs[0] / ly.dbu))
         victims = [sh for sh in c.shapes(lc).each() if abs(sh.bbox().center().x - x) <= 5
@@ -857,8 +896,9 @@ def dmg_storage_contact(gds, cell):
             vb = victims[0].bbox()
             c.shapes(lc).erase(victims[0])
             ly.write(gds)
-            return f"removed the only gate contact of storage node {net} at {vb.center().x*ly.dbu:.3f},{vb.center().y*ly.dbu:.3f}"
-    raise RuntimeError("no storage node with a single gate contact")
+            return (f"removed the gate contact of storage node {net} at {vb.center().x*ly.dbu:.3f},{vb.center().y*ly.dbu:.3f} "
+                    f"(the only contact of its gate poly; {len(xs)} such on the node)")
+    raise RuntimeError("no storage node with a gate contact")
 
 
 def dmg_railshort(gds, lef, cell):
@@ -912,7 +952,7 @@ def damage(cells):
         """damage a fresh copy of the first candidate the damage applies to; every checker must FAIL for the
         expected reason (a crash or a missing file does not count as caught)"""
         nonlocal ok
-        d = os.path.join(base, name)
+        d = os.path.join(base, name, candidates[0]) if len(candidates) == 1 else os.path.join(base, name)
         cd = os.path.join(d, "cells")
         desc, subject, errs = None, None, []
         for cand in candidates:
@@ -974,10 +1014,10 @@ def damage(cells):
     # flip-flops: D and CLK swapped, an inner node cut, the only contact of a storage node removed
     ffs = [c for c in sorted(cells) if os.path.isfile(paths(c)["gds"]) and os.path.isfile(paths(c)["spice"])
            and {"D", "CLK"} <= set(spice_ports(paths(c)["spice"], c))]
-    if ffs:
-        case("ffpinswap", lambda d, s: dmg_swap_labels(gd(d, s), s, "D", "CLK"), [("lvs", r_lvs, [LVS_X])], ffs)
-        case("ffcut", lambda d, s: dmg_cut(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], ffs)
-        case("ffstorage", lambda d, s: dmg_storage_contact(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], ffs)
+    for ff in ffs:   # every flip-flop, each damage on its own copy
+        case("ffpinswap", lambda d, s: dmg_swap_labels(gd(d, s), s, "D", "CLK"), [("lvs", r_lvs, [LVS_X])], [ff])
+        case("ffcut", lambda d, s: dmg_cut(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], [ff])
+        case("ffstorage", lambda d, s: dmg_storage_contact(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], [ff])
 
     def kitcopy(d, s):   # XOR: a kit cell saved under the Glimmet name must be reported equal
         import klayout.db as db
@@ -987,8 +1027,9 @@ def damage(cells):
         ly.write(os.path.join(d, s + ".gds"))
         return "kit sky130_fd_sc_hd__inv_1 saved under the Glimmet name"
     # array with the odd rows NOT flipped (wrong placement): Magic must see the well/rail conflicts
+    # (the array builder is the same for any cell set: four small cells keep this run short)
     d = os.path.join(base, "noflip")
-    array([c for c in cells if os.path.isfile(paths(c)["mag"])], None, False, d, os.path.join(d, "results"))
+    array([c for c in order if os.path.isfile(paths(c)["mag"])][:4], None, False, d, os.path.join(d, "results"))
     full = open(os.path.join(d, "results", "drc_magic__array.txt")).read()
     caught = re.search(DRC_M, full) is not None
     ok &= result("damage_noflip_drc_magic", "array", caught,

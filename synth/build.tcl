@@ -169,6 +169,7 @@ proc glimmet::build::cell {root cell build} {
 
     set ::glimmet::cell::hints {}
     set ::glimmet::cell::pads {}
+    set ::glimmet::paint::shapes {}
     snap internal
     load $cell -quiet
     box values 0 0 0 0
@@ -224,20 +225,10 @@ proc glimmet::build::cell {root cell build} {
             # the pin holds a 0.26 um via1 landing at both access columns
             set x0 [expr {$i0 * $::glimmet::tpl::gx - 0.13}]; set x1 [expr {($i0 + 2) * $::glimmet::tpl::gx + 0.13}]
             set y [expr {$j * $::glimmet::tpl::gy}]
-            # a wire of the pin's net that passes just beyond an end of the pin
-            # would leave a 0.03 um notch against the taller pin: close it
-            foreach ie [list [expr {$i0 - 1}] [expr {$i0 + 3}]] {
-                set near 0
-                foreach jj [list [expr {$j - 1}] [expr {$j + 1}]] {
-                    if {[info exists ::glimmet::route::own(1,$ie,$jj)] && $::glimmet::route::own(1,$ie,$jj) eq $p} { set near 1 }
-                }
-                if {!$near} continue
-                set xe [expr {$ie * $::glimmet::tpl::gx}]
-                ::glimmet::paint::rect metal1 [expr {min($x0, $xe - 0.07)}] [expr {$y - 0.13}] [expr {max($x1, $xe + 0.07)}] [expr {$y + 0.13}]
-            }
-            ::glimmet::paint::rect metal1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+            ::glimmet::paint::rect metal1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}] $p
             ::glimmet::paint::label_port $p metal1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}] $k [pin_class $p $devs] signal
         }
+        ::glimmet::paint::close_gaps
         dict set info breaks [dict get $pl breaks]; dict set info bound [::glimmet::place::break_bound $devs]
         # diffusion junctions per net (um, row) for the storage-node report
         set junctions {}

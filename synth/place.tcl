@@ -13,7 +13,7 @@ namespace eval glimmet::place {
     variable tracks 5         ;# signal nets a vertical cut may carry before the placer pays for it
     variable separate {}      ;# storage-node pairs to keep apart (from the cell's hints)
     variable sep_target 12    ;# half-sites (2.76 um) wanted between such a pair's diffusions
-    variable over_weight 0.5  ;# per half-site and net that a cut carries over the track count
+    variable over_weight 1.0  ;# per half-site and net that a cut carries over the track count
     variable max_gaps 12      ;# sites of routing space the router may ask for in a large cell
 }
 

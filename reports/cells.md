@@ -13,7 +13,13 @@ LVS: netgen against the hand-written schematic. Kit area: the sky130_fd_sc_hd ce
 | glimmet_sc7t__conb_1 | 5 | 5.474 | 4 | 0 / 0 | PASS | PASS | PASS | conb_1 3.75 (146 %) |
 | glimmet_sc7t__decap_4 | 4 | 4.379 | 4 | 0 / 0 | PASS | PASS | PASS | decap_4 5.00 (88 %) |
 | glimmet_sc7t__decap_8 | 8 | 8.758 | 10 | 0 / 0 | PASS | PASS | PASS | decap_8 10.01 (88 %) |
-| glimmet_sc7t__dfxtp_c2mos_1 | 24 | 26.275 | 27 | 7 / 3 | PASS | PASS | PASS | dfxtp_1 20.02 (131 %) |
+| glimmet_sc7t__dfxtp_c2mos_1 | 24 | 26.275 | 27 | 4 / 3 | PASS | PASS | PASS | dfxtp_1 20.02 (131 %) |
+| glimmet_sc7t__dfxtp_dicec2mos_1 | 44 | 48.171 | 45 | 16 / 5 | PASS | PASS | PASS | dfxtp_1 20.02 (241 %) |
+| glimmet_sc7t__dfxtp_dicehazucha_1 | 49 | 53.645 | 43 | 14 / 5 | PASS | PASS | PASS | dfxtp_1 20.02 (268 %) |
+| glimmet_sc7t__dfxtp_pdffse_1 | 44 | 48.171 | 40 | 16 / 8 | PASS | PASS | PASS | dfxtp_1 20.02 (241 %) |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 | 41 | 44.887 | 43 | 14 / 5 | PASS | PASS | PASS | dfxtp_1 20.02 (224 %) |
+| glimmet_sc7t__dfxtp_quatrohazucha_1 | 54 | 59.119 | 51 | 17 / 7 | PASS | PASS | PASS | dfxtp_1 20.02 (295 %) |
+| glimmet_sc7t__dfxtp_satgse_1 | 45 | 49.266 | 41 | 14 / 7 | PASS | PASS | PASS | dfxtp_1 20.02 (246 %) |
 | glimmet_sc7t__fill_1 | 1 | 1.095 | 0 | 0 / 0 | PASS | PASS | PASS | fill_1 1.25 (88 %) |
 | glimmet_sc7t__fill_2 | 2 | 2.190 | 0 | 0 / 0 | PASS | PASS | PASS | fill_2 2.50 (88 %) |
 | glimmet_sc7t__fill_4 | 4 | 4.379 | 0 | 0 / 0 | PASS | PASS | PASS | fill_4 5.00 (88 %) |
@@ -30,4 +36,10 @@ Capacitance: all extracted capacitance on the node (R+C extraction, fF), and its
 
 | cell | pair separation um | node C fF | C spread |
 |---|---|---|---|
-| glimmet_sc7t__dfxtp_c2mos_1 |  | m_nb 3.22; m_n 4.06; s_nb 4.40; s_n 1.59 | 64 % |
+| glimmet_sc7t__dfxtp_c2mos_1 |  | m_nb 2.53; m_n 3.83; s_nb 3.35; s_n 1.86 | 51 % |
+| glimmet_sc7t__dfxtp_dicec2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_a 5.41; m_ab 2.61; m_b 8.33; m_bb 1.81; s_n0 7.33; s_n1 4.97; s_n2 5.78; s_n3 4.71 | 78 % |
+| glimmet_sc7t__dfxtp_dicehazucha_1 | m_n0-m_n2 2.30; m_n1-m_n3 2.07; s_n0-s_n2 2.07; s_n1-s_n3 4.60 | m_n0 3.27; m_n1 5.95; m_n2 3.69; m_n3 7.55; s_n0 6.50; s_n1 2.42; s_n2 4.00; s_n3 2.27 | 70 % |
+| glimmet_sc7t__dfxtp_pdffse_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 5.27; m_t2 4.06; s_n0 10.16; s_n1 10.52; s_n2 4.43; s_n3 2.90 | 72 % |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 8.26; m_t2 5.12; s_n0 7.57; s_n1 10.72; s_n2 4.70; s_n3 3.76 | 65 % |
+| glimmet_sc7t__dfxtp_quatrohazucha_1 | m_n0-m_n2 2.99; m_n1-m_n3 2.76; s_n0-s_n2 3.68; s_n1-s_n3 2.53 | m_n0 11.13; m_n1 9.86; m_n2 2.46; m_n3 4.00; s_n0 6.67; s_n1 10.18; s_n2 5.29; s_n3 3.49 | 78 % |
+| glimmet_sc7t__dfxtp_satgse_1 | s_n0-s_n2 2.07; s_n1-s_n3 2.76 | m_t1 7.38; m_t2 4.07; s_n0 10.03; s_n1 6.05; s_n2 2.89; s_n3 3.62 | 71 % |
