@@ -83,17 +83,59 @@ foreach c $cells {
         lappend seps [format "%s-%s %.2f" $a $b $d]
     }
     set caps [node_caps [file join $build cells $c ${c}_pex.spice] [dict get $info storage]]
-    set cs {}; set vals {}
-    dict for {n v} $caps { lappend cs [format "%s %.2f" $n $v]; lappend vals $v }
-    set spread [expr {[llength $vals] && [tcl::mathfunc::max {*}$vals] > 0 ? 100.0 * ([tcl::mathfunc::max {*}$vals] - [tcl::mathfunc::min {*}$vals]) / [tcl::mathfunc::max {*}$vals] : 0}]
-    lappend hard "| $c | [join $seps {; }] | [join $cs {; }] | [format %.0f $spread] % |"
+    set cs {}
+    # spread per latch (m_* master, s_* slave): the nodes one latch holds together
+    set groups [dict create]
+    dict for {n v} $caps { lappend cs [format "%s %.2f" $n $v]; dict lappend groups [lindex [split $n _] 0] $v }
+    set spreads {}
+    dict for {g vals} $groups {
+        set mx [tcl::mathfunc::max {*}$vals]
+        lappend spreads [format "%s %.0f %%" $g [expr {$mx > 0 ? 100.0 * ($mx - [tcl::mathfunc::min {*}$vals]) / $mx : 0}]]
+    }
+    lappend hard "| $c | [join $seps {; }] | [join $cs {; }] | [join $spreads {; }] |"
 }
+# Flip-flops beside the kit's: area, area per transistor, diffusion breaks.
+proc kit_devices {cell} {
+    set f $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    set fh [open $f]; set t [read $fh]; close $fh
+    set in 0; set n 0
+    foreach l [split $t "\n"] {
+        if {[regexp -nocase "^\\.subckt $cell\\s" $l]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\.ends} $l]} break
+        if {$in && [regexp -nocase {^[xm]} $l]} { incr n }
+    }
+    return $n
+}
+set ffrows {}
+foreach k {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1} {
+    set n [kit_devices $k]
+    lappend ffrows [format "| %s (kit) | %.2f | %d | %.3f | - | - |" $k $kit($k) $n [expr {$kit($k) / max(1, $n)}]]
+}
+foreach c $cells {
+    if {![string match *__dfxtp_* $c]} continue
+    set f [file join $build cells $c $c.info]
+    if {![file exists $f]} continue
+    set fh [open $f]; set info [read $fh]; close $fh
+    set area [expr {[dict get $info sites] * 0.46 * 2.38}]
+    set n [dict get $info devices]
+    lappend ffrows [format "| %s | %.2f | %d | %.3f | %s / %s | %s%s |" $c $area $n [expr {$area / $n}] \
+        [dict get $info breaks] [dict get $info bound] [expr {[dict get $info met2] ? "li1+met1+met2" : "li1+met1"}] \
+        [expr {[dict exists $info gap_sites] && [dict get $info gap_sites] ? ", [dict get $info gap_sites] routing sites" : ""}]]
+}
+set fh [open $out a]
+puts $fh "\n## Flip-flops beside the kit's\n"
+puts $fh "Area and area per transistor (schematic devices; kit: its CDL). Routing: the layers the cell uses inside, and the sites of"
+puts $fh "routing space the router asked for in the placement. Kit cells are 2.72 um tall (9 tracks), ours 2.38 um (7 tracks).\n"
+puts $fh "| cell | area um2 | transistors | um2 / transistor | breaks / bound | routing |"
+puts $fh "|---|---|---|---|---|---|"
+foreach r $ffrows { puts $fh $r }
+close $fh
 if {[llength $hard]} {
     set fh [open $out a]
     puts $fh "\n## Storage nodes of the hardened cells\n"
     puts $fh "Sensitive pairs (joint upset flips the cell): smallest x distance between their drain diffusions, um."
-    puts $fh "Capacitance: all extracted capacitance on the node (R+C extraction, fF), and its spread (max-min)/max.\n"
-    puts $fh "| cell | pair separation um | node C fF | C spread |"
+    puts $fh "Capacitance: all extracted capacitance on the node (R+C extraction, fF), and its spread (max-min)/max per latch (m master, s slave).\n"
+    puts $fh "| cell | pair separation um | node C fF | C spread per latch |"
     puts $fh "|---|---|---|---|"
     foreach r $hard { puts $fh $r }
     close $fh

@@ -26,8 +26,8 @@ iverilog, Python 3 with the `klayout` module); `make deps` installs the Python m
 | path | what |
 |---|---|
 | `tech/template.tcl` | the template: row, site, rails, tracks, device rows and every rule value (with its SKY130 rule name) |
-| `synth/` | the synthesiser: `netlist.tcl` (schematic reader), `place.tcl` (fingers, gate columns, whole-cell diffusion sharing), `route.tcl` (li1/met1 grid router), `paint.tcl` (Magic drawing), `cell.tcl` (devices, rails, taps), `build.tcl` (pins, retries, outputs), `glimmet.tcl` (entry) |
-| `cells/<cell>/` | per cell: hand-written schematic `<cell>.spice` (the LVS reference), Verilog model `<cell>.v`, optional `<cell>.hints` (`class`, `width`) |
+| `synth/` | the synthesiser: `netlist.tcl` (schematic reader), `place.tcl` (fingers, gate columns, whole-cell diffusion sharing), `route.tcl` (grid, spacing model, net-by-net router), `negotiate.tcl` (PathFinder router for large cells), `paint.tcl` (Magic drawing), `cell.tcl` (devices, rails, taps), `build.tcl` (pins, retries, outputs), `glimmet.tcl` (entry) |
+| `cells/<cell>/` | per cell: hand-written schematic `<cell>.spice` (the LVS reference), Verilog model `<cell>.v`, optional `<cell>.hints` (`class`, `width`, `storage`, `separate`) |
 | `signoff/` | per-cell checks (Magic and KLayout DRC, LVS, LEF access, XOR against the kit, damaged copies); see `signoff/README.md` |
 | `flow/` | OpenROAD platform for the library and the routed test block |
 | `char/` | characterisation (ngspice) and Liberty |
@@ -48,8 +48,9 @@ iverilog, Python 3 with the `klayout` module); `make deps` installs the Python m
   L = 0.15; gate contacts in one row in the channel (y = 1.17), fanned out by 0.02 um where
   contacted gates are 0.46 um apart (poly.2). Gates and diffusion contacts alternate on the
   0.23 um half-site grid; a diffusion break costs 3 half-sites.
-* Routing grid: half-sites (0.23 um) by half-pitches (0.17 um), li1 and met1, mcon vias.
-  Nets keep one grid step apart in both axes, which is li.3 / m1.2 on this grid.
+* Routing grid: half-sites (0.23 um) by half-pitches (0.17 um), li1 and met1 with mcon vias, and in
+  large cells met2 (rows y = 0.51 .. 1.87, via1) as a last resort. Nets keep one grid step apart in
+  both axes, which is li.3 / m1.2 on this grid; via pads keep one column and two rows.
 
 ## The synthesiser, in short
 
@@ -59,8 +60,13 @@ iverilog, Python 3 with the `klayout` module); `make deps` installs the Python m
    stage by stage) for the fewest half-sites, sharing diffusion wherever nets allow.
 3. Draw diffusion, gates, contacts (none on a node that is only a series junction), strap
    same-net neighbouring gates with poly so that they share one gate contact.
-4. Place pins on free tracks next to their terminals, route every net on the li1/met1 grid
-   (supplies first), with retries over pin tracks and net orders, then one more site if needed.
+4. Place pins on free tracks next to their terminals and route every net on the grid. Small cells:
+   net by net (li1/met1), with retries over pin tracks and net orders, then one more site if needed.
+   Large cells (the flip-flops): negotiated-congestion routing (PathFinder, `negotiate.tcl`: every
+   net ripped up and rerouted each iteration with growing present and history costs, A* on integer
+   node ids); if li1/met1 do not close, met2 joins (horizontal preferred, never over a pin), and if
+   that does not close either, a site of routing space is opened in the placement where the last
+   attempt left most conflicts. Same-net metal gaps under 0.14 um are closed when painting.
 5. Save `.mag`, write GDS and LEF (`lef write`), and a `.info` with size, devices and diffusion breaks.
 
 A cell whose input is wrong or that cannot be routed stops with `ERROR <file>:<line>: ...`
@@ -71,18 +77,19 @@ each sensitive pair apart and the report gives their separation and extracted ca
 
 ## The library now
 
-Row cells inv_1/2/4, buf_1/2/4, conb_1, tapvpwrvgnd_1, fill_1/2/4/8, decap_4/8 and the C2MOS
-flip-flop `glimmet_sc7t__dfxtp_c2mos_1` (27 transistors, 24 sites, 26.3 um2 beside 20.0 um2 for
-sky130_fd_sc_hd__dfxtp_1), all built by the same synthesiser and signed off (Magic and KLayout DRC
-alone, between taps and in an abutment array of every pair in flipped rows; LVS; LEF access; XOR
-against the kit); see `reports/cells.md`. The six hardened flip-flops wait in `staging/` as
-schematics: the synthesiser does not yet route them (see staging/README.md).
+Row cells inv_1/2/4, buf_1/2/4, conb_1, tapvpwrvgnd_1, fill_1/2/4/8, decap_4/8 and seven positive-edge
+D flip-flops: `glimmet_sc7t__dfxtp_c2mos_1` and the hardened `_dicec2mos_1`, `_quatroc2mos_1`,
+`_dicehazucha_1`, `_quatrohazucha_1`, `_pdffse_1`, `_satgse_1` (40-51 transistors, 41-54 sites,
+45-59 um2). All are built by the same synthesiser and signed off (Magic and KLayout DRC between taps
+and in an abutment array of every ordered pair in flipped rows; LVS; LEF access; XOR against the kit;
+damaged copies); see `reports/cells.md` for sizes, diffusion breaks against their lower bound, the
+separation of each sensitive storage-node pair and the storage nodes' extracted capacitance.
 
 ## The suite
 
 `make test` rebuilds every cell and runs, each writing `build/results/<check>__<subject>.txt`:
 cell build, committed LEF equal to the rebuilt one, bad-input cases (`tests/cases/synth_errors`),
 per-cell sign-off and damaged copies (`signoff/`), Liberty regeneration and checks (`char/`),
-the routed block (`flow/`), the flip-flop schematics' pre-layout function (`make prefunc`), and the
-benches' reduced check (`benches/`). A stage that fails without writing a result counts as a failure.
+the routed block (`flow/`), and the benches' reduced check (`benches/`). `make prefunc` (not in the
+suite) simulates the flip-flop schematics waiting in `staging/`. A stage that fails without writing a result counts as a failure.
 `tests/summarize.sh` prints the closing `N passed, N failed`.

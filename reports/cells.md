@@ -29,17 +29,34 @@ LVS: netgen against the hand-written schematic. Kit area: the sky130_fd_sc_hd ce
 | glimmet_sc7t__inv_4 | 6 | 6.569 | 8 | 0 / 0 | PASS | PASS | PASS | inv_4 6.26 (105 %) |
 | glimmet_sc7t__tapvpwrvgnd_1 | 1 | 1.095 | 0 | 0 / 0 | PASS | PASS | PASS | tapvpwrvgnd_1 1.25 (88 %) |
 
+## Flip-flops beside the kit's
+
+Area and area per transistor (schematic devices; kit: its CDL). Routing: the layers the cell uses inside, and the sites of
+routing space the router asked for in the placement. Kit cells are 2.72 um tall (9 tracks), ours 2.38 um (7 tracks).
+
+| cell | area um2 | transistors | um2 / transistor | breaks / bound | routing |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 (kit) | 20.02 | 24 | 0.834 | - | - |
+| sky130_fd_sc_hd__dfrtp_1 (kit) | 25.02 | 28 | 0.894 | - | - |
+| glimmet_sc7t__dfxtp_c2mos_1 | 26.28 | 27 | 0.973 | 4 / 3 | li1+met1+met2 |
+| glimmet_sc7t__dfxtp_dicec2mos_1 | 48.17 | 45 | 1.070 | 16 / 5 | li1+met1+met2 |
+| glimmet_sc7t__dfxtp_dicehazucha_1 | 53.65 | 43 | 1.248 | 14 / 5 | li1+met1+met2, 5 routing sites |
+| glimmet_sc7t__dfxtp_pdffse_1 | 48.17 | 40 | 1.204 | 16 / 8 | li1+met1+met2, 2 routing sites |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 | 44.89 | 43 | 1.044 | 14 / 5 | li1+met1+met2 |
+| glimmet_sc7t__dfxtp_quatrohazucha_1 | 59.12 | 51 | 1.159 | 17 / 7 | li1+met1+met2, 1 routing sites |
+| glimmet_sc7t__dfxtp_satgse_1 | 49.27 | 41 | 1.202 | 14 / 7 | li1+met1+met2, 3 routing sites |
+
 ## Storage nodes of the hardened cells
 
 Sensitive pairs (joint upset flips the cell): smallest x distance between their drain diffusions, um.
-Capacitance: all extracted capacitance on the node (R+C extraction, fF), and its spread (max-min)/max.
+Capacitance: all extracted capacitance on the node (R+C extraction, fF), and its spread (max-min)/max per latch (m master, s slave).
 
-| cell | pair separation um | node C fF | C spread |
+| cell | pair separation um | node C fF | C spread per latch |
 |---|---|---|---|
-| glimmet_sc7t__dfxtp_c2mos_1 |  | m_nb 2.53; m_n 3.83; s_nb 3.35; s_n 1.86 | 51 % |
-| glimmet_sc7t__dfxtp_dicec2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_a 5.41; m_ab 2.61; m_b 8.33; m_bb 1.81; s_n0 7.33; s_n1 4.97; s_n2 5.78; s_n3 4.71 | 78 % |
-| glimmet_sc7t__dfxtp_dicehazucha_1 | m_n0-m_n2 2.30; m_n1-m_n3 2.07; s_n0-s_n2 2.07; s_n1-s_n3 4.60 | m_n0 3.27; m_n1 5.95; m_n2 3.69; m_n3 7.55; s_n0 6.50; s_n1 2.42; s_n2 4.00; s_n3 2.27 | 70 % |
-| glimmet_sc7t__dfxtp_pdffse_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 5.27; m_t2 4.06; s_n0 10.16; s_n1 10.52; s_n2 4.43; s_n3 2.90 | 72 % |
-| glimmet_sc7t__dfxtp_quatroc2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 8.26; m_t2 5.12; s_n0 7.57; s_n1 10.72; s_n2 4.70; s_n3 3.76 | 65 % |
-| glimmet_sc7t__dfxtp_quatrohazucha_1 | m_n0-m_n2 2.99; m_n1-m_n3 2.76; s_n0-s_n2 3.68; s_n1-s_n3 2.53 | m_n0 11.13; m_n1 9.86; m_n2 2.46; m_n3 4.00; s_n0 6.67; s_n1 10.18; s_n2 5.29; s_n3 3.49 | 78 % |
-| glimmet_sc7t__dfxtp_satgse_1 | s_n0-s_n2 2.07; s_n1-s_n3 2.76 | m_t1 7.38; m_t2 4.07; s_n0 10.03; s_n1 6.05; s_n2 2.89; s_n3 3.62 | 71 % |
+| glimmet_sc7t__dfxtp_c2mos_1 |  | m_nb 2.53; m_n 3.83; s_nb 3.35; s_n 1.86 | m 34 %; s 44 % |
+| glimmet_sc7t__dfxtp_dicec2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_a 5.41; m_ab 2.61; m_b 8.33; m_bb 1.81; s_n0 7.33; s_n1 4.97; s_n2 5.78; s_n3 4.71 | m 78 %; s 36 % |
+| glimmet_sc7t__dfxtp_dicehazucha_1 | m_n0-m_n2 2.30; m_n1-m_n3 2.07; s_n0-s_n2 2.07; s_n1-s_n3 4.60 | m_n0 3.27; m_n1 5.95; m_n2 3.69; m_n3 7.55; s_n0 6.50; s_n1 2.42; s_n2 4.00; s_n3 2.27 | m 57 %; s 65 % |
+| glimmet_sc7t__dfxtp_pdffse_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 5.27; m_t2 4.06; s_n0 10.16; s_n1 10.52; s_n2 4.43; s_n3 2.90 | m 23 %; s 72 % |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 8.26; m_t2 5.12; s_n0 7.57; s_n1 10.72; s_n2 4.70; s_n3 3.76 | m 38 %; s 65 % |
+| glimmet_sc7t__dfxtp_quatrohazucha_1 | m_n0-m_n2 2.99; m_n1-m_n3 2.76; s_n0-s_n2 3.68; s_n1-s_n3 2.53 | m_n0 11.13; m_n1 9.86; m_n2 2.46; m_n3 4.00; s_n0 6.67; s_n1 10.18; s_n2 5.29; s_n3 3.49 | m 78 %; s 66 % |
+| glimmet_sc7t__dfxtp_satgse_1 | s_n0-s_n2 2.07; s_n1-s_n3 2.76 | m_t1 7.38; m_t2 4.07; s_n0 10.03; s_n1 6.05; s_n2 2.89; s_n3 3.62 | m 45 %; s 71 % |
