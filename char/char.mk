@@ -13,7 +13,10 @@ CHAR_LIBNAME_tt := glimmet_sc7t__tt_025C_1v80
 CHAR_LIBNAME_ss := glimmet_sc7t__ss_100C_1v60
 CHAR_TCASES := $(notdir $(wildcard tests/cases/glimmet_tc__*))
 CHAR_SCRIPTS := char/common.tcl char/char.tcl char/seq.tcl char/mklib.tcl
-CHAR_ENV := OMP_NUM_THREADS=1 PDK_ROOT=$(PDK_ROOT) CHAR_REQUIRE_PEX=$(CHAR_REQUIRE_PEX)
+# one ngspice process per flip-flop fragment (its four decks in turn): make -j runs many cells at
+# once, and more ngspice processes than cores made each several times slower
+CHAR_JOBS ?= 1
+CHAR_ENV := OMP_NUM_THREADS=1 PDK_ROOT=$(PDK_ROOT) CHAR_REQUIRE_PEX=$(CHAR_REQUIRE_PEX) CHAR_JOBS=$(CHAR_JOBS)
 CHAR_CELLSRC = $(wildcard cells/$(1)/$(1).spice cells/$(1)/$(1).v cells/$(1)/$(1).hints) \
                $(wildcard $(BUILD)/cells/$(1)/$(1)_pex.spice $(BUILD)/cells/$(1)/$(1).lef)
 
@@ -35,12 +38,18 @@ endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_LIB_RULE,$(k))))
 
 CHAR_BUILT_LIBS := $(foreach k,$(CHAR_CORNERS),$(BUILD)/char/lib/$(CHAR_LIBNAME_$(k)).lib)
+# longest first: the flip-flops' fragments (both corners) start before the other cells', so that
+# make -j does not end on a few long flip-flop runs alone
+CHAR_FFS := $(foreach c,$(CELLS),$(if $(findstring __dfxtp_,$(c)),$(c)))
+CHAR_FRAGS := $(foreach c,$(CHAR_FFS) $(filter-out $(CHAR_FFS),$(CELLS)),$(foreach k,$(CHAR_CORNERS),$(BUILD)/char/frag/$(k)/$(c).frag))
+.PHONY: char-frags
+char-frags: $(CHAR_FRAGS)
 CHAR_LIBS := $(foreach k,$(CHAR_CORNERS),lib/$(CHAR_LIBNAME_$(k)).lib)
 
 $(BUILD)/char/verilog/glimmet_sc7t.v: $(foreach c,$(CELLS),cells/$(c)/$(c).v) char/mkverilog.sh
 	sh char/mkverilog.sh $@ $(foreach c,$(CELLS),cells/$(c)/$(c).v)
 
-lib: $(CHAR_BUILT_LIBS) $(BUILD)/char/verilog/glimmet_sc7t.v
+lib: char-frags $(CHAR_BUILT_LIBS) $(BUILD)/char/verilog/glimmet_sc7t.v
 	@mkdir -p lib verilog
 	cp $(CHAR_BUILT_LIBS) lib/
 	cp $(BUILD)/char/verilog/glimmet_sc7t.v verilog/glimmet_sc7t.v
@@ -94,7 +103,7 @@ char-check:
 	@rm -rf $(BUILD)/char/done
 	@$(MAKE) --no-print-directory char-check-run
 
-char-check-run: $(CHAR_CHECK_DONE)
+char-check-run: char-frags $(CHAR_CHECK_DONE)
 
 char-clean:
 	rm -rf $(BUILD)/char

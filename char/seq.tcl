@@ -61,19 +61,26 @@ proc seq_run {clk d0 dedges loads tend meas {post ""}} {
 proc seq_done {} { return "destroy all\n" }
 proc loadall {c} { global qpins; set l [dict create]; foreach qp $qpins { dict set l [lindex $qp 0] $c }; return $l }
 
-# run the decks in parallel; results of all merged into one dict (measurements and RES lines)
+# run the decks, at most CHAR_JOBS at a time (default all four: one flip-flop alone on an idle
+# machine; the Makefile sets 1 when make runs many cells in parallel, as more ngspice processes
+# than cores slowed each one down several times); results merged into one dict
 proc seq_ngspice {decks} {
     global work
-    set pids {}
+    set jobs [expr {[info exists ::env(CHAR_JOBS)] && $::env(CHAR_JOBS) > 0 ? $::env(CHAR_JOBS) : 4}]
+    set t0 [clock milliseconds]
+    set pids {}; set running {}
     foreach {name deck} $decks {
         set dir $work/$name
         file mkdir $dir
         file delete -force $dir/rc
         gc::writefile $dir/deck.spice "$deck.endc\n.end\n"
+        while {[llength $running] >= $jobs} {
+            set running [lmap d $running {expr {[file exists $d/rc] && [file size $d/rc] > 0 ? [continue] : $d}}]
+            if {[llength $running] >= $jobs} { after 100 }
+        }
         exec sh -c "cd '$dir' && ngspice -b deck.spice > deck.log 2>&1; echo \$? > rc" <@stdin 2>@stderr >@stdout &
-        lappend pids $dir
+        lappend pids $dir; lappend running $dir
     }
-    set t0 [clock milliseconds]
     set res [dict create]
     foreach dir $pids {
         while {![file exists $dir/rc] || [file size $dir/rc] == 0} { after 100 }
