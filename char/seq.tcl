@@ -96,7 +96,8 @@ proc seq_ngspice {decks} {
 }
 set ncopies 0
 
-# ---------------- CLK->Q tables: fast CLK pulse at 0.5 .. 1 loads Q=0; D 1 at 1.5; capture edges
+# ---------------- CLK->Q tables: fast CLK pulse at 0.3 .. 1.3 loads Q=0 (1 ns: a 0.5 ns pulse was
+# too short for the PDFF-SE, SATG-SE and Quatro-Hazucha flip-flops at ss); D 1 at 1.5; capture edges
 # (slew under test) rise 3, fall 8, rise 13; D 0 at 9. Windows: edge - 1 .. edge + 4.5.
 set dk [seq_deck "char $cell $corner: CLK->Q tables"]
 for {set i 0} {$i < 7} {incr i} {
@@ -117,7 +118,7 @@ for {set i 0} {$i < 7} {incr i} {
             lappend ms "s1_${nm}_$o find v(o_$o) at=7.5n" "s2_${nm}_$o find v(o_$o) at=17.5n"
         }
         lappend ms "q1_$nm integ i(vdd) from=2n to=7.5n" "q2_$nm integ i(vdd) from=12n to=17.5n"
-        append dk [seq_run [list [list 0.5 1 0.01] [list 1 0 0.01] [list 3 1 $cs] [list 8 0 $cs] [list 13 1 $cs]] \
+        append dk [seq_run [list [list 0.3 1 0.01] [list 1.3 0 0.01] [list 3 1 $cs] [list 8 0 $cs] [list 13 1 $cs]] \
             0 [list [list 1.5 1 $DSLEW] [list 9 0 $DSLEW]] $ld 17.6 $ms]
     }
 }

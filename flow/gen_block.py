@@ -209,7 +209,9 @@ def main():
                 leaves.append(y)
         for cell, ins, outs in seq:
             qpin = "Q" if "Q" in outs else outs[0]
-            for chain in range(max(1, per_cell // 8)):
+            # a flip-flop is 10-20 inverters of area: a third as many of each keeps the block near
+            # its target size (chains of 8, at least two per flip-flop)
+            for chain in range(max(2, per_cell // 24)):
                 d = pick_signal()
                 for k in range(8):
                     conns = {}

@@ -77,13 +77,15 @@ each sensitive pair apart and the report gives their separation and extracted ca
 
 ## The library now
 
-Row cells inv_1/2/4, buf_1/2/4, conb_1, tapvpwrvgnd_1, fill_1/2/4/8, decap_4/8 and seven positive-edge
-D flip-flops: `glimmet_sc7t__dfxtp_c2mos_1` and the hardened `_dicec2mos_1`, `_quatroc2mos_1`,
-`_dicehazucha_1`, `_quatrohazucha_1`, `_pdffse_1`, `_satgse_1` (40-51 transistors, 41-54 sites,
-45-59 um2). All are built by the same synthesiser and signed off (Magic and KLayout DRC between taps
-and in an abutment array of every ordered pair in flipped rows; LVS; LEF access; XOR against the kit;
-damaged copies); see `reports/cells.md` for sizes, diffusion breaks against their lower bound, the
-separation of each sensitive storage-node pair and the storage nodes' extracted capacitance.
+Row cells inv_1/2/4, buf_1/2/4, conb_1, tapvpwrvgnd_1, fill_1/2/4/8, decap_4/8 and the C2MOS
+flip-flop `glimmet_sc7t__dfxtp_c2mos_1`, all built by the same synthesiser and signed off (Magic and
+KLayout DRC between taps and in an abutment array of every ordered pair in flipped rows; LVS; LEF
+access; XOR against the kit; damaged copies). The six hardened flip-flops (`_dicec2mos_1`,
+`_quatroc2mos_1`, `_dicehazucha_1`, `_quatrohazucha_1`, `_pdffse_1`, `_satgse_1`) are laid out by the
+same synthesiser and pass that per-cell sign-off, but wait in `staging/` for their Liberty, bench and
+block checks (see staging/README.md). `reports/cells.md` (last made from a build with all 21 cells)
+gives sizes, diffusion breaks against their lower bound, the separation of each sensitive
+storage-node pair and the storage nodes' extracted capacitance.
 
 ## The suite
 
