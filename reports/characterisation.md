@@ -154,3 +154,19 @@ expected to cost about twice the C2MOS one (a larger netlist per run, the same n
   comes up wrong (HI 0.000, LO 1.800); with only 2 fF loads it comes up right. So the cell is bistable and can power up wrong.
 - New (diode-tied, 4 transistors, commit ce118cb) on its pex: **PASS**: unloaded 1.800/0.000 V, under 10 uA HI 1.705 V (94.7 %) LO 0.028 V (tt);
   HI 1.473 V (92.1 %), LO 0.044 V (ss). The ss HI margin to the 90 % limit is 0.033 V.
+
+### Measured speed, session 3 (seven flip-flops, 8-core machine)
+
+| run | result |
+|---|---|
+| `make -j8 lib`, 21 cells, each flip-flop's four decks in parallel (7 x 4 = 28 ngspice processes plus the other cells, load 42-50) | tt flip-flop fragments 3160-3470 s of ngspice each (53-58 min wall); a lone 2-transient table deck took 130-152 s wall in that load |
+| same decks one at a time per fragment (`CHAR_JOBS=1`, 8 ngspice processes, load 8-13) | ss fragments of the hardened flip-flops 973-994 s each (16-17 min wall), C2MOS 12 min |
+| C2MOS fragments, `CHAR_JOBS=1`, with the block flow and a bench running beside them (load about 16) | 2375-2436 s |
+| the suite on 2 cores (`taskset -c 0,1 bash .ci/run`, clean clone of a0ec4d7, 15 cells) | **3883 s (64.7 min), 179 passed, 0 failed**; char-check 42 min of it, block 6.5 min, prefunc 6 min, bench-check 7 min |
+
+More ngspice processes than cores made each one 2.5-3.5x slower (cache and memory contention), so
+a flip-flop fragment now runs its decks one after another (`CHAR_JOBS`, default 1 in `char/char.mk`)
+and make starts the flip-flops' fragments of both corners first. The suite is still over 60 min on
+2 cores with one flip-flop; with seven it would need about 14 x 16 min of flip-flop
+characterisation (about 2 h on 2 cores): the table deck (49 transients of 17.6 ns at a 20 ps
+maximum step, about 40 % of a fragment) and the bisections are what to cut next.
