@@ -762,74 +762,43 @@ def dmg_cut(gds, cell, dry=False):
     polys, regs, find = _components(li1, met1, mcon)
     labelled = {find(i) for i, r in enumerate(regs) if not r.interacting(lab).is_empty()}
     w = int(round(0.2 / ly.dbu))
-    for k, (layer, poly) in enumerate(polys):
-        if layer != "li1" or find(k) in labelled:
-            continue
-        pr = regs[k]
-        cons = list(licon.interacting(pr).each())
-        if len(cons) < 2:
-            continue
-        cs = sorted([q.bbox().center() for q in cons], key=lambda p: (p.x, p.y))
-        for a in cs:
-            for b in cs:
-                if (b.x - a.x, b.y - a.y) <= (0, 0):
-                    continue
-                bb = poly.bbox()
-                if abs(b.x - a.x) >= abs(b.y - a.y):
-                    m = (a.x + b.x) // 2; strip = db.Box(m - w // 2, bb.bottom - 10, m + w // 2, bb.top + 10)
-                else:
-                    m = (a.y + b.y) // 2; strip = db.Box(bb.left - 10, m - w // 2, bb.right + 10, m + w // 2)
-                if not licon.interacting(db.Region(strip)).is_empty() or not mcon.interacting(db.Region(strip)).is_empty():
-                    continue
-                new_li1 = ((li1 - pr) + (pr - db.Region(strip))).merged()
-                p2, r2, f2 = _components(new_li1, met1, mcon)
-                comps = set()
-                for q in cons:
-                    qr = db.Region(q)
-                    comps |= {f2(i) for i, r in enumerate(r2) if p2[i][0] == "li1" and not r.interacting(qr).is_empty()}
-                if len(comps) >= 2:
-                    if dry:
-                        return True
-                    c.shapes(l1).clear()
-                    c.shapes(l1).insert(new_li1)
-                    ly.write(gds)
-                    return f"cut li1 of an inner net with strip {strip.left*ly.dbu:.3f},{strip.bottom*ly.dbu:.3f};" \
-                           f"{strip.right*ly.dbu:.3f},{strip.top*ly.dbu:.3f}: its licons now on {len(comps)} separate nets"
-    # no li1 wire to cut (a cell that joins its inner nets on met1): cut a met1
-    # wire of an inner net between two of its mcons the same way
-    for k, (layer, poly) in enumerate(polys):
-        if layer != "met1" or find(k) in labelled:
-            continue
-        pr = regs[k]
-        cons = list(mcon.interacting(pr).each())
-        if len(cons) < 2:
-            continue
-        cs = sorted([q.bbox().center() for q in cons], key=lambda p: (p.x, p.y))
-        for a in cs:
-            for b in cs:
-                if (b.x - a.x, b.y - a.y) <= (0, 0):
-                    continue
-                bb = poly.bbox()
-                if abs(b.x - a.x) >= abs(b.y - a.y):
-                    m = (a.x + b.x) // 2; strip = db.Box(m - w // 2, bb.bottom - 10, m + w // 2, bb.top + 10)
-                else:
-                    m = (a.y + b.y) // 2; strip = db.Box(bb.left - 10, m - w // 2, bb.right + 10, m + w // 2)
-                if not mcon.interacting(db.Region(strip)).is_empty():
-                    continue
-                new_m1 = ((met1 - pr) + (pr - db.Region(strip))).merged()
-                p2, r2, f2 = _components(li1, new_m1, mcon)
-                comps = set()
-                for q in cons:
-                    qr = db.Region(q)
-                    comps |= {f2(i) for i, r in enumerate(r2) if p2[i][0] == "li1" and not r.interacting(qr).is_empty()}
-                if len(comps) >= 2:
-                    if dry:
-                        return True
-                    c.shapes(l2).clear()
-                    c.shapes(l2).insert(new_m1)
-                    ly.write(gds)
-                    return f"cut met1 of an inner net with strip {strip.left*ly.dbu:.3f},{strip.bottom*ly.dbu:.3f};" \
-                           f"{strip.right*ly.dbu:.3f},{strip.top*ly.dbu:.3f}: its mcons now on {len(comps)} separate nets"
+    # li1 between two licons first; a cell that joins its inner nets on met1 only: met1 between two mcons
+    passes = [("li1", l1, licon, licon + mcon, "licons"), ("met1", l2, mcon, mcon, "mcons")]
+    for wire, lid, contacts, keepout, cname in passes:
+        for k, (layer, poly) in enumerate(polys):
+            if layer != wire or find(k) in labelled:
+                continue
+            pr = regs[k]
+            cons = list(contacts.interacting(pr).each())
+            if len(cons) < 2:
+                continue
+            cs = sorted([q.bbox().center() for q in cons], key=lambda p: (p.x, p.y))
+            for a in cs:
+                for b in cs:
+                    if (b.x - a.x, b.y - a.y) <= (0, 0):
+                        continue
+                    bb = poly.bbox()
+                    if abs(b.x - a.x) >= abs(b.y - a.y):
+                        m = (a.x + b.x) // 2; strip = db.Box(m - w // 2, bb.bottom - 10, m + w // 2, bb.top + 10)
+                    else:
+                        m = (a.y + b.y) // 2; strip = db.Box(bb.left - 10, m - w // 2, bb.right + 10, m + w // 2)
+                    if not keepout.interacting(db.Region(strip)).is_empty():
+                        continue
+                    whole = li1 if wire == "li1" else met1
+                    cut = ((whole - pr) + (pr - db.Region(strip))).merged()
+                    p2, r2, f2 = _components(cut, met1, mcon) if wire == "li1" else _components(li1, cut, mcon)
+                    comps = set()
+                    for q in cons:
+                        qr = db.Region(q)
+                        comps |= {f2(i) for i, r in enumerate(r2) if p2[i][0] == "li1" and not r.interacting(qr).is_empty()}
+                    if len(comps) >= 2:
+                        if dry:
+                            return True
+                        c.shapes(lid).clear()
+                        c.shapes(lid).insert(cut)
+                        ly.write(gds)
+                        return f"cut {wire} of an inner net with strip {strip.left*ly.dbu:.3f},{strip.bottom*ly.dbu:.3f};" \
+                               f"{strip.right*ly.dbu:.3f},{strip.top*ly.dbu:.3f}: its {cname} now on {len(comps)} separate nets"
     if dry:
         return False
     raise RuntimeError("no inner li1 or met1 wire found")
