@@ -1,5 +1,5 @@
 * glimmet_sc7t__dfxtp_satgse_1 -- positive-edge D flip-flop, SATG-SE (sense-amplifier transmission-gate, soft-error tolerant)
-* Hand-written schematic (Glimmet), 41 transistors (one of them the second output pull-up finger).
+* Hand-written schematic (Glimmet), 45 transistors (one of them the second output pull-up finger).
 * Reconstruction of Fig. 9(f) of the PDFF-SE/SATG-SE paper (figure lost; rebuilt from its text): "the master-stage
 *   utilizes a cross-coupled inverter structure similar to the sense-amplifier flip-flop. Differential data is
 *   being written into the flip-flop through two NMOS-pass transistors plus two additional discharge paths ...
@@ -9,10 +9,23 @@
 *   here the TGs are fed through two inverters (m_t1 -> m_b1, m_t2 -> m_b2) so that the slave's old state
 *   cannot charge-share back into the master pair when the TGs open.
 * clock   : CLK -> clkn -> clkb as in sky130_fd_sc_hd__dfxtp_1.
-* input   : d_b = inverter of D.
-* master  : transparent CLK=0 (clkn=1): NMOS pass D -> m_t1, d_b -> m_t2; discharge paths m_t1 -> (gate d_b) -> (gate clkn)
+* input   : three inverters of the data path, all sized as the old data inverter (n 0.535 / p 0.595):
+*           d_b = !D (source of the pass device of m_t2, as before), d_n = !D (gates only: discharge path XMND1 and
+*           the next inverter), d_bb = !d_n (source of the pass device of m_t1). D drives gates only (XMND/XMPD,
+*           XMNDN/XMPDN, XMND2).
+*           Fix (was 41 transistors): the pass device XMNT1 had its source on the D pin itself (m_t1 <- D), so D
+*           was a diffusion input: while CLK was low the cross-coupled pair m_t1/m_t2 pulled the D pin down to
+*           0.26-0.35 V and, with D driven by glimmet_sc7t__inv_1, new data was not written (metastability bench:
+*           Q did not follow D with 32 ns clock periods; the schematic behaved the same: D rising while CLK low
+*           stuck at 0.26 V, tt). A pass source that has to rise is held low by the pair until the other side
+*           flips, so it must feed nothing that the flip needs: with only d_bb = !d_b added (43 transistors), D
+*           falling while CLK low left d_b at 0.33 V (tt), d_bb and the discharge gate of m_t1 never switched and
+*           Q missed every 1->0 (18/24 edges, tt and ss). Hence d_n: the flip of each side needs only nodes that
+*           no pass device loads (D falls: d_n rises -> XMND1 and d_bb falls -> XMNT1; D rises: D -> XMND2 and
+*           d_b falls -> XMNT2). Added XMNDN/XMPDN, XMNDD/XMPDD.
+* master  : transparent CLK=0 (clkn=1): NMOS pass d_bb -> m_t1, d_b -> m_t2; discharge paths m_t1 -> (gate d_n) -> (gate clkn)
 *           -> VGND and m_t2 -> (gate D) -> (gate clkn) -> VGND; an unclocked cross-coupled inverter pair m_t1/m_t2
-*           (sized 0.65, on the critical path, resolves metastability when the pass devices close at the rising edge).
+*           (n 0.535 / p 0.595, on the critical path, resolves metastability when the pass devices close at the rising edge).
 *           m_t1 = D, m_t2 = !D.
 * slave   : transparent CLK=1: m_b1 = !m_t1 -> TG -> s_n0 (=!Q), m_b2 = !m_t2 -> TG -> s_n1 (=Q); Quatro
 *           (Jahinuzzaman et al.) A=s_n0 B=s_n1 C=s_n2 D=s_n3: A: up s_n3 / down s_n1; B: up s_n2 / down s_n0;
@@ -21,7 +34,7 @@
 * output  : Q = inverter of s_n0.
 * Layout-driven choices (7-track template, one gate-contact row; same function as before):
 *   - the discharge paths and the Quatro pull-downs have their clocked NMOS at VGND and the data NMOS next to
-*     the output (m_t1-[d_b]-m_d1-[clkn]-VGND, s_n0-[s_n1]-s_c0-[clkn]-VGND); the NMOS pass devices and the
+*     the output (m_t1-[d_n]-m_d1-[clkn]-VGND, s_n0-[s_n1]-s_c0-[clkn]-VGND); the NMOS pass devices and the
 *     slave transmission gates have no stack to order.
 *   - every device fits one finger (NMOS <= 0.535, PMOS <= 0.595): master and slave n 0.535 / p 0.595, Quatro
 *     0.42, clock inverters n 0.42 / p 0.535, output n 0.535 / p 2 x 0.535.
@@ -44,13 +57,18 @@ XMNC1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPC1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.535 l=0.15
 XMNC2 clkb clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPC2 clkb clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.535 l=0.15
-* data inverter
+* data inverters: d_b = !D (pass source of m_t2), d_n = !D (gates only)
 XMND d_b D VGND VNB sky130_fd_pr__nfet_01v8 w=0.535 l=0.15
 XMPD d_b D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.595 l=0.15
+XMNDN d_n D VGND VNB sky130_fd_pr__nfet_01v8 w=0.535 l=0.15
+XMPDN d_n D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.595 l=0.15
+* d_bb = !d_n drives the pass device of m_t1 (D stays a gate input)
+XMNDD d_bb d_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.535 l=0.15
+XMPDD d_bb d_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.595 l=0.15
 * ==== master ====
-XMNT1 m_t1 clkn D VNB sky130_fd_pr__nfet_01v8 w=0.535 l=0.15
+XMNT1 m_t1 clkn d_bb VNB sky130_fd_pr__nfet_01v8 w=0.535 l=0.15
 XMNT2 m_t2 clkn d_b VNB sky130_fd_pr__nfet_01v8 w=0.535 l=0.15
-XMND1 m_t1 d_b m_d1 VNB sky130_fd_pr__nfet_01v8 w=0.535 l=0.15
+XMND1 m_t1 d_n m_d1 VNB sky130_fd_pr__nfet_01v8 w=0.535 l=0.15
 XMNF1 m_d1 clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.535 l=0.15
 XMND2 m_t2 D m_d2 VNB sky130_fd_pr__nfet_01v8 w=0.535 l=0.15
 XMNF2 m_d2 clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.535 l=0.15

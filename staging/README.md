@@ -6,26 +6,19 @@ here (pre-layout, tt and ss, with a damaged-copy self-test). It moves to `cells/
 once it builds, signs off, and its Liberty, block and bench checks pass; from then on the suite
 runs it everywhere.
 
-## The six hardened flip-flops (2026-12-16)
+## Now
 
-They are laid out now: with `GLIMMET_CELLDIR=staging` (or after a `git mv` to `cells/`) each one
-builds in 1-4 minutes and passed, in a 21-cell build of this date, Magic drc(full) and the KLayout
-deck between taps and in the abutment array of every ordered pair, LVS (unique match), the LEF
-access check, the XOR against the kit and the three flip-flop damage cases (D/CLK swapped, an
-inner net cut, a storage node's gate contact removed). Sizes, breaks, sensitive-pair separation
-and storage-node capacitance: `reports/cells.md`.
+`glimmet_sc7t__dfxtp_satgse_1` (SATG-SE) went back here on 2026-12-16: its master wrote D through an
+NMOS pass device whose source was the D pin itself, so the unclocked cross-coupled pair held the pin at
+0.26 V and a library inv_1 driving D could not write a new 1 (found by the metastability bench on the
+extraction; the schematic behaves the same). The schematic now feeds both pass devices from data
+inverters and D drives gates only (45 transistors, 46 sites): Q follows an inv_1-driven D on 24 of 24
+edges at tt and ss, on the schematic and on its extraction (CLK->Q 0.72 / 0.79 ns tt, 1.16 / 1.30 ns
+ss), and the cell passes the per-cell sign-off (Magic and KLayout DRC 0, LVS unique, LEF access 2-3
+points). It still needs its Liberty, the bench and the block before it moves back. `make prefunc`
+drives D from an ideal source and cannot see this kind of defect.
 
-What keeps them here:
-* Liberty: their characterisation (14 cell-corners) takes 25-40 min per cell-corner on a loaded
-  machine and was not finished; the table stimulus needed a longer loading CLK pulse at ss (fixed
-  in `char/seq.tcl`).
-* Bench: `benches/meta.py --quick` found no capture window for the extracted DICE-C2MOS cell
-  (`captured at x=1 ns: False`). The char tables of the extracted cells give CLK->Q 0.69-1.07 ns
-  at tt (smallest slew and load; the C2MOS flip-flop 0.50 ns) against 0.20-0.34 ns settled
-  clk-to-Q in the pre-layout bench; the bench's 0.5 ns loading pulse and 1.8 ns window were set
-  for the schematics. Not explained yet: to be looked at before they move.
-* Block: with 48 of each flip-flop the routed block grew to 2.5x its area and detailed routing was
-  still iterating after 20 minutes; `flow/gen_block.py` now places 16 of each flip-flop.
+The other six flip-flops moved to `cells/` on the same day.
 
 Try a cell without touching `cells/`:
 `GLIMMET_CELLDIR=staging GLIMMET_CELL=<cell> GLIMMET_DEBUG=1 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc synth/glimmet.tcl`
