@@ -111,7 +111,9 @@ if {$class eq "seq"} {
     for {set k 0} {$k < 32} {incr k} { lappend vectors [list [lcg]] }
     set inputs {D}
 }
-set P 4.0   ;# ns per vector
+# ns per vector; a flip-flop's clock rises 2 ns into it and stays high PH ns (the extracted hardened
+# flip-flops take up to 1.7 ns CLK->Q at ss: a 1 ns pulse in a 4 ns vector did not load them)
+if {$class eq "seq"} { set P 8.0; set PH 4.0 } else { set P 4.0 }
 set FSLEW 0.1
 
 # Verilog reference with iverilog
@@ -120,7 +122,7 @@ proc iverilog_ref {} {
     file mkdir $work
     set tb "`timescale 1ns/1ps\nmodule tb;\n"
     foreach p $inputs { append tb "  reg $p;\n" }
-    if {$::class eq "seq"} { append tb "  reg CLK;\n  initial begin CLK = 0; #2; forever begin CLK = 1; #1; CLK = 0; #3; end end\n" }
+    if {$::class eq "seq"} { append tb "  reg CLK;\n  initial begin CLK = 0; #2; forever begin CLK = 1; #$::PH; CLK = 0; #[expr {$P - $::PH}]; end end\n" }
     foreach o $outputs { append tb "  wire $o;\n" }
     set conn {}; foreach p [concat $inputs $outputs] { lappend conn ".$p\($p\)" }
     if {$::class eq "seq"} { lappend conn ".CLK(CLK)" }
@@ -187,10 +189,10 @@ foreach corner [dict get $opt -corners] {
             append deck "Cf_$o fout_$o 0 [lindex [gc::geom $gc::LOAD_MIN [gc::cmax $info $o] 7] 3]p\n"
         }
         if {$class eq "seq"} {
-            # D changes at k*P (0.1 ns ramp); CLK rises at k*P+2, falls at k*P+3
+            # D changes at k*P (0.1 ns ramp); CLK rises at k*P+2, falls at k*P+2+PH
             set pwl "0 0"
-            for {set k 0} {$k < $nv} {incr k} { set t [expr {$k*$P}]
-                append pwl " [expr {$t+1.95}]n 0 [expr {$t+2.05}]n $VDD [expr {$t+2.95}]n $VDD [expr {$t+3.05}]n 0" }
+            for {set k 0} {$k < $nv} {incr k} { set t [expr {$k*$P}]; set tf [expr {$t + 2 + $PH}]
+                append pwl " [expr {$t+1.95}]n 0 [expr {$t+2.05}]n $VDD [expr {$tf-0.05}]n $VDD [expr {$tf+0.05}]n 0" }
             append deck "Vf_CLK fin_CLK 0 PWL($pwl)\n"
             dict set m CLK fin_CLK
         }

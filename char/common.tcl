@@ -318,7 +318,8 @@ proc gc::deck_head {corner title {netfile ""}} {
     set s "* $title\n"
     append s ".lib $gc::PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice [dict get $c sect]\n"
     if {$netfile ne ""} { append s ".include [file normalize $netfile]\n" }
-    append s ".temp [dict get $c temp]\n.option temp=[dict get $c temp] tnom=25\n"
+    # KLU: half the transient time of the default Sparse 1.3 solver on extracted flip-flops, same results
+    append s ".temp [dict get $c temp]\n.option temp=[dict get $c temp] tnom=25 klu\n"
     return $s
 }
 

@@ -96,9 +96,9 @@ proc seq_ngspice {decks} {
 }
 set ncopies 0
 
-# ---------------- CLK->Q tables: fast CLK pulse at 0.3 .. 1.3 loads Q=0 (1 ns: a 0.5 ns pulse was
-# too short for the PDFF-SE, SATG-SE and Quatro-Hazucha flip-flops at ss); D 1 at 1.5; capture edges
-# (slew under test) rise 3, fall 8, rise 13; D 0 at 9. Windows: edge - 1 .. edge + 4.5.
+# ---------------- CLK->Q tables: fast CLK pulse at 0.3 .. 2.3 loads Q=0 (2 ns: the extracted PDFF-SE,
+# SATG-SE and Quatro-Hazucha flip-flops at ss were not loaded by 1 ns, their CLK->Q is 1.2-1.7 ns);
+# D 1 at 2.5; capture edges (slew under test) rise 4, fall 9, rise 14; D 0 at 10. Windows: edge - 1 .. edge + 4.5.
 set dk [seq_deck "char $cell $corner: CLK->Q tables"]
 for {set i 0} {$i < 7} {incr i} {
     set cs [lindex $slews $i]
@@ -109,17 +109,17 @@ for {set i 0} {$i < 7} {incr i} {
             lassign $qp o inv
             dict set ld $o [lindex [dict get $qloads $o] $j]
             set e1 [expr {$inv ? "fall" : "rise"}]; set e2 [expr {$inv ? "rise" : "fall"}]
-            lappend ms "d1_${nm}_$o trig v(c) val=$half rise=2 targ v(o_$o) val=$half $e1=1 td=2n" \
-                       "d2_${nm}_$o trig v(c) val=$half rise=3 targ v(o_$o) val=$half $e2=1 td=12n"
-            foreach k {1 2} e [list $e1 $e2] td {2n 12n} {
+            lappend ms "d1_${nm}_$o trig v(c) val=$half rise=2 targ v(o_$o) val=$half $e1=1 td=3n" \
+                       "d2_${nm}_$o trig v(c) val=$half rise=3 targ v(o_$o) val=$half $e2=1 td=13n"
+            foreach k {1 2} e [list $e1 $e2] td {3n 13n} {
                 if {$e eq "rise"} { lappend ms "t${k}_${nm}_$o trig v(o_$o) val=$lo rise=1 td=$td targ v(o_$o) val=$hi rise=1 td=$td" } \
                 else { lappend ms "t${k}_${nm}_$o trig v(o_$o) val=$hi fall=1 td=$td targ v(o_$o) val=$lo fall=1 td=$td" }
             }
-            lappend ms "s1_${nm}_$o find v(o_$o) at=7.5n" "s2_${nm}_$o find v(o_$o) at=17.5n"
+            lappend ms "s1_${nm}_$o find v(o_$o) at=8.5n" "s2_${nm}_$o find v(o_$o) at=18.5n"
         }
-        lappend ms "q1_$nm integ i(vdd) from=2n to=7.5n" "q2_$nm integ i(vdd) from=12n to=17.5n"
-        append dk [seq_run [list [list 0.3 1 0.01] [list 1.3 0 0.01] [list 3 1 $cs] [list 8 0 $cs] [list 13 1 $cs]] \
-            0 [list [list 1.5 1 $DSLEW] [list 9 0 $DSLEW]] $ld 17.6 $ms]
+        lappend ms "q1_$nm integ i(vdd) from=3n to=8.5n" "q2_$nm integ i(vdd) from=13n to=18.5n"
+        append dk [seq_run [list [list 0.3 1 0.01] [list 2.3 0 0.01] [list 4 1 $cs] [list 9 0 $cs] [list 14 1 $cs]] \
+            0 [list [list 2.5 1 $DSLEW] [list 10 0 $DSLEW]] $ld 18.6 $ms]
     }
 }
 set decks [list tables $dk]
@@ -165,6 +165,12 @@ proc bisect {k l h setx at pass {span ""}} {
     incr ::ncopies $n
     return "${s}echo RES $k \$&lo \$&hi\n"
 }
+# A pulse width cannot be shorter than its own ramps (setx clamps x to them): the floor is tried
+# first, and only a floor that fails is bisected (at 0.5 and 1.5 ns slews the floor passes).
+proc bisect_floor {k l h setx at pass} {
+    incr ::ncopies
+    return "let x = $l\n$setx  meas tran vb find v(o_$::Q0) at=$at\nif $pass\n  [seq_done]  echo RES $k $l $l\nelse\n  [seq_done][bisect $k $l $h $setx $at $pass]end\n"
+}
 # the stimulus of one bisection step as control code: PWL points may be vectors (let names)
 proc vpwl {src pts} { return "  alter @$src\[pwl\] = \[ [join $pts] \]\n" }
 proc vedge {pts cur t v sl} {
@@ -198,7 +204,7 @@ for {set a 0} {$a < 3} {incr a} {
             set at 8.5
         }
         append code [vpwl vc $p] [vpwl vd $dp] "  alter cl_$Q0 = [lindex [dict get $qloads $Q0] 3]e-12\n  tran 2p [expr {$at + 0.2}]n 0 50p\n"
-        append dk [bisect ${kind}_$a {*}[dict get $BIS_WIDE $kind] $code ${at}n "vb [expr {$Q0inv ? "<" : ">"}] $half"]
+        append dk [bisect_floor ${kind}_$a {*}[dict get $BIS_WIDE $kind] $code ${at}n "vb [expr {$Q0inv ? "<" : ">"}] $half"]
     }
 }
 lappend decks pins $dk
