@@ -7,7 +7,9 @@
 # Laid-out flip-flops use $(BUILD)/cells/<cell>/<cell>_pex.spice (make signoff-cell); the others their schematic
 # (marked pre-layout everywhere). SEU uses the same view (strikes at the labelled nets of the extraction, which keep
 # the schematic names); the reference C2MOS Qcrit is measured on both views and the hardened cells are struck at
-# 3x the larger. Hardened strikes: the nodes of each DICE/Quatro cell (the nets of the .hints `separate` lines).
+# 3x the one of the same kind of view. Bench timing (loading pulse, clock edge, window, bracket, strike times) is
+# derived per cell from its measured clk-to-Q (meta.py, seu.py calibrate).
+# Hardened strikes: the nodes of each DICE/Quatro cell (the nets of the .hints `separate` lines).
 PDK_ROOT ?= /opt/pdk
 BUILD ?= build
 BENCH_DIR := $(BUILD)/bench

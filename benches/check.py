@@ -2,7 +2,9 @@
 """Verdicts of the reduced bench run (make bench-check): one build/results/bench_*.txt per check.
 
 bench_tau__<ff>      tau fit on both data edges, R^2 > R2_MIN, >= 4 points, tau > 0
-bench_selftest__tau_fit  the same fit check run on damaged sweeps (noise, no exponential) must reject them
+bench_selftest__tau_fit  the same fit check run on damaged copies of a sweep it accepted must reject them: noise
+                     (+-60..180 ps), flat (no metastable growth), bent (monotone power law over the same clk-to-Q range,
+                     not log-linear: the R^2 / span bounds must catch it)
 bench_qcrit__<ref>[__schematic]  critical charge of the plain C2MOS flip-flop found on every storage node (its
                      extracted view where laid out, and its schematic)
 bench_seu__<ff>      every node of every DICE/Quatro cell of the flip-flop, both stored values, both polarities, with
@@ -59,7 +61,7 @@ def main():
     ap.add_argument("--qref", nargs="*", default=[], help="reference Qcrit JSON names (qcrit_/qcritsch_<ref>_tt.json)")
     a = ap.parse_args()
     os.makedirs(a.results, exist_ok=True)
-    sample = None
+    sample, sample_name = None, None
     for c in a.ffs:
         r = load(os.path.join(a.dir, f"meta_{c}_tt.json"))
         if r is None:
@@ -74,7 +76,7 @@ def main():
             oks.append(ok)
             msgs.append(f"{e}: {m}")
             if sample is None and ok:
-                sample = r[e]["points"]
+                sample, sample_name = r[e]["points"], f"{c} {e}"
         tag = " [pre-layout]" if r["view"].startswith("pre-layout") else " [%s]" % r["view"]
         write(a.results, f"bench_tau__{c}", all(oks), "; ".join(msgs) + tag + " tt")
     # self-test of the fit check on damaged sweeps
@@ -86,11 +88,15 @@ def main():
             if p["clkq"] is not None:
                 p["clkq"] += (60e-12 if i % 2 else -60e-12) * (1 + i % 3)
         flat = [dict(p, clkq=(400e-12 if p["clkq"] is not None else None)) for p in sample]
-        r1, _ = judge_fit(fit_tau(noisy))
-        r2, _ = judge_fit(fit_tau(flat))
-        write(a.results, "bench_selftest__tau_fit", not r1 and not r2,
-              "damaged sweeps rejected" if not r1 and not r2 else
-              f"fit check accepted a damaged sweep (noisy accepted={r1}, flat accepted={r2})")
+        good = [p for p in sample if p["clkq"] is not None]
+        c0, c1 = min(p["clkq"] for p in good), max(p["clkq"] for p in good)
+        o0 = min(p["off"] for p in good)
+        bent = [dict(p, clkq=(c0 + (c1 - c0) * (o0 / p["off"]) ** 0.5 if p["clkq"] is not None else None)) for p in sample]
+        verdicts = {k: judge_fit(fit_tau(v)) for k, v in (("noisy", noisy), ("flat", flat), ("bent", bent))}
+        bad = [k for k, (ok, _) in verdicts.items() if ok]
+        write(a.results, "bench_selftest__tau_fit", not bad,
+              ("damaged sweeps rejected (" if not bad else "fit check accepted a damaged sweep: %s (" % " ".join(bad))
+              + "; ".join(f"{k}: {m}" for k, (ok, m) in verdicts.items()) + f") [sample: {sample_name}]")
     refs = []
     for fn in a.qref:
         q = load(os.path.join(a.dir, fn))

@@ -97,7 +97,10 @@ def meta_md(a):
          "**tau**: the data edge is bisected against the clock edge to the metastable point (to < 2e-18 s), then "
          "clk-to-Q (CLK pin 50 % -> Q pin 50 %) is simulated at log-spaced offsets dt (1e-16 .. 5e-10 s) on the capture side "
          "and clk-to-Q = T0 - tau ln(dt) is fitted where the excess delay over the settled clk-to-Q is at least one tau "
-         "and the curve is strictly decreasing (simulator noise floor excluded). Worst of the 0->1 and 1->0 data edges.",
+         "and the curve is strictly decreasing (simulator noise floor excluded). Worst of the 0->1 and 1->0 data edges. "
+         "Bench timing from each cell: a calibration run measures its settled clk-to-Q u; the loading pulse (1.5 u), the "
+         "bisection bracket (data 0.75 u before .. 0.5 u after the clock edge) and the window after the clock edge (5 u, "
+         "grown 1.6x until the window-limited bisection bias dt* is below 2 % of the smallest fitted offset) scale with u.",
          "**Delay**: D-Q (D pin 50 % -> Q pin 50 %), minimum over the data arrival time, worst edge. "
          f"**Power**: {meta.NCYC_P} cycles at {1e-6 / meta.PERIOD_P:g} MHz, 10 % activity (1 rise + 1 fall) and 50 % (5 + 5). "
          "PDP = delay x power, MDP = tau x delay, MPDP = tau x PDP (Table I of the reference paper).",
@@ -180,7 +183,9 @@ def seu_md(a):
          "both upsetting polarities; the hardened check also fires the non-upsetting polarity (towards the level the "
          "node holds). Master nodes (m_*) are struck while CLK = 1 (master holds), slave nodes (s_*) while CLK = 0 "
          "(slave holds). Flip = any storage node of the struck latch or Q has another logic value "
-         f"{seu.SETTLE * 1e12:g} ps after the strike.",
+         f"SETTLE = max({seu.SETTLE_MIN * 1e12:g} ps, u) after the strike. Timing from each cell: u = the time its "
+         "latest storage node or Q settles after a capturing clock edge (calibration run); the master strike comes "
+         "1.5 u + 0.1 ns after the clock rises, the slave strike 0.5 u + 0.1 ns after it falls.",
          "",
          "**Charge**: each DICE/Quatro node must survive 3x the critical charge of the plain C2MOS flip-flop's most "
          "sensitive storage node, measured with the same pulse in the same kind of view (schematic against schematic, "
@@ -189,10 +194,9 @@ def seu_md(a):
          "**Negative control**: per DICE/Quatro cell, a copy with one interlock link broken: the pull-up PMOS of the "
          "cell's fourth node (n3; the Quatro's D) gets its gate (a neighbour node) tied to its own drain node. The broken "
          "copy must hold its value without a strike, and the same charge must flip it.", "",
-         "**Views**: the reference C2MOS is laid out, so it is measured on its extracted R+C netlist (strikes at the "
-         "labelled nets, which keep the schematic names) and on its schematic. The six hardened flip-flops are not laid "
-         "out yet (staging/): every hardened number below is pre-layout and is compared with the reference's "
-         "schematic Qcrit.", "",
+         "**Views**: the reference C2MOS is measured on its extracted R+C netlist (strikes at the labelled nets, which "
+         "keep the schematic names) and on its schematic. Each hardened flip-flop is struck in its own view (the "
+         "`view` column: extracted R+C once laid out) and compared with the reference Qcrit of the same kind of view.", "",
          "## Nodes struck (DICE/Quatro) and nodes only reported", "", "| flip-flop | coverage |", "|---|---|"]
     for c in a.hard:
         L.append(f"| {c} | {COVERAGE.get(c, 'nodes of the .hints separate lines')} |")

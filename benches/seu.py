@@ -9,7 +9,11 @@ Which nodes (from the cell's .hints):
   storage  : every storage node of every latch (m_* master, s_* slave);
   hardened : the nodes named in `separate` lines = the four nodes of each DICE / Quatro cell.
 Clock phase: master nodes (m_*) are struck while CLK = 1 (master holding), slave nodes (s_*) while CLK = 0
-(slave holding). Each node is struck for both stored values (D = 0, D = 1), which gives it both upsetting
+(slave holding). Timing from the cell (Seu.calibrate): u = the time the latest storage node or Q needs to settle
+after a capturing clock edge (measured with D changing, so that the slave must flip); the master strike comes
+1.5 u + 0.1 ns after the clock rises, the clock falls SETTLE + 0.1 ns after it, the slave strike 0.5 u + 0.1 ns
+after the fall; SETTLE = max(0.7 ns, u). A master strike's run ends SETTLE after it.
+Each node is struck for both stored values (D = 0, D = 1), which gives it both upsetting
 polarities (down while it holds 1, up while it holds 0); --check also fires the other polarity (towards the
 level it already holds), which cannot upset a node in principle and is run to show it does not.
 A strike 'flips' the cell when, SETTLE after the strike, any storage node of the struck latch or Q has another
@@ -40,10 +44,8 @@ import common  # noqa: E402
 from ngshared import NgSpice  # noqa: E402
 
 TRISE, TFALL = 5e-12, 50e-12
-T_RISE_CLK, T_FALL_CLK = 0.3e-9, 1.8e-9
-TS = {"m": 1.0e-9, "s": 2.3e-9}          # strike times: master while CLK=1, slave while CLK=0
-SETTLE = 0.7e-9
-T_STOP = 3.1e-9
+T_RISE_CLK = 0.3e-9                      # clock rises (captures D); the rest of the timing scales with the cell
+SETTLE_MIN = 0.7e-9
 QMAX = 400.0                             # fC, upper end of every bisection
 
 
@@ -91,11 +93,12 @@ class Seu:
         conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "CLK": "clk", "D": "d", "Q": "q",
                 "RESET_B": "vdd", "SET_B": "vdd"}
         s = [f"* SEU bench {cell}{tag} ({corner})", common.header(corner), f".include {netlist}",
-             f"Vdd vdd 0 {vdd}", "VD d 0 0",
-             f"VC clk 0 pwl(0 0 {T_RISE_CLK} 0 {T_RISE_CLK + 50e-12} {vdd} {T_FALL_CLK} {vdd} {T_FALL_CLK + 50e-12} 0)",
+             f"Vdd vdd 0 {vdd}", "VD d 0 pwl(0 0 1 0)",
+             f"VC clk 0 pwl(0 0 {T_RISE_CLK} 0 {T_RISE_CLK + 50e-12} {vdd})",   # set by calibrate()
+             "VTS_m ts_m 0 1", "VTS_s ts_s 0 1",                                  # strike times (s), set by calibrate()
              f"XFF {' '.join(conn[p] for p in ports)} {cell}", "CQ q 0 2f"]
         for n in nodes:
-            ts = TS[latch_of(n)]
+            ts = "v(ts_%s)" % latch_of(n)
             s.append(f"VQ_{n} qs_{n} 0 0")
             s.append(f"B_{n} XFF.{n} 0 I = v(qs_{n}) * 1e-15 / ({TFALL} - {TRISE}) * "
                      f"(time > {ts} ? (exp(-(time - {ts}) / {TFALL}) - exp(-(time - {ts}) / {TRISE})) : 0)")
@@ -107,16 +110,77 @@ class Seu:
         self.cur = {n: 0.0 for n in nodes}
         self.dval = None
         self.ref = {}
+        self.ts = None
 
     def _set(self, d, charges):
         if d != self.dval:
-            self.ng.cmd(f"alter vd dc = {self.vdd if d else 0}")
+            v = self.vdd if d else 0
+            self.ng.cmd(f"alter @vd[pwl] = [ 0 {v} 1 {v} ]")
             self.dval = d
         for n in self.nodes:
             q = charges.get(n, 0.0)
             if q != self.cur[n]:
                 self.ng.cmd(f"alter vq_{n} dc = {q}")
                 self.cur[n] = q
+
+    def calibrate(self):
+        """u: per stored value d, D is !d until the clock pulse at T_RISE_CLK has loaded it, then d; the clock rises
+        again 2P after T_RISE_CLK and captures d. u = the last time any storage node or Q crosses VDD/2 after that
+        edge (or after the following fall), over both d. P doubles until everything settles in 0.7 P."""
+        vdd, h = self.vdd, self.vdd / 2
+        P = 1.5e-9
+        while True:
+            u, ok = 0.0, True
+            for d in (0, 1):
+                v1, v0 = (vdd if d else 0), (0 if d else vdd)
+                tr, te = T_RISE_CLK, T_RISE_CLK + 2 * P
+                self.ng.cmd(f"alter @vd[pwl] = [ 0 {v0} {tr + 1.5 * P:.6e} {v0} {tr + 1.5 * P + 50e-12:.6e} {v1} ]")
+                self.ng.cmd(f"alter @vc[pwl] = [ 0 0 {tr:.6e} 0 {tr + 50e-12:.6e} {vdd} {tr + P:.6e} {vdd} "
+                            f"{tr + P + 50e-12:.6e} 0 {te:.6e} 0 {te + 50e-12:.6e} {vdd} {te + P:.6e} {vdd} "
+                            f"{te + P + 50e-12:.6e} 0 ]")
+                self.ng.tran(1e-12, te + 2 * P, "0 2p")
+                self.runs += 1
+                tt = self.ng.vec("time")
+                for edge in (te, te + P):
+                    i0 = np.searchsorted(tt, edge)
+                    i1 = np.searchsorted(tt, edge + P) - 1
+                    for n in self.nodes + ["q"]:
+                        v = self.ng.vec("v(xff.%s)" % n if n != "q" else "v(q)")[i0:i1 + 1] - h
+                        idx = np.nonzero(np.sign(v[1:]) * np.sign(v[:-1]) < 0)[0]
+                        if len(idx):
+                            u = max(u, tt[i0 + idx[-1] + 1] - edge)
+                q = self.ng.vec("v(q)")
+                if (q[np.searchsorted(tt, te + P) - 1] > h) != bool(d):
+                    ok = False
+            if ok and u < 0.7 * P or P >= 16e-9:
+                break
+            P *= 2
+        if not (ok and u < 0.7 * P):
+            raise RuntimeError(f"{self.cell}: calibration: storage nodes/Q do not settle within {0.7 * P * 1e9:g} ns")
+        self.u = u
+        self.settle = max(SETTLE_MIN, u)
+        ts_m = T_RISE_CLK + 1.5 * u + 0.1e-9
+        t_fall = ts_m + self.settle + 0.1e-9
+        ts_s = t_fall + 0.5 * u + 0.1e-9
+        self.ts = {"m": ts_m, "s": ts_s}
+        self.t_stop = {"m": ts_m + self.settle + 0.02e-9, "s": ts_s + self.settle + 0.02e-9}
+        self.timing = {"u": u, "settle": self.settle, "t_rise": T_RISE_CLK, "t_fall": t_fall, "ts_m": ts_m, "ts_s": ts_s,
+                       "t_stop": self.t_stop["s"], "calib_period": 2 * P}
+        self.apply_timing()
+        return self.timing
+
+    def use_timing(self, other):
+        """the timing of another bench of the same cell (the negative control runs with the intact cell's timing)"""
+        self.u, self.settle, self.ts, self.t_stop, self.timing = other.u, other.settle, other.ts, other.t_stop, other.timing
+        self.apply_timing()
+
+    def apply_timing(self):
+        vdd, t_fall, ts_m, ts_s = self.vdd, self.timing["t_fall"], self.ts["m"], self.ts["s"]
+        self.ng.cmd(f"alter @vc[pwl] = [ 0 0 {T_RISE_CLK:.6e} 0 {T_RISE_CLK + 50e-12:.6e} {vdd} {t_fall:.6e} {vdd} "
+                    f"{t_fall + 50e-12:.6e} 0 ]")
+        self.ng.cmd(f"alter vts_m dc = {ts_m:.6e}")
+        self.ng.cmd(f"alter vts_s dc = {ts_s:.6e}")
+        self.dval = None
 
     def _states(self, t):
         tt = self.ng.vec("time")
@@ -126,13 +190,16 @@ class Seu:
             out[n] = float(np.interp(t, tt, v))
         return out
 
-    def sim(self, d, charges):
+    def sim(self, d, charges, t_stop=None):
         self._set(d, charges)
-        self.ng.tran(1e-12, T_STOP, "0 2p")
+        self.ng.tran(1e-12, t_stop or self.t_stop["s"], "0 2p")
         self.runs += 1
 
     def reference(self):
         """unstruck runs: levels before each strike time, and the cell must hold D."""
+        if self.ts is None:
+            self.calibrate()
+        TS, SETTLE = self.ts, self.settle
         for d in (0, 1):
             self.sim(d, {})
             st = {k: self._states(TS[k] - 20e-12) for k in TS}
@@ -157,8 +224,8 @@ class Seu:
         lat = latch_of(node)
         before = self.ref[d][0][lat]
         pol = pol or self.upset_polarity(node, d)
-        self.sim(d, {node: (1.0 if pol == "down" else -1.0) * q})
-        after = self._states(TS[lat] + SETTLE)
+        self.sim(d, {node: (1.0 if pol == "down" else -1.0) * q}, self.t_stop[lat])
+        after = self._states(self.ts[lat] + self.settle)
         h = self.vdd / 2
         watch = [n for n in self.nodes if latch_of(n) == lat] + ["q"]
         return any((after[n] > h) != (before[n] > h) for n in watch)
@@ -224,6 +291,7 @@ def main():
            "pulse": {"tau_rise": TRISE, "tau_fall": TFALL}, "nodes": nodes, "hardened": hard}
     b = Seu(a.cell, net, nodes, a.corner, work, tag=tag)
     b.reference()
+    res["timing"] = b.timing
     if a.qcrit or a.sweep:
         res["qcrit"] = []
         cap = QMAX
@@ -265,11 +333,13 @@ def main():
             dmg = os.path.join(work, f"{a.cell}__neg_{lat}_{a.corner}{tag}.spice")
             ent = {"latch": lat, "damage": damage(net, a.cell, dmg, hl), "flips": [], "note": ""}
             nb = Seu(a.cell, dmg, nodes, a.corner, work, tag=f"__neg_{lat}{tag}")
+            nb.use_timing(b)
             try:
                 nb.reference()
                 for n in hl:
                     for d in (0, 1):
-                        if nb.flips(n, d, qt):
+                        if (a.sweep or not ent["flips"]) and nb.flips(n, d, qt):
+                            # the reduced check stops at the first flip (one flip is the verdict); --sweep tries all
                             ent["flips"].append({"node": n, "d": d, "polarity": nb.upset_polarity(n, d)})
                 ent["pass"] = bool(ent["flips"])
             except RuntimeError as e:
