@@ -4,7 +4,8 @@
 usage: pin_access.py --lef L.lef [..] --work DIR --result RESULT.txt [--jobs N] [--min 2]
 env:   TECH_LEF PLACE_SITE TRACKS_TCL (as for flow/pin_access.tcl)
 One openroad process per (cell, pin) (0.2-6 s each), N in parallel. Valid APs = valid planar +
-valid via APs from the pin-access summary. RESULT gets PASS/FAIL; DIR/pin_access.txt the table.
+valid via APs from the pin-access summary; a pin also needs one or more via APs. RESULT gets PASS/FAIL;
+DIR/pin_access.txt the table.
 """
 import argparse
 import os
@@ -73,6 +74,11 @@ def main():
         if valid < a.min:
             note = " <-- fewer than %d" % a.min
             bad.append("%s/%s=%d" % (cell, pin, valid))
+        # a pin reached only in met1 must be left through the cell's own met1: in a block of hardened
+        # flip-flops the router then cut through their wiring (DRT shorts and spacing at such pins)
+        elif v["stdCellValidViaAp"] < 1:
+            note = " <-- no via access point"
+            bad.append("%s/%s=no via" % (cell, pin))
         if errs or rc:
             note += " <-- rc=%d %s" % (rc, errs[0] if errs else "")
             bad.append("%s/%s:%s" % (cell, pin, errs[0] if errs else "rc %d" % rc))
@@ -88,7 +94,7 @@ def main():
         verdict = "FAIL %d of %d pins: %s" % (len(bad), len(jobs), " ".join(bad[:12]))
     else:
         mn = min(r[2]["stdCellValidViaAp"] + r[2]["stdCellValidPlanarAp"] for r in res)
-        verdict = "PASS %d pins of %d cells, every pin >= %d valid access points (min %d)" % (
+        verdict = "PASS %d pins of %d cells, every pin >= %d valid access points, one or more of them a via (min %d)" % (
             len(jobs), len({j[0] for j in jobs}), a.min, mn)
     os.makedirs(os.path.dirname(a.result) or ".", exist_ok=True)
     with open(a.result, "w") as f:

@@ -15,7 +15,11 @@ read_lef $work/tech_glimmet.tlef
 foreach l [env SC_LEF] { read_lef $l }
 read_verilog $work/pa.v
 link_design pa
-initialize_floorplan -die_area {0 0 30 23.8} -core_area {4.6 4.76 25.3 19.04} -site [env PLACE_SITE unit7t]
+# the core holds the cell with 10 sites or more either side (the widest flip-flops are 25 um)
+set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
+set cw [expr {[[[ord::get_db] findMaster $cell] getWidth] / double($dbu)}]
+set cx1 [expr {max(25.3, 9.66 + $cw + 4.6)}]
+initialize_floorplan -die_area [list 0 0 [expr {$cx1 + 4.7}] 23.8] -core_area [list 4.6 4.76 $cx1 19.04] -site [env PLACE_SITE unit7t]
 source [env TRACKS_TCL]
 place_pins -hor_layers met3 -ver_layers met2
 place_inst -name u0 -location {9.66 9.52} -status PLACED

@@ -4,6 +4,10 @@
 # pin geometry too, and a router that lands an mcon there cannot see the cell's own mcons
 # (found: a block mcon abutting a cell mcon on Q of the C2MOS flip-flop, ct.1 / Magic's
 # "can't abut between subcells"). Those li1 shapes become obstructions.
+# A signal pin's met1 is its pin bar (the labelled segment with two via1 landings, read from the
+# cell's .mag beside its LEF) and the met1 of its net within one m1.2 space of the bar; the rest of
+# the net's met1 becomes an obstruction too (found: in a block of hardened flip-flops the router
+# landed vias on inner wires of a D or CLK net under the cell's met2, 195 DRT violations).
 proc signal_li1_to_obs {macro} {
     set out {}; set obs {}
     set use ""; set inport 0; set layer ""
@@ -30,6 +34,73 @@ proc signal_li1_to_obs {macro} {
     return [join $out "\n"]
 }
 
+proc bar_rects {mag} {
+    set bars [dict create]
+    set fh [open $mag]; set lines [split [read $fh] "\n"]; close $fh
+    set scale 0.005
+    foreach l $lines { if {[regexp {^magscale (\d+) (\d+)} $l -> a b]} { set scale [expr {0.01 * $a / $b}] } }
+    for {set k 0} {$k < [llength $lines] - 1} {incr k} {
+        set w [regexp -all -inline {\S+} [lindex $lines $k]]
+        if {[lindex $w 0] eq "rlabel" && [lindex $w 1] eq "metal1" && [regexp {signal} [lindex $lines $k+1]]} {
+            dict set bars [lindex $w 7] [lmap v [lrange $w 2 5] {expr {$v * $scale}}]
+        }
+    }
+    return $bars
+}
+# rect a minus box b: up to four pieces
+proc rect_minus {a b} {
+    lassign $a ax0 ay0 ax1 ay1; lassign $b bx0 by0 bx1 by1
+    if {$bx0 >= $ax1 || $bx1 <= $ax0 || $by0 >= $ay1 || $by1 <= $ay0} { return [list $a] }
+    set out {}
+    if {$ay0 < $by0} { lappend out [list $ax0 $ay0 $ax1 $by0] }
+    if {$ay1 > $by1} { lappend out [list $ax0 $by1 $ax1 $ay1] }
+    set y0 [expr {max($ay0, $by0)}]; set y1 [expr {min($ay1, $by1)}]
+    if {$ax0 < $bx0} { lappend out [list $ax0 $y0 $bx0 $y1] }
+    if {$ax1 > $bx1} { lappend out [list $bx1 $y0 $ax1 $y1] }
+    return $out
+}
+proc rect_and {a b} {
+    lassign $a ax0 ay0 ax1 ay1; lassign $b bx0 by0 bx1 by1
+    set r [list [expr {max($ax0,$bx0)}] [expr {max($ay0,$by0)}] [expr {min($ax1,$bx1)}] [expr {min($ay1,$by1)}]]
+    lassign $r x0 y0 x1 y1
+    return [expr {$x0 < $x1 && $y0 < $y1 ? [list $r] : {}}]
+}
+proc fmt {r} { return "        RECT [join [lmap v $r {format %.3f $v}] { }] ;" }
+proc signal_bars {macro bars} {
+    set out {}; set obs {}
+    set pin ""; set use ""; set inport 0; set layer ""
+    foreach l [split $macro "\n"] {
+        set w [regexp -all -inline {\S+} $l]
+        switch -- [lindex $w 0] {
+            PIN { set pin [lindex $w 1]; set use ""; set inport 0 }
+            USE { set use [lindex $w 1] }
+            PORT { set inport 1 }
+            LAYER { set layer [lindex $w 1] }
+            END { if {[lindex $w 1] eq ""} { set inport 0 } }
+            RECT {
+                if {$inport && $use eq "SIGNAL" && $layer eq "met1" && [dict exists $bars $pin]} {
+                    lassign [dict get $bars $pin] x0 y0 x1 y1
+                    set near [list [expr {$x0 - 0.14}] [expr {$y0 - 0.14}] [expr {$x1 + 0.14}] [expr {$y1 + 0.14}]]
+                    set r [lrange $w 1 4]
+                    foreach p [rect_and $r $near] { lappend out [fmt $p] }
+                    foreach p [rect_minus $r $near] { lappend obs [fmt $p] }
+                    continue
+                }
+            }
+        }
+        lappend out $l
+    }
+    if {![llength $obs]} { return [join $out "\n"] }
+    set i [lsearch -exact $out "  OBS"]
+    if {$i < 0} {
+        set i [expr {[llength $out] - 1}]
+        set out [linsert $out $i "  OBS" "      LAYER met1 ;" {*}$obs "  END"]
+    } else {
+        set out [linsert $out [expr {$i + 1}] "      LAYER met1 ;" {*}$obs]
+    }
+    return [join $out "\n"]
+}
+
 set out [lindex $argv 0]
 set body ""
 foreach f [lsort [lrange $argv 1 end]] {
@@ -37,7 +108,9 @@ foreach f [lsort [lrange $argv 1 end]] {
     set a [string first "MACRO " $t]
     set b [string last "END LIBRARY" $t]
     if {$a < 0 || $b < 0} { puts stderr "ERROR $f: no MACRO ... END LIBRARY"; exit 1 }
-    append body [signal_li1_to_obs [string trimright [string range $t $a [expr {$b - 1}]]]] "\n"
+    set mag [file rootname $f].mag
+    if {![file exists $mag]} { puts stderr "ERROR $f: no $mag beside it (pin bars)"; exit 1 }
+    append body [signal_bars [signal_li1_to_obs [string trimright [string range $t $a [expr {$b - 1}]]]] [bar_rects $mag]] "\n"
 }
 set fh [open $out w]
 puts -nonewline $fh "VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR \"/\" ;\n  BUSBITCHARS \"\[\]\" ;\n$body"
