@@ -77,15 +77,19 @@ each sensitive pair apart and the report gives their separation and extracted ca
 
 ## The library now
 
-Row cells inv_1/2/4, buf_1/2/4, conb_1, tapvpwrvgnd_1, fill_1/2/4/8, decap_4/8 and the C2MOS
-flip-flop `glimmet_sc7t__dfxtp_c2mos_1`, all built by the same synthesiser and signed off (Magic and
-KLayout DRC between taps and in an abutment array of every ordered pair in flipped rows; LVS; LEF
-access; XOR against the kit; damaged copies). The six hardened flip-flops (`_dicec2mos_1`,
-`_quatroc2mos_1`, `_dicehazucha_1`, `_quatrohazucha_1`, `_pdffse_1`, `_satgse_1`) are laid out by the
-same synthesiser and pass that per-cell sign-off, but wait in `staging/` for their Liberty, bench and
-block checks (see staging/README.md). `reports/cells.md` (last made from a build with all 21 cells)
-gives sizes, diffusion breaks against their lower bound, the separation of each sensitive
-storage-node pair and the storage nodes' extracted capacitance.
+Row cells inv_1/2/4, buf_1/2/4, conb_1, tapvpwrvgnd_1, fill_1/2/4/8, decap_4/8 and three positive-edge
+D flip-flops: C2MOS (`glimmet_sc7t__dfxtp_c2mos_1`) and the hardened `_dicec2mos_1` and `_pdffse_1`, all
+built by the same synthesiser and signed off (Magic and KLayout DRC between taps and in an abutment array
+of every ordered pair in flipped rows; LVS; LEF access; XOR against the kit; damaged copies),
+characterised from their extractions, in the routed block and in the benches. Four more hardened
+flip-flops (`_quatroc2mos_1`, `_dicehazucha_1`, `_quatrohazucha_1`, `_satgse_1`) are laid out but wait in
+`staging/` (a pin without a via access point; SATG-SE's D input, fixed): see staging/README.md.
+`reports/cells.md` gives sizes, diffusion breaks against their lower bound, the separation of each
+sensitive storage-node pair and the storage nodes' extracted capacitance.
+
+In the library LEF a signal pin is its pin bar (the labelled met1 segment with its two via1 landings)
+and the met1 of its net within 0.14 um of it; the rest of the net's met1 and li1 is an obstruction, so
+that a block router lands on the bar and not on an inner wire under the cell's met2.
 
 ## The suite
 
@@ -93,5 +97,5 @@ storage-node pair and the storage nodes' extracted capacitance.
 cell build, committed LEF equal to the rebuilt one, bad-input cases (`tests/cases/synth_errors`),
 per-cell sign-off and damaged copies (`signoff/`), Liberty regeneration and checks (`char/`),
 the routed block (`flow/`), and the benches' reduced check (`benches/`). `make prefunc` (not in the
-suite) simulates the flip-flop schematics waiting in `staging/`. A stage that fails without writing a result counts as a failure.
+suite) simulates the flip-flop schematics waiting in `staging/` (D from an ideal source). A stage that fails without writing a result counts as a failure.
 `tests/summarize.sh` prints the closing `N passed, N failed`.

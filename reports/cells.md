@@ -15,11 +15,7 @@ LVS: netgen against the hand-written schematic. Kit area: the sky130_fd_sc_hd ce
 | glimmet_sc7t__decap_8 | 8 | 8.758 | 10 | 0 / 0 | PASS | PASS | PASS | decap_8 10.01 (88 %) |
 | glimmet_sc7t__dfxtp_c2mos_1 | 24 | 26.275 | 27 | 4 / 3 | PASS | PASS | PASS | dfxtp_1 20.02 (131 %) |
 | glimmet_sc7t__dfxtp_dicec2mos_1 | 44 | 48.171 | 45 | 16 / 5 | PASS | PASS | PASS | dfxtp_1 20.02 (241 %) |
-| glimmet_sc7t__dfxtp_dicehazucha_1 | 49 | 53.645 | 43 | 14 / 5 | PASS | PASS | PASS | dfxtp_1 20.02 (268 %) |
 | glimmet_sc7t__dfxtp_pdffse_1 | 44 | 48.171 | 40 | 16 / 8 | PASS | PASS | PASS | dfxtp_1 20.02 (241 %) |
-| glimmet_sc7t__dfxtp_quatroc2mos_1 | 41 | 44.887 | 43 | 14 / 5 | PASS | PASS | PASS | dfxtp_1 20.02 (224 %) |
-| glimmet_sc7t__dfxtp_quatrohazucha_1 | 54 | 59.119 | 51 | 17 / 7 | PASS | PASS | PASS | dfxtp_1 20.02 (295 %) |
-| glimmet_sc7t__dfxtp_satgse_1 | 45 | 49.266 | 41 | 14 / 7 | PASS | PASS | PASS | dfxtp_1 20.02 (246 %) |
 | glimmet_sc7t__fill_1 | 1 | 1.095 | 0 | 0 / 0 | PASS | PASS | PASS | fill_1 1.25 (88 %) |
 | glimmet_sc7t__fill_2 | 2 | 2.190 | 0 | 0 / 0 | PASS | PASS | PASS | fill_2 2.50 (88 %) |
 | glimmet_sc7t__fill_4 | 4 | 4.379 | 0 | 0 / 0 | PASS | PASS | PASS | fill_4 5.00 (88 %) |
@@ -40,11 +36,7 @@ routing space the router asked for in the placement. Kit cells are 2.72 um tall 
 | sky130_fd_sc_hd__dfrtp_1 (kit) | 25.02 | 28 | 0.894 | - | - |
 | glimmet_sc7t__dfxtp_c2mos_1 | 26.28 | 27 | 0.973 | 4 / 3 | li1+met1+met2 |
 | glimmet_sc7t__dfxtp_dicec2mos_1 | 48.17 | 45 | 1.070 | 16 / 5 | li1+met1+met2 |
-| glimmet_sc7t__dfxtp_dicehazucha_1 | 53.65 | 43 | 1.248 | 14 / 5 | li1+met1+met2, 5 routing sites |
 | glimmet_sc7t__dfxtp_pdffse_1 | 48.17 | 40 | 1.204 | 16 / 8 | li1+met1+met2, 2 routing sites |
-| glimmet_sc7t__dfxtp_quatroc2mos_1 | 44.89 | 43 | 1.044 | 14 / 5 | li1+met1+met2 |
-| glimmet_sc7t__dfxtp_quatrohazucha_1 | 59.12 | 51 | 1.159 | 17 / 7 | li1+met1+met2, 1 routing sites |
-| glimmet_sc7t__dfxtp_satgse_1 | 49.27 | 41 | 1.202 | 14 / 7 | li1+met1+met2, 3 routing sites |
 
 ## Storage nodes of the hardened cells
 
@@ -55,8 +47,4 @@ Capacitance: all extracted capacitance on the node (R+C extraction, fF), and its
 |---|---|---|---|
 | glimmet_sc7t__dfxtp_c2mos_1 |  | m_nb 2.53; m_n 3.83; s_nb 3.35; s_n 1.86 | m 34 %; s 44 % |
 | glimmet_sc7t__dfxtp_dicec2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_a 5.41; m_ab 2.61; m_b 8.33; m_bb 1.81; s_n0 7.33; s_n1 4.97; s_n2 5.78; s_n3 4.71 | m 78 %; s 36 % |
-| glimmet_sc7t__dfxtp_dicehazucha_1 | m_n0-m_n2 2.30; m_n1-m_n3 2.07; s_n0-s_n2 2.07; s_n1-s_n3 4.60 | m_n0 3.27; m_n1 5.95; m_n2 3.69; m_n3 7.55; s_n0 6.50; s_n1 2.42; s_n2 4.00; s_n3 2.27 | m 57 %; s 65 % |
 | glimmet_sc7t__dfxtp_pdffse_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 5.27; m_t2 4.06; s_n0 10.16; s_n1 10.52; s_n2 4.43; s_n3 2.90 | m 23 %; s 72 % |
-| glimmet_sc7t__dfxtp_quatroc2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 8.26; m_t2 5.12; s_n0 7.57; s_n1 10.72; s_n2 4.70; s_n3 3.76 | m 38 %; s 65 % |
-| glimmet_sc7t__dfxtp_quatrohazucha_1 | m_n0-m_n2 2.99; m_n1-m_n3 2.76; s_n0-s_n2 3.68; s_n1-s_n3 2.53 | m_n0 11.13; m_n1 9.86; m_n2 2.46; m_n3 4.00; s_n0 6.67; s_n1 10.18; s_n2 5.29; s_n3 3.49 | m 78 %; s 66 % |
-| glimmet_sc7t__dfxtp_satgse_1 | s_n0-s_n2 2.07; s_n1-s_n3 2.76 | m_t1 7.38; m_t2 4.07; s_n0 10.03; s_n1 6.05; s_n2 2.89; s_n3 3.62 | m 45 %; s 71 % |

@@ -18,7 +18,15 @@ ss), and the cell passes the per-cell sign-off (Magic and KLayout DRC 0, LVS uni
 points). It still needs its Liberty, the bench and the block before it moves back. `make prefunc`
 drives D from an ideal source and cannot see this kind of defect.
 
-The other six flip-flops moved to `cells/` on the same day.
+`_dicehazucha_1`, `_quatroc2mos_1` and `_quatrohazucha_1` went back too: each has one signal pin
+(D, Q and CLK in that order) that OpenROAD's pin access can reach only in met1, with no via access
+point (the via1 landings of its pin bar sit too close to the cell's own met2), and a routed block
+with 16 of each flip-flop kept 67 detailed-routing violations at such pins after 9 iterations. Their
+layout, sign-off, extraction and Liberty otherwise passed (bench: no SEU flip at 3x the C2MOS Qcrit,
+tau fitted). To come back they need the synthesiser to keep met2 one m2.2 space away from the
+landings of every pin bar, and `make block-signoff` to pass with them.
+
+C2MOS, DICE-C2MOS and PDFF-SE are in `cells/`.
 
 Try a cell without touching `cells/`:
 `GLIMMET_CELLDIR=staging GLIMMET_CELL=<cell> GLIMMET_DEBUG=1 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc synth/glimmet.tcl`
