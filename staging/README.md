@@ -20,8 +20,9 @@ drives D from an ideal source and cannot see this kind of defect.
 
 `_dicehazucha_1`, `_quatroc2mos_1` and `_quatrohazucha_1` went back too: each has one signal pin
 (D, Q and CLK in that order) that OpenROAD's pin access can reach only in met1, with no via access
-point (the via1 landings of its pin bar sit too close to the cell's own met2), and a routed block
-with 16 of each flip-flop kept 67 detailed-routing violations at such pins after 9 iterations. Their
+point (the via1 landings of its pin bar sit too close to the cell's own met2). A routed block with 16
+of each flip-flop still had 67 detailed-routing violations after 6 iterations (stopped there); with
+C2MOS, DICE-C2MOS and PDFF-SE alone (24 each) it routed to 0 in 4. Their
 layout, sign-off, extraction and Liberty otherwise passed (bench: no SEU flip at 3x the C2MOS Qcrit,
 tau fitted). To come back they need the synthesiser to keep met2 one m2.2 space away from the
 landings of every pin bar, and `make block-signoff` to pass with them.
