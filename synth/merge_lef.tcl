@@ -8,6 +8,17 @@
 # cell's .mag beside its LEF) and the met1 of its net within one m1.2 space of the bar; the rest of
 # the net's met1 becomes an obstruction too (found: in a block of hardened flip-flops the router
 # landed vias on inner wires of a D or CLK net under the cell's met2, 195 DRT violations).
+# the macro's lines with RECT lines obs added to its OBS on layer
+proc with_obs {lines layer obs} {
+    if {![llength $obs]} { return [join $lines "\n"] }
+    set i [lsearch -exact $lines "  OBS"]
+    if {$i < 0} {
+        set lines [linsert $lines end-1 "  OBS" "      LAYER $layer ;" {*}$obs "  END"]
+    } else {
+        set lines [linsert $lines [expr {$i + 1}] "      LAYER $layer ;" {*}$obs]
+    }
+    return [join $lines "\n"]
+}
 proc signal_li1_to_obs {macro} {
     set out {}; set obs {}
     set use ""; set inport 0; set layer ""
@@ -23,15 +34,7 @@ proc signal_li1_to_obs {macro} {
         }
         lappend out $l
     }
-    if {![llength $obs]} { return $macro }
-    set i [lsearch -exact $out "  OBS"]
-    if {$i < 0} {
-        set i [expr {[llength $out] - 1}]
-        set out [linsert $out $i "  OBS" "      LAYER li1 ;" {*}$obs "  END"]
-    } else {
-        set out [linsert $out [expr {$i + 1}] "      LAYER li1 ;" {*}$obs]
-    }
-    return [join $out "\n"]
+    return [with_obs $out li1 $obs]
 }
 
 proc bar_rects {mag} {
@@ -90,15 +93,7 @@ proc signal_bars {macro bars} {
         }
         lappend out $l
     }
-    if {![llength $obs]} { return [join $out "\n"] }
-    set i [lsearch -exact $out "  OBS"]
-    if {$i < 0} {
-        set i [expr {[llength $out] - 1}]
-        set out [linsert $out $i "  OBS" "      LAYER met1 ;" {*}$obs "  END"]
-    } else {
-        set out [linsert $out [expr {$i + 1}] "      LAYER met1 ;" {*}$obs]
-    }
-    return [join $out "\n"]
+    return [with_obs $out met1 $obs]
 }
 
 set out [lindex $argv 0]
