@@ -225,6 +225,9 @@ class Bench:
 
     def sweep(self, v1, offsets, res=2e-18):
         xm, width, nb = self.bisect(v1, res=res)
+        # the sweep's earliest data edge must still follow the loading pulse (a fast cell's bracket is short)
+        if xm + max(offsets) > self.hi:
+            self.set_bracket(xm + max(offsets), self.lo)
         pts = []
         for off in offsets:
             cap, tc, tdd, tq, rs = self.run(xm + off, v1)
