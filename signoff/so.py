@@ -170,10 +170,20 @@ def drc_klayout(subject, gds, ld, results=None, check="drc_klayout"):
 
 
 # ----------------------------------------------------------------------------- 3 LVS + PEX
+def sig3(value):
+    """a capacitance to 3 significant digits: Magic sums a node's tiles in hash order and prints 5 digits, so a
+    sum near a rounding boundary printed either way from run to run (seen: 0.16867f / 0.16866f on PDFF-SE, which
+    moved its Liberty in the 6th digit); 3 digits make that a hundred times rarer, far inside extraction accuracy"""
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", value)
+    if not m:
+        return value
+    return f"{float(m.group(1)):.3g}{m.group(2)}"
+
+
 def canonical_caps(text):
     """Magic writes the coupling capacitors of a cell in a hash order that changes from run to run (same
     elements); the order changes ngspice's matrix and so the last digits of the Liberty. Sort them by their
-    node pair and number them again, so that the same layout always gives the same netlist."""
+    node pair, number them again and round their values (sig3), so that the same layout gives the same netlist."""
     lines = text.split("\n")
     idx = [i for i, l in enumerate(lines) if re.match(r"C\d+ ", l)]
     caps = []
@@ -182,7 +192,7 @@ def canonical_caps(text):
         caps.append((tuple(sorted(w[1:3])), w[3:]))
     caps.sort()
     for k, (i, (nodes, rest)) in enumerate(zip(idx, caps)):
-        lines[i] = " ".join([f"C{k}", *nodes, *rest])
+        lines[i] = " ".join([f"C{k}", *nodes, sig3(rest[0]), *rest[1:]])
     return "\n".join(lines)
 
 
