@@ -48,13 +48,14 @@ Most sensitive (pre-layout schematic): **6.18 fC**, 3x = **18.53 fC**.
 | flip-flop | view | charge (fC) | strikes | flips | verdict |
 |---|---|---|---|---|---|
 | glimmet_sc7t__dfxtp_dicec2mos_1 | extracted R+C | 34.57 (3x 11.52, extracted R+C) | 16 (4 nodes x 2 values x 2 polarities) | none | PASS |
-| glimmet_sc7t__dfxtp_pdffse_1 | not run | | | | |
+| glimmet_sc7t__dfxtp_pdffse_1 | extracted R+C | 34.57 (3x 11.52, extracted R+C) | 16 (4 nodes x 2 values x 2 polarities) | none | PASS |
 
 ### Negative control (one interlock link broken, same charge)
 
 | flip-flop | latch | broken link | result | verdict |
 |---|---|---|---|---|
 | glimmet_sc7t__dfxtp_dicec2mos_1 | s | X15 (pull-up of s_n0): gate s_n3 -> s_n0 | flips: s_n0/D=1/down, s_n2/D=0/up, s_n1/D=0/down | PASS |
+| glimmet_sc7t__dfxtp_pdffse_1 | s | X14 (pull-up of s_n2): gate s_n3 -> s_n2 | flips: s_n1/D=1/down | PASS |
 
 ### Critical charge per node of the hardened flip-flops (bisection, 2 %)
 
@@ -76,3 +77,15 @@ Most sensitive (pre-layout schematic): **6.18 fC**, 3x = **18.53 fC**.
 | glimmet_sc7t__dfxtp_dicec2mos_1 | s_n2 | DICE/Quatro | 1 | down | 400.0 | none up to 400 |
 | glimmet_sc7t__dfxtp_dicec2mos_1 | s_n3 | DICE/Quatro | 0 | down | 400.0 | none up to 400 |
 | glimmet_sc7t__dfxtp_dicec2mos_1 | s_n3 | DICE/Quatro | 1 | up | 400.0 | none up to 400 |
+| glimmet_sc7t__dfxtp_pdffse_1 | m_t1 | unhardened | 0 | up | 32.6 | 33.2 |
+| glimmet_sc7t__dfxtp_pdffse_1 | m_t1 | unhardened | 1 | down | 24.1 | 24.4 |
+| glimmet_sc7t__dfxtp_pdffse_1 | m_t2 | unhardened | 0 | down | 22.7 | 22.9 |
+| glimmet_sc7t__dfxtp_pdffse_1 | m_t2 | unhardened | 1 | up | 30.9 | 31.4 |
+| glimmet_sc7t__dfxtp_pdffse_1 | s_n0 | DICE/Quatro | 0 | down | 400.0 | none up to 400 |
+| glimmet_sc7t__dfxtp_pdffse_1 | s_n0 | DICE/Quatro | 1 | up | 50.8 | 51.4 |
+| glimmet_sc7t__dfxtp_pdffse_1 | s_n1 | DICE/Quatro | 0 | up | 47.3 | 47.9 |
+| glimmet_sc7t__dfxtp_pdffse_1 | s_n1 | DICE/Quatro | 1 | down | 400.0 | none up to 400 |
+| glimmet_sc7t__dfxtp_pdffse_1 | s_n2 | DICE/Quatro | 0 | down | 400.0 | none up to 400 |
+| glimmet_sc7t__dfxtp_pdffse_1 | s_n2 | DICE/Quatro | 1 | up | 400.0 | none up to 400 |
+| glimmet_sc7t__dfxtp_pdffse_1 | s_n3 | DICE/Quatro | 0 | up | 400.0 | none up to 400 |
+| glimmet_sc7t__dfxtp_pdffse_1 | s_n3 | DICE/Quatro | 1 | down | 400.0 | none up to 400 |
