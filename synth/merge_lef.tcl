@@ -10,31 +10,10 @@
 # landed vias on inner wires of a D or CLK net under the cell's met2, 195 DRT violations).
 # the macro's lines with RECT lines obs added to its OBS on layer
 proc with_obs {lines layer obs} {
-    if {![llength $obs]} { return [join $lines "\n"] }
+    if {![llength $obs]} { return $lines }
     set i [lsearch -exact $lines "  OBS"]
-    if {$i < 0} {
-        set lines [linsert $lines end-1 "  OBS" "      LAYER $layer ;" {*}$obs "  END"]
-    } else {
-        set lines [linsert $lines [expr {$i + 1}] "      LAYER $layer ;" {*}$obs]
-    }
-    return [join $lines "\n"]
-}
-proc signal_li1_to_obs {macro} {
-    set out {}; set obs {}
-    set use ""; set inport 0; set layer ""
-    foreach l [split $macro "\n"] {
-        set w [regexp -all -inline {\S+} $l]
-        switch -- [lindex $w 0] {
-            PIN { set use ""; set inport 0 }
-            USE { set use [lindex $w 1] }
-            PORT { set inport 1 }
-            LAYER { set layer [lindex $w 1]; if {$inport && $use eq "SIGNAL" && $layer eq "li1"} continue }
-            END { if {[lindex $w 1] eq ""} { set inport 0 } }
-            RECT { if {$inport && $use eq "SIGNAL" && $layer eq "li1"} { lappend obs $l; continue } }
-        }
-        lappend out $l
-    }
-    return [with_obs $out li1 $obs]
+    if {$i < 0} { return [linsert $lines end-1 "  OBS" "      LAYER $layer ;" {*}$obs "  END"] }
+    return [linsert $lines [expr {$i + 1}] "      LAYER $layer ;" {*}$obs]
 }
 
 proc bar_rects {mag} {
@@ -69,31 +48,35 @@ proc rect_and {a b} {
     return [expr {$x0 < $x1 && $y0 < $y1 ? [list $r] : {}}]
 }
 proc fmt {r} { return "        RECT [join [lmap v $r {format %.3f $v}] { }] ;" }
-proc signal_bars {macro bars} {
-    set out {}; set obs {}
+# one pass over the macro: signal li1 and the signal met1 away from the pin bars become OBS
+proc signal_pins {macro bars} {
+    set out {}; set obs_li {}; set obs_m1 {}
     set pin ""; set use ""; set inport 0; set layer ""
     foreach l [split $macro "\n"] {
         set w [regexp -all -inline {\S+} $l]
+        set sig [expr {$inport && $use eq "SIGNAL"}]
         switch -- [lindex $w 0] {
             PIN { set pin [lindex $w 1]; set use ""; set inport 0 }
             USE { set use [lindex $w 1] }
             PORT { set inport 1 }
-            LAYER { set layer [lindex $w 1] }
+            LAYER { set layer [lindex $w 1]; if {$sig && $layer eq "li1"} continue }
             END { if {[lindex $w 1] eq ""} { set inport 0 } }
             RECT {
-                if {$inport && $use eq "SIGNAL" && $layer eq "met1" && [dict exists $bars $pin]} {
+                if {$sig && $layer eq "li1"} { lappend obs_li $l; continue }
+                if {$sig && $layer eq "met1" && [dict exists $bars $pin]} {
                     lassign [dict get $bars $pin] x0 y0 x1 y1
+                    # within one m1.2 space (0.14 um) of the bar the net's met1 stays pin
                     set near [list [expr {$x0 - 0.14}] [expr {$y0 - 0.14}] [expr {$x1 + 0.14}] [expr {$y1 + 0.14}]]
                     set r [lrange $w 1 4]
                     foreach p [rect_and $r $near] { lappend out [fmt $p] }
-                    foreach p [rect_minus $r $near] { lappend obs [fmt $p] }
+                    foreach p [rect_minus $r $near] { lappend obs_m1 [fmt $p] }
                     continue
                 }
             }
         }
         lappend out $l
     }
-    return [with_obs $out met1 $obs]
+    return [join [with_obs [with_obs $out li1 $obs_li] met1 $obs_m1] "\n"]
 }
 
 set out [lindex $argv 0]
@@ -105,7 +88,7 @@ foreach f [lsort [lrange $argv 1 end]] {
     if {$a < 0 || $b < 0} { puts stderr "ERROR $f: no MACRO ... END LIBRARY"; exit 1 }
     set mag [file rootname $f].mag
     if {![file exists $mag]} { puts stderr "ERROR $f: no $mag beside it (pin bars)"; exit 1 }
-    append body [signal_bars [signal_li1_to_obs [string trimright [string range $t $a [expr {$b - 1}]]]] [bar_rects $mag]] "\n"
+    append body [signal_pins [string trimright [string range $t $a [expr {$b - 1}]]] [bar_rects $mag]] "\n"
 }
 set fh [open $out w]
 puts -nonewline $fh "VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR \"/\" ;\n  BUSBITCHARS \"\[\]\" ;\n$body"
