@@ -13,7 +13,8 @@ exponential (see fit_tau). Both data edges (0->1, 1->0); the worst tau is report
 
 Timing from the cell, not from constants: a calibration run (three clock edges, generous periods, doubled until
 Q follows) measures the settled clk-to-Q of both data edges; u = the larger. The loading pulse (clock high 1.5 u,
-loads the old value), the clock edge under test (old-value load + 0.25 u gap + bracket), the bisection bracket
+loads the old value), the clock edge under test (old-value load + 0.25 u gap + bracket + the largest sweep offset,
+set before the bisection), the bisection bracket
 (data 0.75 u before .. 0.5 u after the clock edge, widened if an end is not on its side) and the window after the
 edge (quick 3.5 u, full 5 u) all scale with u. The window is checked against the fit: the bisection judges Q at the
 end of the window, so it finds the point whose resolution time equals the window, dt* = exp((T0 - window)/tau)
@@ -99,6 +100,7 @@ class Bench:
         self.runs = 0
         self.clk_altered = False
         self.timing = None
+        self.reach = 0.0
 
     def _pwl(self, name, pts):
         self.ng.cmd(f"alter @{name}[pwl] = [ " + " ".join(f"{a:.18e} {b:g}" for a, b in pts) + " ]")
@@ -144,12 +146,19 @@ class Bench:
         self.set_bracket(K_HI * u, -K_LO * u)
         return self.timing
 
+    def set_reach(self, reach):
+        """the sweep runs data edges up to `reach` before x_meta: the clock edge is placed for them before the
+        bisection, because x_meta is only valid for the clock timing it was bisected under (moving the edge after
+        it shifts the simulator's metastable point by more than the smallest offsets)"""
+        self.reach = reach
+        self.set_bracket(self.hi, self.lo)
+
     def set_bracket(self, hi, lo):
-        """the clock edge under test follows the loading pulse by K_GAP u + hi (data edge at x = hi is K_GAP u after
-        the loading pulse falls)"""
+        """the clock edge under test follows the loading pulse by K_GAP u + hi + reach (a data edge at x = hi + reach
+        is K_GAP u after the loading pulse falls)"""
         u = self.timing["u"]
         self.hi, self.lo = hi, lo
-        self.t_edge = T_LOAD + K_LOAD * u + K_GAP * u + hi
+        self.t_edge = T_LOAD + K_LOAD * u + K_GAP * u + hi + self.reach
         self.timing.update({"t_edge": self.t_edge, "t_stop": self.t_edge + self.win, "bracket": [lo, hi],
                             "load_high": K_LOAD * u})
         vdd = self.vdd
@@ -225,9 +234,6 @@ class Bench:
 
     def sweep(self, v1, offsets, res=2e-18):
         xm, width, nb = self.bisect(v1, res=res)
-        # the sweep's earliest data edge must still follow the loading pulse (a fast cell's bracket is short)
-        if xm + max(offsets) > self.hi:
-            self.set_bracket(xm + max(offsets), self.lo)
         pts = []
         for off in offsets:
             cap, tc, tdd, tq, rs = self.run(xm + off, v1)
@@ -364,6 +370,7 @@ def main():
         else:
             offsets = list(np.logspace(-16, -9.5, 27)) + [max(5e-10, anchor)]
             res_b = 2e-18
+        b.set_reach(max(offsets))
         for v1, lab in ((1, "rise"), (0, "fall")):
             res[lab] = b.edge(v1, offsets, res_b)
         res["timing"] = b.timing
