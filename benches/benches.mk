@@ -18,7 +18,7 @@ BENCH_FFS ?= $(sort $(notdir $(wildcard cells/*__dfxtp_* staging/*__dfxtp_*)))
 BENCH_HARD ?= $(sort $(foreach h,$(shell grep -l '^separate' $(addsuffix /*.hints,$(wildcard cells/*__dfxtp_* staging/*__dfxtp_*)) /dev/null 2>/dev/null),$(notdir $(patsubst %/,%,$(dir $(h))))))
 BENCH_REF ?= glimmet_sc7t__dfxtp_c2mos_1
 BENCH_KIT ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1
-BENCH_SRC := benches/common.py benches/ngshared.py
+BENCH_SRC := benches/common.py benches/ngshared.py $(MODELS)
 BENCH_CELLSRC = $(wildcard cells/$(1)/$(1).spice staging/$(1)/$(1).spice cells/$(1)/$(1).hints staging/$(1)/$(1).hints $(BUILD)/cells/$(1)/$(1)_pex.spice)
 
 .PHONY: bench bench-check bench-kit

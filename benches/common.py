@@ -4,7 +4,6 @@ import os
 import re
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIB = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
 CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -109,9 +108,18 @@ def pairs(cell):
     return out
 
 
-def header(corner, extra=""):
+def models(build, corner):
+    """the kit's model library of the corner cut to the library's devices (make models, char/models.tcl)"""
+    p = os.path.abspath(os.path.join(build, "models", "sky130_%s.spice" % corner))
+    if not os.path.exists(p):
+        raise FileNotFoundError("%s missing (make models)" % p)
+    return p
+
+
+def header(corner, build, extra=""):
     vdd, temp = CORNERS[corner]
-    s = [".lib %s %s" % (LIB, corner), ".temp %g" % temp, ".param vdd=%g" % vdd]
+    # num_threads=1: ngspice's second OpenMP thread (it ignores OMP_NUM_THREADS) only spins on a cell
+    s = [".include %s" % models(build, corner), ".options num_threads=1", ".temp %g" % temp, ".param vdd=%g" % vdd]
     for c in BENCH_CELLS:
         s.append(".include %s" % schematic(c))
     s.append(extra)

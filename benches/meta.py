@@ -53,9 +53,9 @@ NCYC_P = 20
 SPAN_MIN = 2.0      # decades of dt the tau fit must span
 
 
-def deck(ff, corner, path):
+def deck(ff, corner, path, build):
     vdd = common.CORNERS[corner][0]
-    s = [f"* metastability/energy bench: {ff.name} ({ff.view}) at {corner}", common.header(corner),
+    s = [f"* metastability/energy bench: {ff.name} ({ff.view}) at {corner}", common.header(corner, build),
          f".include {ff.netlist}",
          f"Vcnt vcnt 0 {vdd}", f"Vo vo 0 {vdd}",
          # sources: altered by the driver
@@ -89,12 +89,12 @@ def cross(t, v, level, after, rising=None):
 
 
 class Bench:
-    def __init__(self, ff, corner, work, quick=False):
+    def __init__(self, ff, corner, work, build, quick=False):
         self.ff, self.corner, self.quick = ff, corner, quick
         self.vdd = common.CORNERS[corner][0]
         os.makedirs(work, exist_ok=True)
         self.path = os.path.join(work, f"meta_{ff.name}_{corner}.spice")
-        deck(ff, corner, self.path)
+        deck(ff, corner, self.path, build)
         self.ng = NgSpice()
         self.ng.load(self.path)
         self.runs = 0
@@ -359,7 +359,7 @@ def main():
     ffs = {f.name: f for f in common.library_ffs(a.build) + common.kit_ffs(a.build)}
     ff = ffs[a.cell]
     t_start = time.time()
-    b = Bench(ff, a.corner, os.path.join(a.build, "bench", "work"), quick=a.quick)
+    b = Bench(ff, a.corner, os.path.join(a.build, "bench", "work"), a.build, quick=a.quick)
     res = {"quick": a.quick, "cell": ff.name, "view": ff.view, "corner": a.corner, "netlist": ff.netlist}
     try:
         tm = b.calibrate()

@@ -83,7 +83,7 @@ def damage(src, cell, out, hard):
 
 
 class Seu:
-    def __init__(self, cell, netlist, nodes, corner, work, tag=""):
+    def __init__(self, cell, netlist, nodes, corner, work, build, tag=""):
         self.cell, self.nodes, self.corner = cell, nodes, corner
         self.vdd = common.CORNERS[corner][0]
         vdd = self.vdd
@@ -92,7 +92,7 @@ class Seu:
         ports = common.subckt_ports(netlist, cell)
         conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "CLK": "clk", "D": "d", "Q": "q",
                 "RESET_B": "vdd", "SET_B": "vdd"}
-        s = [f"* SEU bench {cell}{tag} ({corner})", common.header(corner), f".include {netlist}",
+        s = [f"* SEU bench {cell}{tag} ({corner})", common.header(corner, build), f".include {netlist}",
              f"Vdd vdd 0 {vdd}", "VD d 0 pwl(0 0 1 0)",
              f"VC clk 0 pwl(0 0 {T_RISE_CLK} 0 {T_RISE_CLK + 50e-12} {vdd})",   # set by calibrate()
              "VTS_m ts_m 0 1", "VTS_s ts_s 0 1",                                  # strike times (s), set by calibrate()
@@ -289,7 +289,7 @@ def main():
     tag = "__x" if a.netlist else ("__sch" if a.schematic else "")
     res = {"cell": a.cell, "corner": a.corner, "view": vw, "netlist": net,
            "pulse": {"tau_rise": TRISE, "tau_fall": TFALL}, "nodes": nodes, "hardened": hard}
-    b = Seu(a.cell, net, nodes, a.corner, work, tag=tag)
+    b = Seu(a.cell, net, nodes, a.corner, work, a.build, tag=tag)
     b.reference()
     res["timing"] = b.timing
     if a.qcrit or a.sweep:
@@ -332,7 +332,7 @@ def main():
             hl = [n for n in hard if latch_of(n) == lat]
             dmg = os.path.join(work, f"{a.cell}__neg_{lat}_{a.corner}{tag}.spice")
             ent = {"latch": lat, "damage": damage(net, a.cell, dmg, hl), "flips": [], "note": ""}
-            nb = Seu(a.cell, dmg, nodes, a.corner, work, tag=f"__neg_{lat}{tag}")
+            nb = Seu(a.cell, dmg, nodes, a.corner, work, a.build, tag=f"__neg_{lat}{tag}")
             nb.use_timing(b)
             try:
                 nb.reference()

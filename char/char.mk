@@ -13,6 +13,8 @@ CHAR_LIBNAME_tt := glimmet_sc7t__tt_025C_1v80
 CHAR_LIBNAME_ss := glimmet_sc7t__ss_100C_1v60
 CHAR_TCASES := $(notdir $(wildcard tests/cases/glimmet_tc__*))
 CHAR_SCRIPTS := char/common.tcl char/char.tcl char/seq.tcl char/mklib.tcl
+# the kit's model library per corner, cut to the library's two devices (char/models.tcl)
+MODELS := $(foreach k,$(CHAR_CORNERS),$(BUILD)/models/sky130_$(k).spice)
 # one ngspice process per flip-flop fragment (its four decks in turn): make -j runs many cells at
 # once, and more ngspice processes than cores made each several times slower
 CHAR_JOBS ?= 1
@@ -20,11 +22,15 @@ CHAR_ENV := OMP_NUM_THREADS=1 PDK_ROOT=$(PDK_ROOT) CHAR_REQUIRE_PEX=$(CHAR_REQUI
 CHAR_CELLSRC = $(wildcard cells/$(1)/$(1).spice cells/$(1)/$(1).v cells/$(1)/$(1).hints) \
                $(wildcard $(BUILD)/cells/$(1)/$(1)_pex.spice $(BUILD)/cells/$(1)/$(1).lef)
 
-.PHONY: lib char-check char-check-run char-clean
+.PHONY: lib char-check char-check-run char-clean models
+
+$(BUILD)/models/sky130_%.spice: char/models.tcl synth/netlist.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh char/models.tcl $* $@
+models: $(MODELS)
 
 # one fragment per cell and corner
 define CHAR_FRAG_RULE
-$(BUILD)/char/frag/$(2)/$(1).frag: $(call CHAR_CELLSRC,$(1)) $(CHAR_SCRIPTS)
+$(BUILD)/char/frag/$(2)/$(1).frag: $(call CHAR_CELLSRC,$(1)) $(CHAR_SCRIPTS) $(BUILD)/models/sky130_$(2).spice
 	@mkdir -p $$(@D)
 	@sh char/run.sh $(BUILD)/results/char_run_$(2)__$(1).txt $(BUILD)/char/log/char_$(1)_$(2).log \
 	  env $(CHAR_ENV) tclsh char/char.tcl $(1) $(2) $$@ -dir cells/$(1) -build $(BUILD)
@@ -61,7 +67,7 @@ CHAR_CHECK_DONE := $(foreach c,$(CELLS),$(BUILD)/char/done/$(c).check) \
                    $(BUILD)/char/done/verilog.libcheck
 
 define CHAR_CHECK_RULE
-$(BUILD)/char/done/$(1).check: $(CHAR_LIBS) char/check.tcl char/common.tcl $(call CHAR_CELLSRC,$(1))
+$(BUILD)/char/done/$(1).check: $(CHAR_LIBS) char/check.tcl char/common.tcl $(call CHAR_CELLSRC,$(1)) $(MODELS)
 	@mkdir -p $$(@D) $(BUILD)/results
 	@rm -f $(foreach k,func arc damage_delay dc,$(BUILD)/results/char_$(k)__$(1).txt)
 	@sh char/run.sh $(BUILD)/results/char_run_check__$(1).txt $(BUILD)/char/log/check_$(1).log \
@@ -73,7 +79,7 @@ $(foreach c,$(CELLS),$(eval $(call CHAR_CHECK_RULE,$(c))))
 
 # test cases (no layout): function check on the schematic, and the input-swap damage test
 define CHAR_TCASE_RULE
-$(BUILD)/char/done/$(1).tcase: char/check.tcl char/damage_swap.tcl char/common.tcl $(wildcard tests/cases/$(1)/*)
+$(BUILD)/char/done/$(1).tcase: char/check.tcl char/damage_swap.tcl char/common.tcl $(wildcard tests/cases/$(1)/*) $(MODELS)
 	@mkdir -p $$(@D) $(BUILD)/results
 	@rm -f $(BUILD)/results/char_func__$(1).txt $(BUILD)/results/char_damage_swap__$(1).txt
 	@sh char/run.sh $(BUILD)/results/char_run_check__$(1).txt $(BUILD)/char/log/check_$(1).log \

@@ -12,6 +12,7 @@ foreach {k v} [lrange $argv 3 end] {
 if {![dict exists $gc::CORNERS $corner]} { gc::die "unknown corner $corner" }
 set C [dict get $gc::CORNERS $corner]
 set VDD [dict get $C vdd]
+set gc::BUILD $build
 set info [gc::cellinfo $cell $dir $build]
 set class [dict get $info class]
 set work $build/char/work/$corner/$cell

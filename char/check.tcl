@@ -12,6 +12,7 @@ set cell [lindex $argv 0]
 set opt [dict create -dir cells/$cell -build build -libs {} -netfile "" -corners {tt ss} -results "" -tag "" -what {func arc dc} -schematic-ok 0]
 foreach {k v} [lrange $argv 1 end] { if {![dict exists $opt $k]} { gc::die "bad option $k" }; dict set opt $k $v }
 set build [dict get $opt -build]
+set gc::BUILD $build
 set results [dict get $opt -results]; if {$results eq ""} { set results $build/results }
 set tag [dict get $opt -tag]
 if {[dict get $opt -schematic-ok]} { set ::env(CHAR_REQUIRE_PEX) 0 }

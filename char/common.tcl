@@ -3,6 +3,8 @@
 
 namespace eval gc {
     variable PDK_ROOT [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    # build folder (the scripts set it from -build): the decks include its models/ (char/models.tcl)
+    variable BUILD build
     # corner name -> {model-section VDD temperature liberty-name}; half = half period (ns) of the table
     # transients: at ss the rising output at Cmax needs > 10 ns to settle within 2 % (measured inv_4, buf_4)
     variable CORNERS [dict create \
@@ -316,10 +318,15 @@ proc gc::inst {name info map} {
 proc gc::deck_head {corner title {netfile ""}} {
     set c [dict get $gc::CORNERS $corner]
     set s "* $title\n"
-    append s ".lib $gc::PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice [dict get $c sect]\n"
+    set models $gc::BUILD/models/sky130_[dict get $c sect].spice
+    if {![file readable $models]} { die "$models missing (make models)" }
+    append s ".include [file normalize $models]\n"
     if {$netfile ne ""} { append s ".include [file normalize $netfile]\n" }
-    # KLU: half the transient time of the default Sparse 1.3 solver on extracted flip-flops, same results
-    append s ".temp [dict get $c temp]\n.option temp=[dict get $c temp] tnom=25 klu\n"
+    # KLU: half the transient time of the default Sparse 1.3 solver on extracted flip-flops, same results.
+    # num_threads=1: ngspice starts a second OpenMP thread for device evaluation whatever OMP_NUM_THREADS
+    # says; on a cell it gains nothing (same wall time) but spins a whole core, so make -jN ran 2N busy
+    # threads on N cores and each deck became many times slower
+    append s ".temp [dict get $c temp]\n.option temp=[dict get $c temp] tnom=25 klu num_threads=1\n"
     return $s
 }
 

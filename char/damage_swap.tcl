@@ -6,6 +6,7 @@ set cell [lindex $argv 0]
 set opt [dict create -dir cells/$cell -build build -results ""]
 foreach {k v} [lrange $argv 1 end] { dict set opt $k $v }
 set build [dict get $opt -build]
+set gc::BUILD $build
 set results [dict get $opt -results]; if {$results eq ""} { set results $build/results }
 set ::env(CHAR_REQUIRE_PEX) 0
 set info [gc::cellinfo $cell [dict get $opt -dir] $build]

@@ -8,5 +8,5 @@ PREFUNC_DIR ?= staging
 PREFUNC_CELLS ?= $(notdir $(wildcard $(PREFUNC_DIR)/*__dfxtp_*))
 
 .PHONY: prefunc
-prefunc:
+prefunc: $(MODELS)
 	PDK_ROOT=$(PDK_ROOT) python3 char/prefunc.py --build $(BUILD) --celldir $(PREFUNC_DIR) --cells $(PREFUNC_CELLS)

@@ -113,12 +113,12 @@ def damaged_netlist(text, cell, newname):
     return "\n".join(out) + "\n"
 
 
-def write_deck(d, corner, vdd, temp, subjects, seq, pdk):
+def write_deck(d, corner, vdd, temp, subjects, seq, models):
     os.makedirs(d, exist_ok=True)
     lines = [f"* prefunc bench, corner {corner} {vdd} V {temp} C",
-             f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
+             f".include {models}",
              f".temp {temp}",
-             ".options savecurrents=0"]
+             ".options savecurrents=0 num_threads=1"]
     for _, path in subjects:
         lines.append(f".include {os.path.abspath(path)}")
     lines += [f"VPWR vpwr 0 {vdd}", "VGND vgnd 0 0",
@@ -207,7 +207,6 @@ def main():
     ap.add_argument("--cells", nargs="+", required=True)
     ap.add_argument("--celldir", default="cells")
     args = ap.parse_args()
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     seq = dseq()
     work = os.path.join(args.build, "prefunc")
     res = os.path.join(args.build, "results")
@@ -247,7 +246,10 @@ def main():
     procs = {}
     for corner, vdd, temp in CORNERS:
         d = os.path.join(work, corner)
-        write_deck(d, corner, vdd, temp, allsub, seq, pdk)
+        models = os.path.abspath(os.path.join(args.build, "models", f"sky130_{corner}.spice"))
+        if not os.path.exists(models):
+            sys.exit(f"prefunc: {models} missing (make models)")
+        write_deck(d, corner, vdd, temp, allsub, seq, models)
         if os.path.exists(os.path.join(d, "q.txt")):
             os.remove(os.path.join(d, "q.txt"))
         log = open(os.path.join(d, "ngspice.log"), "w")
