@@ -189,3 +189,13 @@ n-diffusion licon, 152 per poly contact; one licon on each 0.42-0.595 um finger)
 wiring of 12-14 gates on clkn/clkb (6.7 / 4.3 fF) driven by 0.42 / 0.535 um clock inverters. Liberty at slew
 0.1225 ns, load 7.67 fF, tt: C2MOS 0.618 / 0.633 ns, DICE-C2MOS 0.798 / 1.090 ns, PDFF-SE 1.198 / 1.198 ns
 (rise / fall) against the kit's dfxtp_1 0.361 / 0.340 and dfrtp_1 0.377 / 0.409 ns.
+
+### Session 5: what made the flip-flops slow (8-core machine)
+
+| item | value |
+|---|---|
+| ngspice threads | ngspice-45 starts a second OpenMP thread for device evaluation and ignores `OMP_NUM_THREADS=1`; on a flip-flop it gains nothing (the C2MOS table deck: 19.0 s wall / 37.1 s CPU with it, 19.7 s / 19.1 s with `.option num_threads=1`, the same 49 x 8 measurements) but it spins a whole core, so `make -jN` ran 2N busy threads on N cores. Every deck now says `num_threads=1` |
+| model loading | `.lib sky130.lib.spice tt` parsed every device family of the kit: 8.4 s per ngspice process before the first time point. `char/models.tcl` (`make models`) writes `build/models/sky130_<corner>.spice`: the section's `.param` lines, `.include` of its parameter files and models_global.spice where they lie, and only the subckts of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from models_fet.spice. A 4-transient deck: 11.9 s -> 3.4 s, the same measurements to the last printed digit |
+| `make -j4 lib`, 17 cells, both corners, from stale fragments | **3.6 min wall, 10.4 CPU-min**; both Liberty files byte-identical to the committed ones |
+| flip-flop fragments (ngspice s, tt / ss) | C2MOS 59 / 64, DICE-C2MOS 115 / 126, PDFF-SE 114 / 135 (session 4 in the suite: 425-736 s each) |
+| `make -j4 char-check`, fragments cached | 43 s wall, 1.9 CPU-min, 46 results, 0 FAIL |
