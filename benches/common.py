@@ -4,6 +4,7 @@ import os
 import re
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_LIB = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
 CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -27,6 +28,10 @@ class FF:
     def __init__(self, name, netlist, view, src_dir=None):
         self.name, self.netlist, self.view, self.src_dir = name, netlist, view, src_dir
         self.ports = subckt_ports(netlist, name)
+
+    @property
+    def kit(self):
+        return self.view.startswith("kit")
 
     @property
     def prelayout(self):
@@ -116,10 +121,13 @@ def models(build, corner):
     return p
 
 
-def header(corner, build, extra=""):
+def header(corner, build, extra="", kit=False):
+    """kit=True: the kit's whole model library (its cells also use sky130_fd_pr__special_nfet_01v8, which only
+    the legacy cards define); the same cards as the cut file for the two devices they share"""
     vdd, temp = CORNERS[corner]
+    lib = (".lib %s %s" % (KIT_LIB, corner)) if kit else (".include %s" % models(build, corner))
     # num_threads=1: ngspice's second OpenMP thread (it ignores OMP_NUM_THREADS) only spins on a cell
-    s = [".include %s" % models(build, corner), ".options num_threads=1", ".temp %g" % temp, ".param vdd=%g" % vdd]
+    s = [lib, ".options num_threads=1", ".temp %g" % temp, ".param vdd=%g" % vdd]
     for c in BENCH_CELLS:
         s.append(".include %s" % schematic(c))
     s.append(extra)

@@ -55,7 +55,7 @@ SPAN_MIN = 2.0      # decades of dt the tau fit must span
 
 def deck(ff, corner, path, build):
     vdd = common.CORNERS[corner][0]
-    s = [f"* metastability/energy bench: {ff.name} ({ff.view}) at {corner}", common.header(corner, build),
+    s = [f"* metastability/energy bench: {ff.name} ({ff.view}) at {corner}", common.header(corner, build, kit=ff.kit),
          f".include {ff.netlist}",
          f"Vcnt vcnt 0 {vdd}", f"Vo vo 0 {vdd}",
          # sources: altered by the driver
