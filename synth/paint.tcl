@@ -122,16 +122,17 @@ proc glimmet::paint::routing {} {
     # via1 (met2 cells only): Magic's via1 area 0.26 (one 0.15 cut, via.4a),
     # met1 and met2 pads 0.32 x 0.26 (via.5a / m2.5 0.085 on the left/right
     # pair), stretched to same-net neighbours as the mcon pads
+    lassign $::glimmet::tpl::via1_pad px py
     foreach k [array names vias1] {
         lassign [split $k ,] i j
         set x [expr {$i * $::glimmet::tpl::gx}]; set y [expr {$j * $::glimmet::tpl::gy}]
         foreach L {1 2} layer {metal1 metal2} {
-            rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}] $vias1($k)
+            rect $layer [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}] $vias1($k)
             foreach {di dj} {1 0 -1 0 0 1 0 -1} {
                 set nk $L,[expr {$i+$di}],[expr {$j+$dj}]
                 if {![info exists own($nk)] || $own($nk) ne $vias1($k)} continue
                 set xn [expr {$x + $di * ($::glimmet::tpl::gx - 0.07)}]; set yn [expr {$y + $dj * ($::glimmet::tpl::gy - 0.07)}]
-                rect $layer [expr {min($xn, $x - 0.16)}] [expr {min($yn, $y - 0.13)}] [expr {max($xn, $x + 0.16)}] [expr {max($yn, $y + 0.13)}] $vias1($k)
+                rect $layer [expr {min($xn, $x - $px)}] [expr {min($yn, $y - $py)}] [expr {max($xn, $x + $px)}] [expr {max($yn, $y + $py)}] $vias1($k)
             }
         }
         rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]

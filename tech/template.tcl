@@ -29,6 +29,10 @@ namespace eval glimmet::tpl {
     dict set rules m1_mcon_encl      0.03  ;# m1.4
     dict set rules m1_mcon_encl1     0.06  ;# m1.5 (one of two adjacent sides)
     dict set rules m1_area           0.083 ;# m1.6
+    dict set rules m2_width          0.14  ;# m2.1
+    dict set rules m2_space          0.14  ;# m2.2
+    dict set rules via1_size         0.15  ;# via.1a  (the cut a block router drops, M1M2_PR)
+    dict set rules m2_via1_encl1     0.085 ;# m2.5 (one of two adjacent sides)
     dict set rules nwell_width       0.84  ;# nwell.1
     dict set rules tap_licon_encl    0.12  ;# licon.7 tap enclosure of licon (one direction)
 
@@ -48,6 +52,8 @@ namespace eval glimmet::tpl {
     variable rail_li_half 0.085   ;# li1 rail 0.17 tall
     variable m1_rows {3 11}       ;# first and last row free for signal met1
     variable pin_rows {3 5 7 9 11}
+    # Half sizes (x y) of the met1 and met2 pads of the cell's own via1s (0.32 x 0.26).
+    variable via1_pad {0.16 0.13}
 
     # Device rows. NMOS diffusion is bottom-aligned, PMOS top-aligned (mirror).
     variable ndiff_bot 0.295
