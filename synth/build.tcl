@@ -1,12 +1,57 @@
 # Build one cell end to end.
 
-namespace eval glimmet::build {}
+namespace eval glimmet::build {
+    variable keepout_weight 0.05  ;# pin placement price of a met2 node kept free for its landings, per net crossing its column (met2 cells)
+}
 
 proc glimmet::build::pin_class {net devs} {
     foreach d $devs {
         if {[dict get $d d] eq $net || [dict get $d s] eq $net} { return output }
     }
     return input
+}
+
+# Grid steps {di dj} from a via1 landing on a pin bar to the nodes where the
+# cell may have no met2. A block router drops a via1 at any grid column of the
+# bar (the on-track columns, the half-track column between them), as M1M2_PR
+# either way round: met2 pad half sizes up to via1_size / 2 + m2_via1_encl1
+# (0.16) both ways. The cell's met2 at a node reaches at most its via1 pad
+# (tpl via1_pad). A node is kept free when the two would be closer than m2.2:
+# columns -1..1 and rows -2..2 on this grid.
+proc glimmet::build::landing_keepout {} {
+    variable keepout
+    if {[info exists keepout]} { return $keepout }
+    set s [::glimmet::paint::u [::glimmet::tpl::rule m2_space]]
+    set land [::glimmet::paint::u [expr {[::glimmet::tpl::rule via1_size] / 2.0 + [::glimmet::tpl::rule m2_via1_encl1]}]]
+    lassign $::glimmet::tpl::via1_pad px py
+    set hx [::glimmet::paint::u [expr {max($px, [::glimmet::tpl::rule m2_width] / 2.0)}]]
+    set hy [::glimmet::paint::u [expr {max($py, [::glimmet::tpl::rule m2_width] / 2.0)}]]
+    set gx [::glimmet::paint::u $::glimmet::tpl::gx]; set gy [::glimmet::paint::u $::glimmet::tpl::gy]
+    set keepout {}
+    set ri [expr {($s + $land + $hx) / $gx + 1}]; set rj [expr {($s + $land + $hy) / $gy + 1}]
+    for {set di -$ri} {$di <= $ri} {incr di} {
+        for {set dj -$rj} {$dj <= $rj} {incr dj} {
+            set ex [expr {max(0, abs($di) * $gx - $hx - $land)}]
+            set ey [expr {max(0, abs($dj) * $gy - $hy - $land)}]
+            if {$ex * $ex + $ey * $ey < $s * $s} { lappend keepout [list $di $dj] }
+        }
+    }
+    return $keepout
+}
+
+# The met2 nodes (i,j keys) inside the cell's met2 area, not kept free yet,
+# that a pin bar at i0..i0+2 on row j keeps free (landing_keepout).
+proc glimmet::build::keepout_nodes {i0 j} {
+    set res {}
+    for {set i $i0} {$i <= $i0 + 2} {incr i} {
+        foreach d [landing_keepout] {
+            lassign $d di dj
+            set k [expr {$i + $di}],[expr {$j + $dj}]
+            if {$k in $res || [info exists ::glimmet::route::keep2($k)]} continue
+            if {[::glimmet::route::inside 2 {*}[split $k ,]]} { lappend res $k }
+        }
+    }
+    return $res
 }
 
 # Put each signal port on a met1 pin segment of three half-sites on a free
@@ -28,6 +73,14 @@ proc glimmet::build::place_pins {signals groups width attempt} {
             }
         }
     }
+    # nets whose terminals lie on both sides of each column (met2 cells)
+    array set demand {}
+    for {set i 0} {$i <= $width} {incr i} { set demand($i) 0 }
+    dict for {n gs} $groups {
+        if {$n in {VGND VPWR}} continue
+        set xs [lmap k [concat {*}$gs] {lindex [split $k ,] 1}]
+        for {set i [expr {[tcl::mathfunc::min {*}$xs] + 1}]} {$i < [tcl::mathfunc::max {*}$xs]} {incr i} { incr demand($i) }
+    }
     foreach net $signals {
         if {![dict exists $groups $net]} { error "port $net connects to no device" {} GLIMMET }
         set tn {}
@@ -43,6 +96,13 @@ proc glimmet::build::place_pins {signals groups width attempt} {
                 foreach sp $spots {
                     lassign $sp sn si sj
                     if {$sn ne $net && abs($sj - $j) <= 2 && $si >= $i0 - 1 && $si <= $i0 + 3} { incr pen 100 }
+                }
+                # met2 cells: the met2 nodes the pin's landings take from the
+                # router, each priced by the nets whose span crosses its column
+                if {$::glimmet::route::layers > 2} {
+                    foreach k [keepout_nodes $i0 $j] {
+                        set pen [expr {$pen + $::glimmet::build::keepout_weight * $demand([lindex [split $k ,] 0])}]
+                    }
                 }
                 # 0.26 um tall pins on tracks 0.34 apart would break m1.2
                 dict for {other at} $pins {
@@ -73,9 +133,10 @@ proc glimmet::build::place_pins {signals groups width attempt} {
         }
         for {set i [expr {$i0 - 1}]} {$i <= $i0 + 3} {incr i} {
             foreach jj [list [expr {$j-2}] [expr {$j+2}]] { lappend ::glimmet::route::keep($i,$jj) $net }
-            # no met2 of the cell over a pin: the block's via1 landings stay free
-            for {set jj [expr {$j-1}]} {$jj <= $j + 1} {incr jj} { set ::glimmet::route::keep2($i,$jj) 1 }
         }
+        # no met2 of the cell (any net, the pin's own too: it is an obstruction
+        # in the library LEF) near a via1 the block router may land on the pin bar
+        foreach k [keepout_nodes $i0 $j] { set ::glimmet::route::keep2($k) 1 }
         dict set pins $net [list $i0 $j]
         dict lappend groups $net $grp
     }
@@ -108,9 +169,10 @@ proc glimmet::build::route_cell {pl width signals sp} {
         set snap_own [array get ::glimmet::route::own]
         expr {srand(7)}
         # net by net with varied pin tracks and net orders first (fast, enough
-        # for small cells), then negotiated congestion routing
+        # for small cells), then negotiated congestion routing (a large cell
+        # tries four pin tracks and net orders before it gets wider)
         set hot {}
-        foreach mode {greedy negotiate} tries [list [expr {$big ? 0 : 40}] [expr {$big ? 2 : 3}]] {
+        foreach mode {greedy negotiate} tries [list [expr {$big ? 0 : 40}] [expr {$big ? 4 : 3}]] {
             for {set attempt 0} {$attempt < $tries} {incr attempt} {
                 array unset ::glimmet::route::own; array set ::glimmet::route::own $snap_own
                 array unset ::glimmet::route::keep; array set ::glimmet::route::keep {}
@@ -138,7 +200,7 @@ proc glimmet::build::route_cell {pl width signals sp} {
                     lappend hot {*}$::glimmet::negotiate::hot
                 }
                 if {[info exists ::env(GLIMMET_DEBUG)] && $::env(GLIMMET_DEBUG) >= 2 && $fail ne "" && $attempt == 0} { ::glimmet::route::dump $fail $groups }
-                if {[info exists ::env(GLIMMET_DEBUG)]} { puts "DEBUG [exec date +%T] width $w gaps [dict get $pl gaps] $mode attempt $attempt fail '$fail' met2 $::glimmet::route::layers"; flush stdout }
+                if {[info exists ::env(GLIMMET_DEBUG)]} { puts "DEBUG [exec date +%T] width $w gaps [dict get $pl gaps] $mode attempt $attempt fail '$fail' met2 $::glimmet::route::layers pins $pins"; flush stdout }
                 if {$fail eq ""} { return [list $w $pins $pl] }
             }
         }
