@@ -18,16 +18,31 @@ ss), and the cell passes the per-cell sign-off (Magic and KLayout DRC 0, LVS uni
 points). It still needs its Liberty, the bench and the block before it moves back. `make prefunc`
 drives D from an ideal source and cannot see this kind of defect.
 
-`_dicehazucha_1`, `_quatroc2mos_1` and `_quatrohazucha_1` went back too: each has one signal pin
-(D, Q and CLK in that order) that OpenROAD's pin access can reach only in met1, with no via access
-point (the via1 landings of its pin bar sit too close to the cell's own met2). A routed block with 16
+`_dicehazucha_1`, `_quatroc2mos_1` and `_quatrohazucha_1` went back too: each had one signal pin
+(D, Q and CLK in that order) that OpenROAD's pin access could reach only in met1, with no via access
+point (the via1 landings of its pin bar sat too close to the cell's own met2). A routed block with 16
 of each flip-flop still had 67 detailed-routing violations after 6 iterations (stopped there); with
-C2MOS, DICE-C2MOS and PDFF-SE alone (24 each) it routed to 0 in 4. Their
-layout, sign-off, extraction and Liberty otherwise passed (bench: no SEU flip at 3x the C2MOS Qcrit,
-tau fitted). To come back they need the synthesiser to keep met2 one m2.2 space away from the
-landings of every pin bar, and `make block-signoff` to pass with them.
+C2MOS, DICE-C2MOS and PDFF-SE alone (24 each) it routed to 0 in 4.
 
-C2MOS, DICE-C2MOS and PDFF-SE are in `cells/`.
+The synthesiser now keeps every net's met2 one m2.2 space plus half a via1 landing pad away from each
+grid column of a pin bar (`landing_keepout` in `synth/build.tcl`). With it DICE-Hazucha (45 sites, was
+49) and Quatro-C2MOS (41 sites) pass the per-cell sign-off with via access points on every pin (3 on
+each DICE-Hazucha pin, 2-3 on Quatro-C2MOS), and moved back to `cells/` on 2026-12-16. DICE-Hazucha
+shrank because the router now needs one site of routing space instead of five in the same placement,
+so its storage pairs are closer than before: m_n0-m_n2 1.84 um (was 2.30), m_n1-m_n3 1.84 (2.07),
+s_n1-s_n3 4.14 (4.60), s_n0-s_n2 2.07 (2.07); its SEU bench ran on the older layout. The Liberty of
+both (and of C2MOS, DICE-C2MOS and PDFF-SE, whose layouts changed too) has to be made again.
+`make block-signoff` passes with 16 of each of the five flip-flops: detailed routing reached 0
+violations in 6 iterations (115, 33, 36, 1, 1, 0; 267 s at NUM_CORES=3), Magic and KLayout DRC 0 on
+the merged block, LVS unique.
+
+`_quatrohazucha_1` stays: with the larger met2 keep-out its D pin (in row 7, the only cheap track
+near its gate) and the pins in row 11 leave the master's nets too few met2 rows, and no routing attempt
+closed (53-55 sites with the final synthesiser; up to 62 sites with the keep-out alone; widening
+adds columns, but the conflicts are horizontal). It needs pin tracks chosen with the router, or more
+horizontal room, before it comes back.
+
+C2MOS, DICE-C2MOS, PDFF-SE, DICE-Hazucha and Quatro-C2MOS are in `cells/`.
 
 Try a cell without touching `cells/`:
 `GLIMMET_CELLDIR=staging GLIMMET_CELL=<cell> GLIMMET_DEBUG=1 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc synth/glimmet.tcl`
