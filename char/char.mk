@@ -38,7 +38,7 @@ endef
 $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_FRAG_RULE,$(c),$(k)))))
 
 define CHAR_LIB_RULE
-$(BUILD)/char/lib/$(CHAR_LIBNAME_$(1)).lib: $(foreach c,$(CELLS),$(BUILD)/char/frag/$(1)/$(c).frag) char/mklib.tcl
+$(BUILD)/char/lib/$(CHAR_LIBNAME_$(1)).lib: $(foreach c,$(CELLS),$(BUILD)/char/frag/$(1)/$(c).frag) char/mklib.tcl $(BUILD)/char/cells.list
 	tclsh char/mklib.tcl $(1) $$@ $(foreach c,$(CELLS),$(BUILD)/char/frag/$(1)/$(c).frag)
 endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_LIB_RULE,$(k))))
@@ -52,7 +52,13 @@ CHAR_FRAGS := $(foreach c,$(CHAR_FFS) $(filter-out $(CHAR_FFS),$(CELLS)),$(forea
 char-frags: $(CHAR_FRAGS)
 CHAR_LIBS := $(foreach k,$(CHAR_CORNERS),lib/$(CHAR_LIBNAME_$(k)).lib)
 
-$(BUILD)/char/verilog/glimmet_sc7t.v: $(foreach c,$(CELLS),cells/$(c)/$(c).v) char/mkverilog.sh
+# the cell list itself: a cell moved in from staging/ keeps its old file times
+$(BUILD)/char/cells.list: FORCE
+	@mkdir -p $(@D); echo "$(CELLS)" | cmp -s - $@ || echo "$(CELLS)" > $@
+.PHONY: FORCE
+FORCE:
+
+$(BUILD)/char/verilog/glimmet_sc7t.v: $(foreach c,$(CELLS),cells/$(c)/$(c).v) char/mkverilog.sh $(BUILD)/char/cells.list
 	sh char/mkverilog.sh $@ $(foreach c,$(CELLS),cells/$(c)/$(c).v)
 
 lib: char-frags $(CHAR_BUILT_LIBS) $(BUILD)/char/verilog/glimmet_sc7t.v
