@@ -9,9 +9,6 @@
 dir=$1; v=$2; lefs=$3; gds=$4; spice=$5; good=$6; res=$7
 here=$(cd "$(dirname "$0")" && pwd)
 checks="route drc_magic drc_klayout lvs"
-# both copies get the same detailed-route iteration cap (iterations 0..4, the good copy reaches 0 by
-# its 3rd): the damaged copy spent 7 of its 8 minutes in the stubborn-tiles iteration 5
-DRT_END_ITER=${DRT_END_ITER:-4}
 rm -rf "$dir"; mkdir -p "$dir/good" "$dir/damaged"
 fail() { echo "FAIL $*" > "$res"; head -1 "$res"; exit 1; }
 for c in $checks; do
@@ -26,7 +23,7 @@ what=$(echo "$what" | awk '{print $1, "pin", $2, "moved by (" $3 ", " $4 ") um"}
 # route + sign-off one copy; one verdict file per check (FAIL written when a step could not run)
 copy() {
   local d=$1 l=$2
-  if NUM_CORES=1 DRT_END_ITER=$DRT_END_ITER "$here/run_block.sh" "$d" "$v" "$l" > "$d/run.log" 2>&1; then
+  if NUM_CORES=1 DRT_END_ITER=$3 "$here/run_block.sh" "$d" "$v" "$l" > "$d/run.log" 2>&1; then
     python3 "$here/route_check.py" "$d/openroad.log" "$d/drt_drc.rpt" > "$d/route.txt"
     if "$here/check_block.sh" merge "$d" /dev/null "$l" "$gds" "" > /dev/null; then
       "$here/check_block.sh" drc_magic "$d" "$d/drc_magic.txt" "" "" "" > /dev/null
@@ -39,9 +36,11 @@ copy() {
     for c in $checks; do echo "FAIL OpenROAD stopped: $(grep -m1 '^\[ERROR' "$d/openroad.log")" > "$d/$c.txt"; done
   fi
 }
-copy "$dir/good" "$lefs" &
-copy "$dir/damaged" "$dlefs"
-wait
+# The damaged copy gets the detailed-route iterations the good copy needed, no more: left alone it
+# spent 7 of its 8 minutes in a stubborn-tiles iteration on 2 violations.
+copy "$dir/good" "$lefs" ""
+iters=$(grep -c 'DRT-0195\] Start' "$dir/good/openroad.log")
+copy "$dir/damaged" "$dlefs" $((iters > 0 ? iters - 1 : 0))
 
 caught=(); ignored=()
 for c in $checks; do

@@ -95,11 +95,14 @@ $(RESULTS)/block_drc_selftest.txt: $(BLOCK_DIR)/merged.gds flow/inject_drc.py
 # routed and checked with the good and with the damaged LEF. Only a check that passes on the good
 # block (full block result and small good copy) and fails on the damaged copy counts.
 BLOCK_DMG_TARGET ?= 200
+# the damaged copy's block is built from the row cells only: the damage is an inverter's pin, and with
+# the flip-flops in it TritonRoute spent 7-12 minutes of stubborn-tiles iterations on each copy
+BLOCK_DMG_ONLY ?= __(inv|buf|conb|tapvpwrvgnd|fill|decap)_
 GOOD_RESULTS = $(addprefix $(RESULTS)/block_,route.txt drc_magic.txt drc_klayout.txt lvs.txt)
-$(BLOCK_DMG)/$(BLOCK_TOP).v: $(BLOCK_LEF) flow/gen_block.py flow/lefcells.py
+$(BLOCK_DMG)/$(BLOCK_TOP).v: $(BLOCK_LEF) flow/gen_block.py flow/lefcells.py flow/flow.mk
 	@mkdir -p $(@D)
 	python3 flow/gen_block.py --lef $(BLOCK_LEF) --target $(BLOCK_DMG_TARGET) --seed $(BLOCK_SEED) \
-	  --top $(BLOCK_TOP) -o $@ > /dev/null
+	  --only '$(BLOCK_DMG_ONLY)' --top $(BLOCK_TOP) -o $@ > /dev/null
 $(RESULTS)/block_damage.txt: $(BLOCK_DMG)/$(BLOCK_TOP).v $(GOOD_RESULTS) $(TECH_LEF) $(BLOCK_GDS_DEPS) $(FLOW_SCRIPTS)
 	-flow/damage_block.sh $(abspath $(BLOCK_DMG)/run) $(abspath $<) $(LEFS_ABS) $(GDS_ABS) $(SPICE_ABS) $(abspath $(RESULTS)) $@
 
