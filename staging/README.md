@@ -12,11 +12,10 @@ runs it everywhere.
 NMOS pass device whose source was the D pin itself, so the unclocked cross-coupled pair held the pin at
 0.26 V and a library inv_1 driving D could not write a new 1 (found by the metastability bench on the
 extraction; the schematic behaves the same). The schematic now feeds both pass devices from data
-inverters and D drives gates only (45 transistors, 46 sites): Q follows an inv_1-driven D on 24 of 24
-edges at tt and ss, on the schematic and on its extraction (CLK->Q 0.72 / 0.79 ns tt, 1.16 / 1.30 ns
-ss), and the cell passes the per-cell sign-off (Magic and KLayout DRC 0, LVS unique, LEF access 2-3
-points). It still needs its Liberty, the bench and the block before it moves back. `make prefunc`
-drives D from an ideal source and cannot see this kind of defect.
+inverters and D drives gates only. `make prefunc` drives D from an ideal source and cannot see this
+kind of defect. Rebuilt with the met2 keep-out below (47 sites) it passes the per-cell sign-off, has 3
+via access points on each pin, is characterised at tt and ss and routes in the block: it moved back to
+`cells/` on 2026-12-16.
 
 `_dicehazucha_1`, `_quatroc2mos_1` and `_quatrohazucha_1` went back too: each had one signal pin
 (D, Q and CLK in that order) that OpenROAD's pin access could reach only in met1, with no via access
@@ -31,7 +30,7 @@ each DICE-Hazucha pin, 2-3 on Quatro-C2MOS), and moved back to `cells/` on 2026-
 shrank because the router now needs one site of routing space instead of five in the same placement,
 so its storage pairs are closer than before: m_n0-m_n2 1.84 um (was 2.30), m_n1-m_n3 1.84 (2.07),
 s_n1-s_n3 4.14 (4.60), s_n0-s_n2 2.07 (2.07); its SEU bench ran on the older layout. The Liberty of
-both (and of C2MOS, DICE-C2MOS and PDFF-SE, whose layouts changed too) has to be made again.
+both (and of C2MOS, DICE-C2MOS and PDFF-SE, whose layouts changed too) was made again.
 `make block-signoff` passes with 16 of each of the five flip-flops: detailed routing reached 0
 violations in 6 iterations (115, 33, 36, 1, 1, 0; 267 s at NUM_CORES=3), Magic and KLayout DRC 0 on
 the merged block, LVS unique.
@@ -42,7 +41,7 @@ closed (53-55 sites with the final synthesiser; up to 62 sites with the keep-out
 adds columns, but the conflicts are horizontal). It needs pin tracks chosen with the router, or more
 horizontal room, before it comes back.
 
-C2MOS, DICE-C2MOS, PDFF-SE, DICE-Hazucha and Quatro-C2MOS are in `cells/`.
+C2MOS, DICE-C2MOS, PDFF-SE, DICE-Hazucha, Quatro-C2MOS and SATG-SE are in `cells/`.
 
 Try a cell without touching `cells/`:
 `GLIMMET_CELLDIR=staging GLIMMET_CELL=<cell> GLIMMET_DEBUG=1 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc synth/glimmet.tcl`
