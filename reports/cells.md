@@ -15,7 +15,10 @@ LVS: netgen against the hand-written schematic. Kit area: the sky130_fd_sc_hd ce
 | glimmet_sc7t__decap_8 | 8 | 8.758 | 10 | 0 / 0 | PASS | PASS | PASS | decap_8 10.01 (88 %) |
 | glimmet_sc7t__dfxtp_c2mos_1 | 24 | 26.275 | 27 | 4 / 3 | PASS | PASS | PASS | dfxtp_1 20.02 (131 %) |
 | glimmet_sc7t__dfxtp_dicec2mos_1 | 44 | 48.171 | 45 | 16 / 5 | PASS | PASS | PASS | dfxtp_1 20.02 (241 %) |
+| glimmet_sc7t__dfxtp_dicehazucha_1 | 45 | 49.266 | 43 | 14 / 5 | PASS | PASS | PASS | dfxtp_1 20.02 (246 %) |
 | glimmet_sc7t__dfxtp_pdffse_1 | 44 | 48.171 | 40 | 16 / 8 | PASS | PASS | PASS | dfxtp_1 20.02 (241 %) |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 | 41 | 44.887 | 43 | 14 / 5 | PASS | PASS | PASS | dfxtp_1 20.02 (224 %) |
+| glimmet_sc7t__dfxtp_satgse_1 | 47 | 51.456 | 45 | 17 / 8 | PASS | PASS | PASS | dfxtp_1 20.02 (257 %) |
 | glimmet_sc7t__fill_1 | 1 | 1.095 | 0 | 0 / 0 | PASS | PASS | PASS | fill_1 1.25 (88 %) |
 | glimmet_sc7t__fill_2 | 2 | 2.190 | 0 | 0 / 0 | PASS | PASS | PASS | fill_2 2.50 (88 %) |
 | glimmet_sc7t__fill_4 | 4 | 4.379 | 0 | 0 / 0 | PASS | PASS | PASS | fill_4 5.00 (88 %) |
@@ -34,9 +37,12 @@ routing space the router asked for in the placement. Kit cells are 2.72 um tall 
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 (kit) | 20.02 | 24 | 0.834 | - | - |
 | sky130_fd_sc_hd__dfrtp_1 (kit) | 25.02 | 28 | 0.894 | - | - |
-| glimmet_sc7t__dfxtp_c2mos_1 | 26.28 | 27 | 0.973 | 4 / 3 | li1+met1+met2 |
+| glimmet_sc7t__dfxtp_c2mos_1 | 26.28 | 27 | 0.973 | 4 / 3 | li1+met1 |
 | glimmet_sc7t__dfxtp_dicec2mos_1 | 48.17 | 45 | 1.070 | 16 / 5 | li1+met1+met2 |
+| glimmet_sc7t__dfxtp_dicehazucha_1 | 49.27 | 43 | 1.146 | 14 / 5 | li1+met1+met2, 1 routing sites |
 | glimmet_sc7t__dfxtp_pdffse_1 | 48.17 | 40 | 1.204 | 16 / 8 | li1+met1+met2, 2 routing sites |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 | 44.89 | 43 | 1.044 | 14 / 5 | li1+met1+met2 |
+| glimmet_sc7t__dfxtp_satgse_1 | 51.46 | 45 | 1.143 | 17 / 8 | li1+met1+met2, 2 routing sites |
 
 ## Storage nodes of the hardened cells
 
@@ -45,6 +51,9 @@ Capacitance: all extracted capacitance on the node (R+C extraction, fF), and its
 
 | cell | pair separation um | node C fF | C spread per latch |
 |---|---|---|---|
-| glimmet_sc7t__dfxtp_c2mos_1 |  | m_nb 2.53; m_n 3.83; s_nb 3.35; s_n 1.86 | m 34 %; s 44 % |
-| glimmet_sc7t__dfxtp_dicec2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_a 5.41; m_ab 2.61; m_b 8.33; m_bb 1.81; s_n0 7.33; s_n1 4.97; s_n2 5.78; s_n3 4.71 | m 78 %; s 36 % |
-| glimmet_sc7t__dfxtp_pdffse_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 5.27; m_t2 4.06; s_n0 10.16; s_n1 10.52; s_n2 4.43; s_n3 2.90 | m 23 %; s 72 % |
+| glimmet_sc7t__dfxtp_c2mos_1 |  | m_nb 3.01; m_n 4.55; s_nb 3.42; s_n 2.15 | m 34 %; s 37 % |
+| glimmet_sc7t__dfxtp_dicec2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_a 5.51; m_ab 2.39; m_b 7.83; m_bb 1.78; s_n0 7.33; s_n1 5.53; s_n2 4.73; s_n3 4.20 | m 77 %; s 43 % |
+| glimmet_sc7t__dfxtp_dicehazucha_1 | m_n0-m_n2 1.84; m_n1-m_n3 1.84; s_n0-s_n2 2.07; s_n1-s_n3 4.14 | m_n0 3.76; m_n1 6.62; m_n2 2.98; m_n3 7.80; s_n0 6.56; s_n1 2.85; s_n2 4.80; s_n3 2.16 | m 62 %; s 67 % |
+| glimmet_sc7t__dfxtp_pdffse_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 4.55; m_t2 3.84; s_n0 10.51; s_n1 9.39; s_n2 3.50; s_n3 3.52 | m 15 %; s 67 % |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 6.04; m_t2 4.33; s_n0 7.40; s_n1 7.57; s_n2 3.99; s_n3 3.26 | m 28 %; s 57 % |
+| glimmet_sc7t__dfxtp_satgse_1 | s_n0-s_n2 2.07; s_n1-s_n3 2.76 | m_t1 4.36; m_t2 5.33; s_n0 9.73; s_n1 6.89; s_n2 3.89; s_n3 3.26 | m 18 %; s 67 % |
