@@ -64,7 +64,7 @@ iverilog, Python 3 with the `klayout` module); `make deps` installs the Python m
    net by net (li1/met1), with retries over pin tracks and net orders, then one more site if needed.
    Large cells (the flip-flops): negotiated-congestion routing (PathFinder, `negotiate.tcl`: every
    net ripped up and rerouted each iteration with growing present and history costs, A* on integer
-   node ids); if li1/met1 do not close, met2 joins (horizontal preferred, never over a pin), and if
+   node ids); if li1/met1 do not close, met2 joins (horizontal preferred, one m2.2 space plus half a via1 pad away from every grid column of a pin bar, so that a block router can drop a via1 on each pin), and if
    that does not close either, a site of routing space is opened in the placement where the last
    attempt left most conflicts. Same-net metal gaps under 0.14 um are closed when painting.
 5. Save `.mag`, write GDS and LEF (`lef write`), and a `.info` with size, devices and diffusion breaks.
@@ -77,13 +77,13 @@ each sensitive pair apart and the report gives their separation and extracted ca
 
 ## The library now
 
-Row cells inv_1/2/4, buf_1/2/4, conb_1, tapvpwrvgnd_1, fill_1/2/4/8, decap_4/8 and three positive-edge
-D flip-flops: C2MOS (`glimmet_sc7t__dfxtp_c2mos_1`) and the hardened `_dicec2mos_1` and `_pdffse_1`, all
-built by the same synthesiser and signed off (Magic and KLayout DRC between taps and in an abutment array
-of every ordered pair in flipped rows; LVS; LEF access; XOR against the kit; damaged copies),
-characterised from their extractions, in the routed block and in the benches. Four more hardened
-flip-flops (`_quatroc2mos_1`, `_dicehazucha_1`, `_quatrohazucha_1`, `_satgse_1`) are laid out but wait in
-`staging/` (a pin without a via access point; SATG-SE's D input, fixed): see staging/README.md.
+Row cells inv_1/2/4, buf_1/2/4, conb_1, tapvpwrvgnd_1, fill_1/2/4/8, decap_4/8 and six positive-edge
+D flip-flops: C2MOS (`glimmet_sc7t__dfxtp_c2mos_1`) and the hardened `_dicec2mos_1`, `_quatroc2mos_1`,
+`_dicehazucha_1`, `_pdffse_1` and `_satgse_1`, all built by the same synthesiser and signed off (Magic and
+KLayout DRC between taps and in an abutment array of every ordered pair in flipped rows; LVS; LEF access;
+XOR against the kit; damaged copies), characterised from their extractions, in the routed block and in
+the benches. `_quatrohazucha_1` waits in `staging/` (it does not route with the met2 keep-out around the
+pin bars): see staging/README.md.
 `reports/cells.md` gives sizes, diffusion breaks against their lower bound, the separation of each
 sensitive storage-node pair and the storage nodes' extracted capacitance.
 
