@@ -199,3 +199,5 @@ wiring of 12-14 gates on clkn/clkb (6.7 / 4.3 fF) driven by 0.42 / 0.535 um cloc
 | `make -j4 lib`, 17 cells, both corners, from stale fragments | **3.6 min wall, 10.4 CPU-min**; both Liberty files byte-identical to the committed ones |
 | flip-flop fragments (ngspice s, tt / ss) | C2MOS 59 / 64, DICE-C2MOS 115 / 126, PDFF-SE 114 / 135 (session 4 in the suite: 425-736 s each) |
 | `make -j4 char-check`, fragments cached | 43 s wall, 1.9 CPU-min, 46 results, 0 FAIL |
+| the whole suite on 2 cores (`taskset -c 6,7 bash .ci/run`, clean clone of aeffddb, 17 cells, 3 flip-flops) | **1813 s (30.2 min), 202 passed, 0 failed**: cells 1.8 min, sign-off 2.1, char-check 6.5, block 11.5 (8.2 of it the damage test, since cut to about 1 min), bench-check 8.3 |
+| the same, clean clone of 576bf13 (20 cells, 6 flip-flops) | **2564 s (42.7 min), 247 passed, 0 failed**: cells 5.6 min, sign-off 2.9, char-check 12.3, block 4.5, bench-check about 18 |
