@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Compare Liberty cells at one (slew, load) point: delay, transition, input cap, leakage.
+Logic cells: the first arc and pin A; flip-flops: the CLK->Q arc and pin CLK.
 usage: compare_kit.py SLEW_NS LOAD_PF LIB:CELL [LIB:CELL ...]
 Tables are interpolated bilinearly (the point need not be a table point).  Prints a Markdown table."""
 import re, sys
@@ -43,13 +44,16 @@ def interp(t, x, y):
             + v[a][b + 1] * (1 - fa) * fb + v[a + 1][b + 1] * fa * fb)
 
 slew, load = float(sys.argv[1]), float(sys.argv[2])
-print("| cell (lib) | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | A cap fF | leakage nW |")
+print("| cell (lib) | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | A / CLK cap fF | leakage nW |")
 print("|---|---|---|---|---|---|---|")
 for spec in sys.argv[3:]:
     lib, cell = spec.rsplit(':', 1)
     b = cell_block(open(lib).read(), cell)
-    t = b[b.find('timing ()'):]
+    t = b[b.rfind('timing ()', 0, b.find('cell_rise (')):]   # the first timing group with a delay table
     vals = [interp(table(t, n), slew, load) for n in ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition')]
-    cap = float(re.search(r'pin \("A"\)\s*\{[^}]*?\bcapacitance : ([-0-9.e]+)', b).group(1)) * 1000
+    m = re.search(r'pin \("(?:A|CLK)"\)\s*\{[^}]*?\bcapacitance : ([-0-9.e]+)', b)
+    if not m:
+        sys.exit("%s: no pin A or CLK with a capacitance" % cell)
+    cap = float(m.group(1)) * 1000
     leak = float(re.search(r'cell_leakage_power : ([-0-9.e]+)', b).group(1))
     print("| %s (%s) | %s | %.2f | %.4f |" % (cell, lib.split('/')[-1], " | ".join("%.4f" % v for v in vals), cap, leak))

@@ -201,3 +201,38 @@ wiring of 12-14 gates on clkn/clkb (6.7 / 4.3 fF) driven by 0.42 / 0.535 um cloc
 | `make -j4 char-check`, fragments cached | 43 s wall, 1.9 CPU-min, 46 results, 0 FAIL |
 | the whole suite on 2 cores (`taskset -c 6,7 bash .ci/run`, clean clone of aeffddb, 17 cells, 3 flip-flops) | **1813 s (30.2 min), 202 passed, 0 failed**: cells 1.8 min, sign-off 2.1, char-check 6.5, block 11.5 (8.2 of it the damage test, since cut to about 1 min), bench-check 8.3 |
 | the same, clean clone of 576bf13 (20 cells, 6 flip-flops) | **2564 s (42.7 min), 247 passed, 0 failed**: cells 5.6 min, sign-off 2.9, char-check 12.3, block 4.5, bench-check about 18 |
+
+### Flip-flops beside the kit's at one table point (session 5; slew 0.1225 ns, load 7.67 fF; `char/compare_kit.py`, kit tables interpolated)
+CLK->Q arc of Q, CLK pin capacitance, cell leakage. Our numbers are from the R+C extractions of the current layouts.
+
+
+tt_025C_1v80:
+
+| cell (lib) | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | A / CLK cap fF | leakage nW |
+|---|---|---|---|---|---|---|
+| glimmet_sc7t__dfxtp_c2mos_1 (glimmet_sc7t__tt_025C_1v80.lib) | 0.5899 | 0.6180 | 0.1291 | 0.1431 | 2.21 | 0.0504 |
+| glimmet_sc7t__dfxtp_dicec2mos_1 (glimmet_sc7t__tt_025C_1v80.lib) | 0.7429 | 1.0971 | 0.1200 | 0.1074 | 3.40 | 0.0838 |
+| glimmet_sc7t__dfxtp_dicehazucha_1 (glimmet_sc7t__tt_025C_1v80.lib) | 0.8728 | 0.6853 | 0.1429 | 0.1346 | 2.49 | 0.1091 |
+| glimmet_sc7t__dfxtp_pdffse_1 (glimmet_sc7t__tt_025C_1v80.lib) | 1.1786 | 1.1713 | 0.1754 | 0.1316 | 5.56 | 0.0968 |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 (glimmet_sc7t__tt_025C_1v80.lib) | 0.8197 | 0.9200 | 0.2107 | 0.1628 | 3.19 | 0.0807 |
+| glimmet_sc7t__dfxtp_satgse_1 (glimmet_sc7t__tt_025C_1v80.lib) | 0.7866 | 0.8293 | 0.2218 | 0.1734 | 2.74 | 0.1009 |
+| sky130_fd_sc_hd__dfxtp_1 (sky130_fd_sc_hd__tt_025C_1v80.lib) | 0.3609 | 0.3401 | 0.0847 | 0.0478 | 1.79 | 0.0084 |
+| sky130_fd_sc_hd__dfrtp_1 (sky130_fd_sc_hd__tt_025C_1v80.lib) | 0.3768 | 0.4088 | 0.0848 | 0.0629 | 1.79 | 0.0117 |
+
+ss_100C_1v60:
+
+| cell (lib) | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | A / CLK cap fF | leakage nW |
+|---|---|---|---|---|---|---|
+| glimmet_sc7t__dfxtp_c2mos_1 (glimmet_sc7t__ss_100C_1v60.lib) | 0.9333 | 0.9555 | 0.1877 | 0.2082 | 2.16 | 0.0481 |
+| glimmet_sc7t__dfxtp_dicec2mos_1 (glimmet_sc7t__ss_100C_1v60.lib) | 1.1820 | 1.7786 | 0.1691 | 0.1597 | 3.34 | 0.0873 |
+| glimmet_sc7t__dfxtp_dicehazucha_1 (glimmet_sc7t__ss_100C_1v60.lib) | 1.3588 | 1.0750 | 0.2076 | 0.2064 | 2.43 | 0.1163 |
+| glimmet_sc7t__dfxtp_pdffse_1 (glimmet_sc7t__ss_100C_1v60.lib) | 1.8102 | 1.8265 | 0.2521 | 0.1899 | 5.51 | 0.1158 |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 (glimmet_sc7t__ss_100C_1v60.lib) | 1.2932 | 1.4284 | 0.3237 | 0.2387 | 3.14 | 0.0901 |
+| glimmet_sc7t__dfxtp_satgse_1 (glimmet_sc7t__ss_100C_1v60.lib) | 1.2424 | 1.3437 | 0.3435 | 0.2547 | 2.68 | 0.1185 |
+| sky130_fd_sc_hd__dfxtp_1 (sky130_fd_sc_hd__ss_100C_1v60.lib) | 0.7012 | 0.6344 | 0.1379 | 0.0888 | 1.66 | 14.6520 |
+| sky130_fd_sc_hd__dfrtp_1 (sky130_fd_sc_hd__ss_100C_1v60.lib) | 0.7163 | 0.8060 | 0.1410 | 0.1210 | 1.69 | 18.8462 |
+
+The kit's ss leakage (dfxtp_1 14.7 nW, inv_1 4.03 nW) is not what the kit's ngspice models give: its own inv_1
+schematic at ss, 1.60 V, 100 C, operating point, draws 0.0071 nW with the same models (ours 0.0027 nW); at ss our
+leakage is of that scale too. Our flip-flops are 1.6-3.4x slower than dfxtp_1 (see the session 4 note above on
+contact resistance and clock-net wiring capacitance).
