@@ -210,27 +210,27 @@ tt_025C_1v80:
 
 | cell (lib) | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | A / CLK cap fF | leakage nW |
 |---|---|---|---|---|---|---|
-| glimmet_sc7t__dfxtp_c2mos_1 (glimmet_sc7t__tt_025C_1v80.lib) | 0.5899 | 0.6180 | 0.1291 | 0.1431 | 2.21 | 0.0504 |
-| glimmet_sc7t__dfxtp_dicec2mos_1 (glimmet_sc7t__tt_025C_1v80.lib) | 0.7429 | 1.0971 | 0.1200 | 0.1074 | 3.40 | 0.0838 |
-| glimmet_sc7t__dfxtp_dicehazucha_1 (glimmet_sc7t__tt_025C_1v80.lib) | 0.8728 | 0.6853 | 0.1429 | 0.1346 | 2.49 | 0.1091 |
-| glimmet_sc7t__dfxtp_pdffse_1 (glimmet_sc7t__tt_025C_1v80.lib) | 1.1786 | 1.1713 | 0.1754 | 0.1316 | 5.56 | 0.0968 |
-| glimmet_sc7t__dfxtp_quatroc2mos_1 (glimmet_sc7t__tt_025C_1v80.lib) | 0.8197 | 0.9200 | 0.2107 | 0.1628 | 3.19 | 0.0807 |
-| glimmet_sc7t__dfxtp_satgse_1 (glimmet_sc7t__tt_025C_1v80.lib) | 0.7866 | 0.8293 | 0.2218 | 0.1734 | 2.74 | 0.1009 |
-| sky130_fd_sc_hd__dfxtp_1 (sky130_fd_sc_hd__tt_025C_1v80.lib) | 0.3609 | 0.3401 | 0.0847 | 0.0478 | 1.79 | 0.0084 |
-| sky130_fd_sc_hd__dfrtp_1 (sky130_fd_sc_hd__tt_025C_1v80.lib) | 0.3768 | 0.4088 | 0.0848 | 0.0629 | 1.79 | 0.0117 |
+| glimmet_sc7t__dfxtp_c2mos_1 | 0.5899 | 0.6180 | 0.1291 | 0.1431 | 2.21 | 0.0504 |
+| glimmet_sc7t__dfxtp_dicec2mos_1 | 0.7429 | 1.0971 | 0.1200 | 0.1074 | 3.40 | 0.0838 |
+| glimmet_sc7t__dfxtp_dicehazucha_1 | 0.8728 | 0.6853 | 0.1429 | 0.1346 | 2.49 | 0.1091 |
+| glimmet_sc7t__dfxtp_pdffse_1 | 1.1786 | 1.1713 | 0.1754 | 0.1316 | 5.56 | 0.0968 |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 | 0.8197 | 0.9200 | 0.2107 | 0.1628 | 3.19 | 0.0807 |
+| glimmet_sc7t__dfxtp_satgse_1 | 0.7866 | 0.8293 | 0.2218 | 0.1734 | 2.74 | 0.1009 |
+| sky130_fd_sc_hd__dfxtp_1 (kit) | 0.3609 | 0.3401 | 0.0847 | 0.0478 | 1.79 | 0.0084 |
+| sky130_fd_sc_hd__dfrtp_1 (kit) | 0.3768 | 0.4088 | 0.0848 | 0.0629 | 1.79 | 0.0117 |
 
 ss_100C_1v60:
 
 | cell (lib) | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | A / CLK cap fF | leakage nW |
 |---|---|---|---|---|---|---|
-| glimmet_sc7t__dfxtp_c2mos_1 (glimmet_sc7t__ss_100C_1v60.lib) | 0.9333 | 0.9555 | 0.1877 | 0.2082 | 2.16 | 0.0481 |
-| glimmet_sc7t__dfxtp_dicec2mos_1 (glimmet_sc7t__ss_100C_1v60.lib) | 1.1820 | 1.7786 | 0.1691 | 0.1597 | 3.34 | 0.0873 |
-| glimmet_sc7t__dfxtp_dicehazucha_1 (glimmet_sc7t__ss_100C_1v60.lib) | 1.3588 | 1.0750 | 0.2076 | 0.2064 | 2.43 | 0.1163 |
-| glimmet_sc7t__dfxtp_pdffse_1 (glimmet_sc7t__ss_100C_1v60.lib) | 1.8102 | 1.8265 | 0.2521 | 0.1899 | 5.51 | 0.1158 |
-| glimmet_sc7t__dfxtp_quatroc2mos_1 (glimmet_sc7t__ss_100C_1v60.lib) | 1.2932 | 1.4284 | 0.3237 | 0.2387 | 3.14 | 0.0901 |
-| glimmet_sc7t__dfxtp_satgse_1 (glimmet_sc7t__ss_100C_1v60.lib) | 1.2424 | 1.3437 | 0.3435 | 0.2547 | 2.68 | 0.1185 |
-| sky130_fd_sc_hd__dfxtp_1 (sky130_fd_sc_hd__ss_100C_1v60.lib) | 0.7012 | 0.6344 | 0.1379 | 0.0888 | 1.66 | 14.6520 |
-| sky130_fd_sc_hd__dfrtp_1 (sky130_fd_sc_hd__ss_100C_1v60.lib) | 0.7163 | 0.8060 | 0.1410 | 0.1210 | 1.69 | 18.8462 |
+| glimmet_sc7t__dfxtp_c2mos_1 | 0.9333 | 0.9555 | 0.1877 | 0.2082 | 2.16 | 0.0481 |
+| glimmet_sc7t__dfxtp_dicec2mos_1 | 1.1820 | 1.7786 | 0.1691 | 0.1597 | 3.34 | 0.0873 |
+| glimmet_sc7t__dfxtp_dicehazucha_1 | 1.3588 | 1.0750 | 0.2076 | 0.2064 | 2.43 | 0.1163 |
+| glimmet_sc7t__dfxtp_pdffse_1 | 1.8102 | 1.8265 | 0.2521 | 0.1899 | 5.51 | 0.1158 |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 | 1.2932 | 1.4284 | 0.3237 | 0.2387 | 3.14 | 0.0901 |
+| glimmet_sc7t__dfxtp_satgse_1 | 1.2424 | 1.3437 | 0.3435 | 0.2547 | 2.68 | 0.1185 |
+| sky130_fd_sc_hd__dfxtp_1 (kit) | 0.7012 | 0.6344 | 0.1379 | 0.0888 | 1.66 | 14.6520 |
+| sky130_fd_sc_hd__dfrtp_1 (kit) | 0.7163 | 0.8060 | 0.1410 | 0.1210 | 1.69 | 18.8462 |
 
 The kit's ss leakage (dfxtp_1 14.7 nW, inv_1 4.03 nW) is not what the kit's ngspice models give: its own inv_1
 schematic at ss, 1.60 V, 100 C, operating point, draws 0.0071 nW with the same models (ours 0.0027 nW); at ss our
