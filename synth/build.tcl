@@ -244,7 +244,7 @@ proc glimmet::build::cell {root cell build} {
         if {$class eq "tap"} { ::glimmet::cell::draw_tap $width; ::glimmet::cell::tap_hints $width }
         dict set info breaks 0; dict set info bound 0
     } else {
-        set pl [::glimmet::place::run $devs [dict get $h separate]]
+        set pl [::glimmet::place::run $devs [dict get $h separate] [dict get $h seed]]
         set width [expr {max([dict get $pl width], 2 * [dict get $h width])}]
         if {[dict get $h width] && 2 * [dict get $h width] < [dict get $pl width]} {
             error "[file join $dir $cell.hints]:1: width [dict get $h width] is narrower than the placement ([expr {[dict get $pl width] / 2}] sites)" {} GLIMMET

@@ -8,7 +8,7 @@ namespace eval glimmet::cell {
 }
 
 proc glimmet::cell::hints {file} {
-    set h [dict create class logic width 0 separate {} storage {}]
+    set h [dict create class logic width 0 separate {} storage {} seed 11]
     if {![file exists $file]} { return $h }
     set fh [open $file]; set n 0
     foreach l [split [read $fh] "\n"] {
@@ -29,6 +29,14 @@ proc glimmet::cell::hints {file} {
             width {
                 if {![string is integer -strict [lindex $w 1]]} { close $fh; error "$file:$n: width wants a number of sites" {} GLIMMET }
                 dict set h width [lindex $w 1]
+            }
+            seed {
+                # the random seed of a large cell's placement search (greedy
+                # restarts and annealing); without the hint 11
+                if {[llength $w] != 2 || ![string is digit -strict [lindex $w 1]] || [string length [lindex $w 1]] > 9} {
+                    close $fh; error "$file:$n: seed wants one whole number (the placer's random seed, 0 to 999999999)" {} GLIMMET
+                }
+                dict set h seed [scan [lindex $w 1] %d]
             }
             default { close $fh; error "$file:$n: unknown hint '[lindex $w 0]'" {} GLIMMET }
         }

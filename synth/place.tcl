@@ -15,6 +15,7 @@ namespace eval glimmet::place {
     variable sep_target 12    ;# half-sites (2.76 um) wanted between such a pair's diffusions
     variable over_weight 1.0  ;# per half-site and net that a cut carries over the track count
     variable max_gaps 12      ;# sites of routing space the router may ask for in a large cell
+    variable seed 11          ;# random seed of a large cell's greedy restarts and annealing (hint: seed)
 }
 
 # Width of a column order (list of {col on op}).
@@ -125,7 +126,7 @@ proc glimmet::place::anneal {cols} {
 # random, and a little noise so restarts explore); keep the narrowest.
 proc glimmet::place::greedy {cols} {
     variable best; variable bestseq
-    expr {srand(11)}
+    expr {srand($::glimmet::place::seed)}
     set n [llength $cols]
     for {set r 0} {$r < $::glimmet::place::restarts} {incr r} {
         set used [lrepeat $n 0]
@@ -292,10 +293,13 @@ proc glimmet::place::dfs {cols used seq state} {
 }
 
 # Returns a placement dict: width (half-sites), cols (each with g, gate, n, p,
-# on, op), contacts (side i0 i1 net), islands per side.
-proc glimmet::place::run {devs {separate {}}} {
+# on, op), contacts (side i0 i1 net), islands per side. seed: the random seed
+# of a large cell's search (another seed, another placement; small cells are
+# searched exactly and do not use it).
+proc glimmet::place::run {devs {separate {}} {seed 11}} {
     variable best; variable bestseq; variable nodes
     set ::glimmet::place::separate $separate
+    set ::glimmet::place::seed $seed
     set cols [columns [fold $devs]]
     set best 1000000; set bestseq {}; set nodes 0
     if {[llength $cols] > $::glimmet::place::exact_max} {

@@ -27,7 +27,7 @@ iverilog, Python 3 with the `klayout` module); `make deps` installs the Python m
 |---|---|
 | `tech/template.tcl` | the template: row, site, rails, tracks, device rows and every rule value (with its SKY130 rule name) |
 | `synth/` | the synthesiser: `netlist.tcl` (schematic reader), `place.tcl` (fingers, gate columns, whole-cell diffusion sharing), `route.tcl` (grid, spacing model, net-by-net router), `negotiate.tcl` (PathFinder router for large cells), `paint.tcl` (Magic drawing), `cell.tcl` (devices, rails, taps), `build.tcl` (pins, retries, outputs), `glimmet.tcl` (entry) |
-| `cells/<cell>/` | per cell: hand-written schematic `<cell>.spice` (the LVS reference), Verilog model `<cell>.v`, optional `<cell>.hints` (`class`, `width`, `storage`, `separate`) |
+| `cells/<cell>/` | per cell: hand-written schematic `<cell>.spice` (the LVS reference), Verilog model `<cell>.v`, optional `<cell>.hints` (`class`, `width`, `storage`, `separate`, `seed`) |
 | `signoff/` | per-cell checks (Magic and KLayout DRC, LVS, LEF access, XOR against the kit, damaged copies); see `signoff/README.md` |
 | `flow/` | OpenROAD platform for the library and the routed test block |
 | `char/` | characterisation (ngspice) and Liberty |
@@ -73,7 +73,10 @@ A cell whose input is wrong or that cannot be routed stops with `ERROR <file>:<l
 (or the net that could not be routed); the other cells still build (`make -k`). Hints
 (`cells/<cell>/<cell>.hints`): `class logic|seq|tie|tap|fill|decap`, `width <sites>`,
 `storage <net>...` and `separate <net> <net>` (storage nodes of hardened latches; the placer keeps
-each sensitive pair apart and the report gives their separation and extracted capacitance).
+each sensitive pair apart and the report gives their separation and extracted capacitance), and
+`seed <n>`: the random seed of a large cell's placement search (greedy restarts and annealing; 11
+without the hint, unused by small cells, which are placed exactly). Another seed gives another
+placement: the way out for a cell whose best-cost placement does not route.
 
 ## The library now
 
