@@ -36,13 +36,22 @@ both (and of C2MOS, DICE-C2MOS and PDFF-SE, whose layouts changed too) has to be
 violations in 6 iterations (115, 33, 36, 1, 1, 0; 267 s at NUM_CORES=3), Magic and KLayout DRC 0 on
 the merged block, LVS unique.
 
-`_quatrohazucha_1` stays: with the larger met2 keep-out its D pin (in row 7, the only cheap track
-near its gate) and the pins in row 11 leave the master's nets too few met2 rows, and no routing attempt
-closed (53-55 sites with the final synthesiser; up to 62 sites with the keep-out alone; widening
-adds columns, but the conflicts are horizontal). It needs pin tracks chosen with the router, or more
-horizontal room, before it comes back.
+`_quatrohazucha_1` moved to `cells/` on 2026-12-16 with a `seed 19` hint. Its default placement (53
+sites) did not route with the larger met2 keep-out: its D pin (row 7, the only cheap track near its gate)
+and the pins in row 11 left the master's nets too few met2 rows, and no attempt closed (up to 62 sites).
+Pin rows alone (D, CLK, Q each forced to rows 3/5/7/9/11) did not close it either (best: 4 via-pad
+conflicts left at 53 sites; the PathFinder runs freeze there as the present-congestion price grows),
+nor did (one try each) more PathFinder iterations, a slower price growth or a history price on the via
+nodes. Other placer seeds give other placements (the default one has the lowest placement cost): of
+seeds 1-24, 14 were routed with the synthesiser's own retries and one to four widening rounds (1-8, 13,
+15, 16, 19, 20, 21, 23), and seeds 1 and 19 closed. Seed 1 (57 sites) brought m_n1 and m_n3 within 0.92 um;
+seed 19 places it in 55 sites and routes it in 56 (breaks 19, bound 7) with the sensitive pairs
+m_n0-m_n2 2.07 um, m_n1-m_n3 2.99, s_n0-s_n2 2.76, s_n1-s_n3 2.07 (the default placement had 2.99,
+2.76, 3.68, 2.53). Per-cell sign-off passes (Magic and KLayout DRC 0, LVS unique, LEF 0 problems) and
+OpenROAD's pin access finds 3 via access points on each pin (CLK 4 valid, D 5, Q 3). Its Liberty,
+the block and the benches (SEU on the new layout) are still to run.
 
-C2MOS, DICE-C2MOS, PDFF-SE, DICE-Hazucha and Quatro-C2MOS are in `cells/`.
+C2MOS, DICE-C2MOS, PDFF-SE, DICE-Hazucha, Quatro-C2MOS and Quatro-Hazucha are in `cells/`.
 
 Try a cell without touching `cells/`:
 `GLIMMET_CELLDIR=staging GLIMMET_CELL=<cell> GLIMMET_DEBUG=1 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc synth/glimmet.tcl`
