@@ -497,6 +497,46 @@ endmodule
 
 `default_nettype wire
 
+// ---- cells/glimmet_sc7t__dfxtp_quatrohazucha_1/glimmet_sc7t__dfxtp_quatrohazucha_1.v
+// glimmet_sc7t__dfxtp_quatrohazucha_1 -- functional model: positive-edge D flip-flop, Q <= D on the rising edge of CLK.
+// Transistor-level schematic: glimmet_sc7t__dfxtp_quatrohazucha_1.spice (hand-written). The hardening (DICE/Quatro) is not modelled.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module glimmet_sc7t__dfxtp_quatrohazucha_1 (
+    Q,
+    CLK,
+    D
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+
+    output Q;
+    input  CLK;
+    input  D;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+
+    reg q_reg;
+
+    always @(posedge CLK)
+        q_reg <= D;
+
+    assign Q = q_reg;
+
+endmodule
+
+`default_nettype wire
+
 // ---- cells/glimmet_sc7t__dfxtp_satgse_1/glimmet_sc7t__dfxtp_satgse_1.v
 // glimmet_sc7t__dfxtp_satgse_1 -- functional model: positive-edge D flip-flop, Q <= D on the rising edge of CLK.
 // Transistor-level schematic: glimmet_sc7t__dfxtp_satgse_1.spice (hand-written). The hardening (DICE/Quatro) is not modelled.
