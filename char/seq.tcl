@@ -98,7 +98,11 @@ set ncopies 0
 
 # ---------------- CLK->Q tables: fast CLK pulse at 0.3 .. 2.3 loads Q=0 (2 ns: the extracted PDFF-SE,
 # SATG-SE and Quatro-Hazucha flip-flops at ss were not loaded by 1 ns, their CLK->Q is 1.2-1.7 ns);
-# D 1 at 2.5; capture edges (slew under test) rise 4, fall 9, rise 14; D 0 at 10. Windows: edge - 1 .. edge + 4.5.
+# D 1 at 1.3, while CLK is high (1 ns after the loading edge: the longest hold at fast slews is 0.44 ns,
+# PDFF-SE at ss); capture edges (slew under test) rise 5, fall 10, rise 15; D 0 at 11. The master opens at
+# 2.3 and gets 2.7 ns before the capture: with 1.7 ns (capture at 4) Quatro-Hazucha's master had not
+# settled at ss, and its CLK->Q came out 3.9 % and its Q transition 15 % above a capture one ns later.
+# Windows: edge - 1 .. edge + 4.5.
 set dk [seq_deck "char $cell $corner: CLK->Q tables"]
 for {set i 0} {$i < 7} {incr i} {
     set cs [lindex $slews $i]
@@ -109,17 +113,17 @@ for {set i 0} {$i < 7} {incr i} {
             lassign $qp o inv
             dict set ld $o [lindex [dict get $qloads $o] $j]
             set e1 [expr {$inv ? "fall" : "rise"}]; set e2 [expr {$inv ? "rise" : "fall"}]
-            lappend ms "d1_${nm}_$o trig v(c) val=$half rise=2 targ v(o_$o) val=$half $e1=1 td=3n" \
-                       "d2_${nm}_$o trig v(c) val=$half rise=3 targ v(o_$o) val=$half $e2=1 td=13n"
-            foreach k {1 2} e [list $e1 $e2] td {3n 13n} {
+            lappend ms "d1_${nm}_$o trig v(c) val=$half rise=2 targ v(o_$o) val=$half $e1=1 td=4n" \
+                       "d2_${nm}_$o trig v(c) val=$half rise=3 targ v(o_$o) val=$half $e2=1 td=14n"
+            foreach k {1 2} e [list $e1 $e2] td {4n 14n} {
                 if {$e eq "rise"} { lappend ms "t${k}_${nm}_$o trig v(o_$o) val=$lo rise=1 td=$td targ v(o_$o) val=$hi rise=1 td=$td" } \
                 else { lappend ms "t${k}_${nm}_$o trig v(o_$o) val=$hi fall=1 td=$td targ v(o_$o) val=$lo fall=1 td=$td" }
             }
-            lappend ms "s1_${nm}_$o find v(o_$o) at=8.5n" "s2_${nm}_$o find v(o_$o) at=18.5n"
+            lappend ms "s1_${nm}_$o find v(o_$o) at=9.5n" "s2_${nm}_$o find v(o_$o) at=19.5n"
         }
-        lappend ms "q1_$nm integ i(vdd) from=3n to=8.5n" "q2_$nm integ i(vdd) from=13n to=18.5n"
-        append dk [seq_run [list [list 0.3 1 0.01] [list 2.3 0 0.01] [list 4 1 $cs] [list 9 0 $cs] [list 14 1 $cs]] \
-            0 [list [list 2.5 1 $DSLEW] [list 10 0 $DSLEW]] $ld 18.6 $ms]
+        lappend ms "q1_$nm integ i(vdd) from=4n to=9.5n" "q2_$nm integ i(vdd) from=14n to=19.5n"
+        append dk [seq_run [list [list 0.3 1 0.01] [list 2.3 0 0.01] [list 5 1 $cs] [list 10 0 $cs] [list 15 1 $cs]] \
+            0 [list [list 1.3 1 $DSLEW] [list 11 0 $DSLEW]] $ld 19.6 $ms]
     }
 }
 set decks [list tables $dk]
