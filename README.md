@@ -80,13 +80,13 @@ placement: the way out for a cell whose best-cost placement does not route.
 
 ## The library now
 
-Row cells inv_1/2/4, buf_1/2/4, conb_1, tapvpwrvgnd_1, fill_1/2/4/8, decap_4/8 and six positive-edge
+Row cells inv_1/2/4, buf_1/2/4, conb_1, tapvpwrvgnd_1, fill_1/2/4/8, decap_4/8 and the seven positive-edge
 D flip-flops: C2MOS (`glimmet_sc7t__dfxtp_c2mos_1`) and the hardened `_dicec2mos_1`, `_quatroc2mos_1`,
-`_dicehazucha_1`, `_pdffse_1` and `_satgse_1`, all built by the same synthesiser and signed off (Magic and
-KLayout DRC between taps and in an abutment array of every ordered pair in flipped rows; LVS; LEF access;
-XOR against the kit; damaged copies), characterised from their extractions, in the routed block and in
-the benches. `_quatrohazucha_1` waits in `staging/` (it does not route with the met2 keep-out around the
-pin bars): see staging/README.md.
+`_dicehazucha_1`, `_quatrohazucha_1`, `_pdffse_1` and `_satgse_1`, all built by the same synthesiser and
+signed off (Magic and KLayout DRC between taps and in an abutment array of every ordered pair in flipped
+rows; LVS; LEF access; XOR against the kit; damaged copies), characterised from their extractions, in the
+routed block and in the benches. Quatro-Hazucha carries a `seed 19` placement hint (its lowest-cost
+placement does not route with the met2 keep-out around the pin bars): see staging/README.md.
 `reports/cells.md` gives sizes, diffusion breaks against their lower bound, the separation of each
 sensitive storage-node pair and the storage nodes' extracted capacitance.
 

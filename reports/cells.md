@@ -18,6 +18,7 @@ LVS: netgen against the hand-written schematic. Kit area: the sky130_fd_sc_hd ce
 | glimmet_sc7t__dfxtp_dicehazucha_1 | 45 | 49.266 | 43 | 14 / 5 | PASS | PASS | PASS | dfxtp_1 20.02 (246 %) |
 | glimmet_sc7t__dfxtp_pdffse_1 | 44 | 48.171 | 40 | 16 / 8 | PASS | PASS | PASS | dfxtp_1 20.02 (241 %) |
 | glimmet_sc7t__dfxtp_quatroc2mos_1 | 41 | 44.887 | 43 | 14 / 5 | PASS | PASS | PASS | dfxtp_1 20.02 (224 %) |
+| glimmet_sc7t__dfxtp_quatrohazucha_1 | 56 | 61.309 | 51 | 19 / 7 | PASS | PASS | PASS | dfxtp_1 20.02 (306 %) |
 | glimmet_sc7t__dfxtp_satgse_1 | 47 | 51.456 | 45 | 17 / 8 | PASS | PASS | PASS | dfxtp_1 20.02 (257 %) |
 | glimmet_sc7t__fill_1 | 1 | 1.095 | 0 | 0 / 0 | PASS | PASS | PASS | fill_1 1.25 (88 %) |
 | glimmet_sc7t__fill_2 | 2 | 2.190 | 0 | 0 / 0 | PASS | PASS | PASS | fill_2 2.50 (88 %) |
@@ -42,6 +43,7 @@ routing space the router asked for in the placement. Kit cells are 2.72 um tall 
 | glimmet_sc7t__dfxtp_dicehazucha_1 | 49.27 | 43 | 1.146 | 14 / 5 | li1+met1+met2, 1 routing sites |
 | glimmet_sc7t__dfxtp_pdffse_1 | 48.17 | 40 | 1.204 | 16 / 8 | li1+met1+met2, 2 routing sites |
 | glimmet_sc7t__dfxtp_quatroc2mos_1 | 44.89 | 43 | 1.044 | 14 / 5 | li1+met1+met2 |
+| glimmet_sc7t__dfxtp_quatrohazucha_1 | 61.31 | 51 | 1.202 | 19 / 7 | li1+met1+met2, 2 routing sites |
 | glimmet_sc7t__dfxtp_satgse_1 | 51.46 | 45 | 1.143 | 17 / 8 | li1+met1+met2, 2 routing sites |
 
 ## Storage nodes of the hardened cells
@@ -56,4 +58,5 @@ Capacitance: all extracted capacitance on the node (R+C extraction, fF), and its
 | glimmet_sc7t__dfxtp_dicehazucha_1 | m_n0-m_n2 1.84; m_n1-m_n3 1.84; s_n0-s_n2 2.07; s_n1-s_n3 4.14 | m_n0 3.76; m_n1 6.62; m_n2 2.98; m_n3 7.80; s_n0 6.56; s_n1 2.85; s_n2 4.80; s_n3 2.16 | m 62 %; s 67 % |
 | glimmet_sc7t__dfxtp_pdffse_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 4.55; m_t2 3.84; s_n0 10.51; s_n1 9.39; s_n2 3.50; s_n3 3.52 | m 15 %; s 67 % |
 | glimmet_sc7t__dfxtp_quatroc2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 6.04; m_t2 4.33; s_n0 7.40; s_n1 7.57; s_n2 3.99; s_n3 3.26 | m 28 %; s 57 % |
+| glimmet_sc7t__dfxtp_quatrohazucha_1 | m_n0-m_n2 2.07; m_n1-m_n3 2.99; s_n0-s_n2 2.76; s_n1-s_n3 2.07 | m_n0 10.85; m_n1 7.95; m_n2 3.18; m_n3 2.76; s_n0 6.16; s_n1 9.29; s_n2 3.62; s_n3 3.64 | m 75 %; s 61 % |
 | glimmet_sc7t__dfxtp_satgse_1 | s_n0-s_n2 2.07; s_n1-s_n3 2.76 | m_t1 4.36; m_t2 5.33; s_n0 9.73; s_n1 6.89; s_n2 3.89; s_n3 3.26 | m 18 %; s 67 % |
