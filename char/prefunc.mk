@@ -9,4 +9,4 @@ PREFUNC_CELLS ?= $(notdir $(wildcard $(PREFUNC_DIR)/*__dfxtp_*))
 
 .PHONY: prefunc
 prefunc: $(MODELS)
-	PDK_ROOT=$(PDK_ROOT) python3 char/prefunc.py --build $(BUILD) --celldir $(PREFUNC_DIR) --cells $(PREFUNC_CELLS)
+	$(if $(PREFUNC_CELLS),PDK_ROOT=$(PDK_ROOT) python3 char/prefunc.py --build $(BUILD) --celldir $(PREFUNC_DIR) --cells $(PREFUNC_CELLS),@echo "prefunc: no flip-flop schematics in $(PREFUNC_DIR)/")
