@@ -116,7 +116,7 @@ if {[llength $libs]} {
   report_check_types -max_slew -max_capacitance -max_fanout -violators > $out/timing_drv.rpt
   stamp sta
 }
-# DRT_END_ITER: the damage test routes its good and damaged copies with the same cap (the damaged
+# DRT_END_ITER: the damage test gives its damaged copy the iterations its good copy needed (the damaged
 # one otherwise spent 6.6 of its 8 minutes in a stubborn-tiles iteration on 2 violations)
 set drt_args [expr {[env DRT_END_ITER] ne "" ? [list -droute_end_iter [env DRT_END_ITER]] : {}}]
 detailed_route -output_drc $out/drt_drc.rpt -output_maze $out/maze.log -verbose 1 {*}$drt_args

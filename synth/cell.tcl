@@ -8,7 +8,7 @@ namespace eval glimmet::cell {
 }
 
 proc glimmet::cell::hints {file} {
-    set h [dict create class logic width 0 separate {} storage {} seed 11]
+    set h [dict create class logic width 0 separate {} storage {} seed {}]
     if {![file exists $file]} { return $h }
     set fh [open $file]; set n 0
     foreach l [split [read $fh] "\n"] {
@@ -32,7 +32,7 @@ proc glimmet::cell::hints {file} {
             }
             seed {
                 # the random seed of a large cell's placement search (greedy
-                # restarts and annealing); without the hint 11
+                # restarts and annealing); without the hint the placer's default_seed
                 if {[llength $w] != 2 || ![string is digit -strict [lindex $w 1]] || [string length [lindex $w 1]] > 9} {
                     close $fh; error "$file:$n: seed wants one whole number (the placer's random seed, 0 to 999999999)" {} GLIMMET
                 }

@@ -15,7 +15,8 @@ namespace eval glimmet::place {
     variable sep_target 12    ;# half-sites (2.76 um) wanted between such a pair's diffusions
     variable over_weight 1.0  ;# per half-site and net that a cut carries over the track count
     variable max_gaps 12      ;# sites of routing space the router may ask for in a large cell
-    variable seed 11          ;# random seed of a large cell's greedy restarts and annealing (hint: seed)
+    variable default_seed 11  ;# random seed of a large cell's greedy restarts and annealing (hint: seed)
+    variable seed             ;# the seed of the cell being placed (run)
 }
 
 # Width of a column order (list of {col on op}).
@@ -296,10 +297,10 @@ proc glimmet::place::dfs {cols used seq state} {
 # on, op), contacts (side i0 i1 net), islands per side. seed: the random seed
 # of a large cell's search (another seed, another placement; small cells are
 # searched exactly and do not use it).
-proc glimmet::place::run {devs {separate {}} {seed 11}} {
+proc glimmet::place::run {devs {separate {}} {seed ""}} {
     variable best; variable bestseq; variable nodes
     set ::glimmet::place::separate $separate
-    set ::glimmet::place::seed $seed
+    set ::glimmet::place::seed [expr {$seed eq "" ? $::glimmet::place::default_seed : $seed}]
     set cols [columns [fold $devs]]
     set best 1000000; set bestseq {}; set nodes 0
     if {[llength $cols] > $::glimmet::place::exact_max} {
