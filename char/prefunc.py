@@ -21,6 +21,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import common as bench_common  # noqa: E402  (the cut model library's path, shared with the benches)
+
 PERIOD = 5.0e-9          # 200 MHz
 T0 = 5.0e-9              # first rising edge
 TR = 80e-12              # input edge time
@@ -246,9 +249,10 @@ def main():
     procs = {}
     for corner, vdd, temp in CORNERS:
         d = os.path.join(work, corner)
-        models = os.path.abspath(os.path.join(args.build, "models", f"sky130_{corner}.spice"))
-        if not os.path.exists(models):
-            sys.exit(f"prefunc: {models} missing (make models)")
+        try:
+            models = bench_common.models(args.build, corner)
+        except FileNotFoundError as e:
+            sys.exit(f"prefunc: {e}")
         write_deck(d, corner, vdd, temp, allsub, seq, models)
         if os.path.exists(os.path.join(d, "q.txt")):
             os.remove(os.path.join(d, "q.txt"))
