@@ -917,21 +917,24 @@ def dmg_lefpin(lef, cell):
     return f"pin {pn} moved by {dx:.3f} um in x"
 
 
-def damage(cells):
-    base = os.path.abspath(os.path.join(A.build, "damage"))
-    shutil.rmtree(base, ignore_errors=True)
-    os.makedirs(base)
-    pref = ["inv_1", "buf_1", "buf_2", "inv_2", "nand2_1"]
-    order = [c for c in [pick_subject(cells, [p]) for p in pref] if c]
-    order += [c for c in sorted(cells) if c not in order and c != A.tap]
-    order = [c for c in order if os.path.isfile(paths(c)["gds"])]
-    ok = True
+class Damage:
+    """damaged copies under <build>/damage/<case>/: each case damages a fresh copy of the first candidate the
+    damage applies to; every named checker must FAIL with the case's evidence and, on an undamaged copy of the
+    same cell, must not show it (a crash or a missing file does not count as caught). Results are named
+    damage_<fault>_<check>__<cell>, <fault> an id of spec/faults.tsv where the case is one of its rows."""
 
-    def case(name, fn, checks, candidates):
-        """damage a fresh copy of the first candidate the damage applies to; every checker must FAIL for the
-        expected reason (a crash or a missing file does not count as caught)"""
-        nonlocal ok
-        d = os.path.join(base, name, candidates[0]) if len(candidates) == 1 else os.path.join(base, name)
+    def __init__(self, cells):
+        self.base = os.path.abspath(os.path.join(A.build, "damage"))
+        self.cells = cells
+        pref = ["inv_1", "buf_1", "buf_2", "inv_2", "nand2_1"]
+        order = [c for c in [pick_subject(cells, [p]) for p in pref] if c]
+        order += [c for c in sorted(cells) if c not in order and c != A.tap]
+        self.order = [c for c in order if os.path.isfile(paths(c)["gds"])]
+        self.ok = True
+
+    def case(self, name, fn, checks, candidates):
+        d = os.path.join(self.base, name, candidates[0])
+        shutil.rmtree(d, ignore_errors=True)
         cd = os.path.join(d, "cells")
         desc, subject, errs = None, None, []
         for cand in candidates:
@@ -943,7 +946,7 @@ def damage(cells):
                 shutil.rmtree(os.path.join(cd, cand), ignore_errors=True)
         if subject is None:
             for chk, _, _ in checks:
-                ok &= result(f"damage_{name}_{chk}", "none", False, "could not damage any cell: " + "; ".join(errs[:3]))
+                self.ok &= result(f"damage_{name}_{chk}", "none", False, "could not damage any cell: " + "; ".join(errs[:3]))
             return
         # baseline: the same checker on an undamaged copy must not already show the evidence
         bd = os.path.join(d, "baseline"); bcd = os.path.join(bd, "cells")
@@ -963,41 +966,80 @@ def damage(cells):
             shows = lambda t: t.startswith("FAIL") and all(re.search(x, t) for x in expect)
             caught = shows(full) and not shows(base_full)
             why = "caught: " if caught else ("MISSED (undamaged copy already shows it): " if shows(base_full) else "MISSED: ")
-            ok &= result(f"damage_{name}_{chk}", subject, caught,
-                         why + desc + f" -> {chk}: {word}\n  undamaged copy: {bword}")
+            self.ok &= result(f"damage_{name}_{chk}", subject, caught,
+                              why + desc + f" -> {chk}: {word}\n  undamaged copy: {bword}")
 
-    DRC_M = r"magic drc\(full\) [1-9]\d* error boxes"
-    DRC_K = r"klayout deck [1-9]\d* items, [1-9]\d* rule categories"
-    LVS_X = r"^FAIL (netgen: |property|JSON)"
-    r_dm = lambda s, cd, ld, rr: drc_magic(s, cd, ld, rr)
-    r_dk = lambda s, cd, ld, rr: drc_klayout(s, os.path.join(os.path.dirname(ld), "log_drc_magic", f"{s}__tapsw.gds"), ld, rr)
-    r_lvs = lambda s, cd, ld, rr: lvs(s, cd, ld, rr, pex=False)
-    r_lef = lambda s, cd, ld, rr: lef_check(s, cd, None, rr)
-    gd = lambda d, s: os.path.join(d, s + ".gds")
-    case("li1space", lambda d, s: dmg_spacing(gd(d, s), s, (67, 20)),
-         [("drc_magic", r_dm, [DRC_M, r"\(li\.3\)"]), ("drc_klayout", r_dk, [DRC_K, r"\n  li\.3: "])], order)
-    case("met1space", lambda d, s: dmg_spacing(gd(d, s), s, (68, 20)),
-         [("drc_magic", r_dm, [DRC_M, r"\(met1\.2\)"]), ("drc_klayout", r_dk, [DRC_K, r"\n  m1\.2: "])], order)
-    case("contact", lambda d, s: dmg_contact(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], order)
+
+DRC_M = r"magic drc\(full\) [1-9]\d* error boxes"
+DRC_K = r"klayout deck [1-9]\d* items, [1-9]\d* rule categories"
+LVS_X = r"^FAIL (netgen: |property|JSON)"
+
+
+def r_dm(s, cd, ld, rr):
+    return drc_magic(s, cd, ld, rr)
+
+
+def r_dk(s, cd, ld, rr):
+    return drc_klayout(s, os.path.join(os.path.dirname(ld), "log_drc_magic", f"{s}__tapsw.gds"), ld, rr)
+
+
+def r_lvs(s, cd, ld, rr):
+    return lvs(s, cd, ld, rr, pex=False)
+
+
+def r_lef(s, cd, ld, rr):
+    return lef_check(s, cd, None, rr)
+
+
+def gd(d, s):
+    return os.path.join(d, s + ".gds")
+
+
+def damage_drc(D):
+    D.case("li1space", lambda d, s: dmg_spacing(gd(d, s), s, (67, 20)),
+           [("drc_magic", r_dm, [DRC_M, r"\(li\.3\)"]), ("drc_klayout", r_dk, [DRC_K, r"\n  li\.3: "])], D.order)
+    D.case("met1space", lambda d, s: dmg_spacing(gd(d, s), s, (68, 20)),
+           [("drc_magic", r_dm, [DRC_M, r"\(met1\.2\)"]), ("drc_klayout", r_dk, [DRC_K, r"\n  m1\.2: "])], D.order)
+
+
+def damage_lvs(D):
+    cells, order = D.cells, D.order
+    D.case("contact-only", lambda d, s: dmg_contact(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], order)
     cut_order = [c for c in [pick_subject(cells, [p]) for p in ["buf_2", "buf_1", "buf_4", "and2_1", "or2_1"]] if c]
     cut_order += [c for c in order if c not in cut_order]
     cut_order = [c for c in cut_order if os.path.isfile(paths(c)["gds"])]
-    case("cut", lambda d, s: dmg_cut(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], cut_order)
+    D.case("node-cut", lambda d, s: dmg_cut(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], cut_order)
     devless = [c for c in [A.tap] + sorted(cells) if os.path.isfile(paths(c)["gds"]) and os.path.isfile(paths(c)["spice"])
                and spice_subckt(paths(c)["spice"], c)[1] == 0]
-    case("railshort", lambda d, s: dmg_railshort(gd(d, s), os.path.join(d, s + ".lef"), s),
-         [("lvs", r_lvs, [r"^FAIL device-less cell"])], devless)
-    case("lefpin", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s),
-         [("lef", r_lef, [r"pin \S+ (li1|met1): .* not on drawn net"])], order)
-
+    D.case("railshort", lambda d, s: dmg_railshort(gd(d, s), os.path.join(d, s + ".lef"), s),
+           [("lvs", r_lvs, [r"^FAIL device-less cell"])], devless)
     # flip-flops: D and CLK swapped, an inner node cut, the only contact of a storage node removed
     ffs = [c for c in sorted(cells) if os.path.isfile(paths(c)["gds"]) and os.path.isfile(paths(c)["spice"])
            and {"D", "CLK"} <= set(spice_ports(paths(c)["spice"], c))]
     for ff in ffs:   # every flip-flop, each damage on its own copy
-        case("ffpinswap", lambda d, s: dmg_swap_labels(gd(d, s), s, "D", "CLK"), [("lvs", r_lvs, [LVS_X])], [ff])
-        case("ffcut", lambda d, s: dmg_cut(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], [ff])
-        case("ffstorage", lambda d, s: dmg_storage_contact(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], [ff])
+        D.case("inputs-swapped", lambda d, s: dmg_swap_labels(gd(d, s), s, "D", "CLK"), [("lvs", r_lvs, [LVS_X])], [ff])
+        D.case("node-cut", lambda d, s: dmg_cut(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], [ff])
+        D.case("storage-contact", lambda d, s: dmg_storage_contact(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], [ff])
 
+
+def damage_lef(D):
+    D.case("lef-pin-far", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s),
+           [("lef", r_lef, [r"pin \S+ (li1|met1): .* not on drawn net"])], D.order)
+
+
+def damage_array(D):
+    # array with the odd rows NOT flipped (wrong placement): Magic must see the well/rail conflicts
+    # (the array builder is the same for any cell set: four small cells keep this run short)
+    d = os.path.join(D.base, "rows-unflipped")
+    shutil.rmtree(d, ignore_errors=True)
+    array([c for c in D.order if os.path.isfile(paths(c)["mag"])][:4], None, False, d, os.path.join(d, "results"))
+    full = open(os.path.join(d, "results", "drc_magic__array.txt")).read()
+    caught = re.search(DRC_M, full) is not None
+    D.ok &= result("damage_rows-unflipped_drc_magic", "array", caught,
+                   ("caught: " if caught else "MISSED: ") + "array rows all N (no FS flip) -> drc_magic: " + full.split("\n")[0])
+
+
+def damage_xor(D):
     def kitcopy(d, s):   # XOR: a kit cell saved under the Glimmet name must be reported equal
         import klayout.db as db
         kl = db.Layout(); kl.read(KIT_GDS)
@@ -1005,16 +1047,17 @@ def damage(cells):
         t = ly.create_cell(s); t.copy_tree(kl.cell("sky130_fd_sc_hd__inv_1")); t.flatten(True)
         ly.write(os.path.join(d, s + ".gds"))
         return "kit sky130_fd_sc_hd__inv_1 saved under the Glimmet name"
-    # array with the odd rows NOT flipped (wrong placement): Magic must see the well/rail conflicts
-    # (the array builder is the same for any cell set: four small cells keep this run short)
-    d = os.path.join(base, "noflip")
-    array([c for c in order if os.path.isfile(paths(c)["mag"])][:4], None, False, d, os.path.join(d, "results"))
-    full = open(os.path.join(d, "results", "drc_magic__array.txt")).read()
-    caught = re.search(DRC_M, full) is not None
-    ok &= result("damage_noflip_drc_magic", "array", caught,
-                 ("caught: " if caught else "MISSED: ") + "array rows all N (no FS flip) -> drc_magic: " + full.split("\n")[0])
-    case("kitcopy", kitcopy, [("xor", lambda s, cd, ld, rr: xor_check([s], cd, rr), [r"equal to kit cell"])], order)
-    return ok
+    D.case("kit-copy", kitcopy, [("xor", lambda s, cd, ld, rr: xor_check([s], cd, rr), [r"equal to kit cell"])], D.order)
+
+
+DAMAGE_AREAS = {"drc": damage_drc, "lvs": damage_lvs, "lef": damage_lef, "array": damage_array, "xor": damage_xor}
+
+
+def damage(cells, areas=None):
+    D = Damage(cells)
+    for a in areas or DAMAGE_AREAS:
+        DAMAGE_AREAS[a](D)
+    return D.ok
 
 
 # ----------------------------------------------------------------------------- main
@@ -1031,6 +1074,8 @@ def main():
                     default=[f"glimmet_sc7t__fill_{n}" for n in (1, 2, 4, 8)], help="fill cells for the array's tap rows")
     ap.add_argument("--results", default=None)
     ap.add_argument("--no-xor", action="store_true")
+    ap.add_argument("--areas", type=lambda v: v.split(","), default=None,
+                    help="damage: only these areas (" + ",".join(DAMAGE_AREAS) + ")")
     A = ap.parse_intermixed_args()
     A.celldir = A.celldir or os.environ.get("CELLDIR") or os.path.join(A.build, "cells")
     A.results = A.results or os.path.join(A.build, "results")
@@ -1056,7 +1101,7 @@ def main():
     elif A.cmd == "array":
         array(A.cells)
     elif A.cmd == "damage":
-        damage(A.cells)
+        damage(A.cells, A.areas)
     else:
         sys.exit(f"unknown command {A.cmd}")
     print(f"[so.py {A.cmd} {' '.join(A.cells[:3])}{' ...' if len(A.cells) > 3 else ''}] {time.time() - t:.1f} s", file=sys.stderr)
