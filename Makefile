@@ -14,10 +14,15 @@ LIBLEF   := lef/glimmet_sc7t.lef
 LIBFFS   := $(foreach c,$(CELLS),$(if $(findstring __dfxtp_,$(c)),$(c)))
 LIBHARD  := $(foreach c,$(LIBFFS),$(if $(shell grep -l '^separate' cells/$(c)/$(c).hints 2>/dev/null),$(c)))
 
-.PHONY: all cells cell lef reports test clean deps lef-check pngs synth-errors
+.PHONY: all cells cell lef reports test clean deps lef-check pngs synth-errors spec unmet
 .SECONDEXPANSION:
 
 all: deps cells lef lib reports pngs
+
+# spec/ is an exact copy of the brief's data, made by this command and never edited.
+SHARED_SPEC ?= ../shared/spec
+spec:
+	cp $(SHARED_SPEC)/*.tsv spec/
 
 # one cell: its folder's files and the synthesiser; on bad input the error
 # (file:line) goes to the cell's build log and result, the other cells go on
@@ -49,8 +54,10 @@ pngs: $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).png)
 
 reports: reports/cells.md
 
-reports/cells.md: signoff/report_cells.tcl $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/.built)
-	tclsh signoff/report_cells.tcl $(BUILD) $@ $(CELLS)
+# reports/cells.md and its measurements as figure rows for the UNMET list
+reports/cells.md $(BUILD)/figures/cells.tsv &: signoff/report_cells.tcl tech/template.tcl \
+    $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/.built $(BUILD)/cells/$(c)/$(c)_pex.spice)
+	tclsh signoff/report_cells.tcl $(BUILD) reports/cells.md $(BUILD)/figures/cells.tsv $(CELLS)
 
 # Bad input stops a cell with file:line and leaves the others' builds alone.
 synth-errors:
@@ -63,25 +70,25 @@ lef-check:
 	@if git diff --no-index --quiet $(LIBLEF) $(BUILD)/check/glimmet_sc7t.lef; then echo "PASS committed LEF equals the rebuilt one" > $(BUILD)/results/lef_committed__library.txt; \
 	 else echo "FAIL lef/glimmet_sc7t.lef differs from the rebuilt LEF (run make lef and commit)" > $(BUILD)/results/lef_committed__library.txt; fi
 
-# Whole suite from a clean build; results tallied by tests/summarize.sh.
+# Whole suite from a clean build (tests/suite.sh): the stages, the UNMET list, "N passed, N failed".
 test: deps
-	rm -rf $(BUILD)/cells $(BUILD)/results $(BUILD)/signoff $(BUILD)/damage
-	@mkdir -p $(BUILD)/results
-	$(call stage,cells,-k -j$(NPROC) cells)
-	$(call stage,lef-check,lef-check)
-	$(call stage,synth-errors,synth-errors)
-	$(call stage,signoff,-k -j$(NPROC) signoff)
-	$(call stage,char-check,-k -j$(NPROC) char-check)
-	$(call stage,block-signoff,-k block-signoff)
-	$(call stage,bench-check,-k -j$(NPROC) bench-check BENCH_FFS="$(LIBFFS)" BENCH_HARD="$(LIBHARD)")
-	$(call stage,reports,reports)
-	tests/summarize.sh $(BUILD)/results
+	BUILD=$(BUILD) NPROC=$(NPROC) LIBFFS="$(LIBFFS)" LIBHARD="$(LIBHARD)" tests/suite.sh
 
-# a suite stage that fails is a failed check even if it wrote no result
-define stage
-	@echo "== $(1)"; if $(MAKE) --no-print-directory $(2); then echo "PASS make $(1)" > $(BUILD)/results/stage__$(1).txt; \
-	 else echo "FAIL make $(1) exited non-zero" > $(BUILD)/results/stage__$(1).txt; fi
-endef
+# spec/ must be the brief's data as it is now
+$(BUILD)/results/spec__copy.txt: $(wildcard spec/*.tsv $(SHARED_SPEC)/*.tsv)
+	@mkdir -p $(@D)
+	@if [ ! -d $(SHARED_SPEC) ]; then echo "FAIL $(SHARED_SPEC) not found: cannot compare spec/ with it"; \
+	 elif d=$$(diff -r -x README.md $(SHARED_SPEC) spec 2>&1); then echo "PASS spec/ equals $(SHARED_SPEC) (*.tsv)"; \
+	 else echo "FAIL spec/ differs from $(SHARED_SPEC) (run make spec): $$(echo "$$d" | head -3 | tr '\n' ' ')"; fi > $@
+	@cat $@
+
+# The UNMET list and its own test (tests/cases/unmet: a spec with one extra cell, a target met and one not).
+UNMET := python3 tests/unmet.py --spec spec --results $(BUILD)/results --figures $(BUILD)/figures reports/figures
+$(BUILD)/results/unmet_selftest__cases.txt: tests/unmet.py tests/unmet_selftest.sh $(wildcard tests/cases/unmet/* tests/cases/unmet/*/*)
+	@mkdir -p $(@D)
+	@tests/unmet_selftest.sh $(BUILD)/unmet_selftest > $@; cat $@
+unmet:
+	@$(UNMET)
 
 clean:
 	rm -rf $(BUILD)

@@ -4,7 +4,7 @@
 #                      Writes $(BUILD)/results/bench_*.txt.
 #   make bench       : full sweeps at tt and ss (Glimmet + kit dfxtp_1/dfrtp_1 extracted from the kit GDS),
 #                      SEU charge sweeps; writes reports/metastability.md, reports/seu.md, PNG plots in $(BUILD)/bench/plots.
-# Laid-out flip-flops use $(BUILD)/cells/<cell>/<cell>_pex.spice (make signoff-cell); the others their schematic
+# Laid-out flip-flops use $(BUILD)/cells/<cell>/<cell>_pex.spice (made by make pex); the others their schematic
 # (marked pre-layout everywhere). SEU uses the same view (strikes at the labelled nets of the extraction, which keep
 # the schematic names); the reference C2MOS Qcrit is measured on both views and the hardened cells are struck at
 # 3x the one of the same kind of view. Bench timing (loading pulse, clock edge, window, bracket, strike times) is
@@ -19,7 +19,8 @@ BENCH_HARD ?= $(sort $(foreach h,$(shell grep -l '^separate' $(addsuffix /*.hint
 BENCH_REF ?= glimmet_sc7t__dfxtp_c2mos_1
 BENCH_KIT ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1
 BENCH_SRC := benches/common.py benches/ngshared.py $(MODELS)
-BENCH_CELLSRC = $(wildcard cells/$(1)/$(1).spice staging/$(1)/$(1).spice cells/$(1)/$(1).hints staging/$(1)/$(1).hints $(BUILD)/cells/$(1)/$(1)_pex.spice)
+BENCH_CELLSRC = $(wildcard cells/$(1)/$(1).spice staging/$(1)/$(1).spice cells/$(1)/$(1).hints staging/$(1)/$(1).hints) \
+                $(if $(wildcard cells/$(1)/$(1).spice),$(BUILD)/cells/$(1)/$(1)_pex.spice)
 
 .PHONY: bench bench-check bench-kit
 .SECONDEXPANSION:
@@ -47,7 +48,7 @@ $(BENCH_DIR)/check/qcritsch_%_tt.json: benches/seu.py $(BENCH_SRC) $$(call BENCH
 
 # hardened cells are struck at 3x the reference Qcrit measured in their own kind of view: the reference's schematic
 # for pre-layout cells, its extraction (qcrit_, the default view) only once a hardened cell has been laid out
-BENCH_HARD_PEX = $(strip $(foreach c,$(BENCH_HARD),$(if $(wildcard cells/$(c)/$(c).spice),$(wildcard $(BUILD)/cells/$(c)/$(c)_pex.spice))))
+BENCH_HARD_PEX = $(strip $(foreach c,$(BENCH_HARD),$(if $(wildcard cells/$(c)/$(c).spice),$(BUILD)/cells/$(c)/$(c)_pex.spice)))
 BENCH_QREF_CHECK = $(BENCH_DIR)/check/qcritsch_$(BENCH_REF)_tt.json $(if $(BENCH_HARD_PEX),$(BENCH_DIR)/check/qcrit_$(BENCH_REF)_tt.json)
 
 $(BENCH_DIR)/check/seu_%_tt.json: benches/seu.py $(BENCH_SRC) $(BENCH_QREF_CHECK) $$(call BENCH_CELLSRC,$$*)

@@ -2,7 +2,7 @@
 #   make lib         both corners, all cells (parallel with -j), writes lib/*.lib and verilog/glimmet_sc7t.v
 #   make char-check  regenerates both libraries under $(BUILD)/char/lib, compares them with lib/, reads them
 #                    with OpenSTA, runs the per-cell function / arc / DC checks and the damage tests
-# CHAR_REQUIRE_PEX=1 (default) needs $(BUILD)/cells/<cell>/<cell>_pex.spice and the cell LEF;
+# CHAR_REQUIRE_PEX=1 (default) reads $(BUILD)/cells/<cell>/<cell>_pex.spice and the cell LEF (made here if missing);
 # CHAR_REQUIRE_PEX=0 falls back to the schematic with a loud WARNING (development only).
 PDK_ROOT ?= /opt/pdk
 BUILD ?= build
@@ -20,7 +20,7 @@ MODELS := $(foreach k,$(CHAR_CORNERS),$(BUILD)/models/sky130_$(k).spice)
 CHAR_JOBS ?= 1
 CHAR_ENV := OMP_NUM_THREADS=1 PDK_ROOT=$(PDK_ROOT) CHAR_REQUIRE_PEX=$(CHAR_REQUIRE_PEX) CHAR_JOBS=$(CHAR_JOBS)
 CHAR_CELLSRC = $(wildcard cells/$(1)/$(1).spice cells/$(1)/$(1).v cells/$(1)/$(1).hints) \
-               $(wildcard $(BUILD)/cells/$(1)/$(1)_pex.spice $(BUILD)/cells/$(1)/$(1).lef)
+               $(if $(filter 1,$(CHAR_REQUIRE_PEX)),$(BUILD)/cells/$(1)/$(1)_pex.spice $(BUILD)/cells/$(1)/$(1).lef)
 
 .PHONY: lib char-check char-check-run char-clean models
 

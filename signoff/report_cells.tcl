@@ -1,8 +1,14 @@
 # reports/cells.md from the build: per cell its size, devices, diffusion
-# breaks, sign-off results, and the area of the kit cell of the same function.
-#   tclsh signoff/report_cells.tcl BUILD OUT.md CELL...
-lassign $argv build out
-set cells [lrange $argv 2 end]
+# breaks, sign-off results, and the area of the kit cell of the same function;
+# the same measurements as rows "quantity subject corner value unit" in FIG.tsv
+# (read by tests/unmet.py).
+#   tclsh signoff/report_cells.tcl BUILD OUT.md FIG.tsv CELL...
+source [file join [file dirname [info script]] .. tech template.tcl]
+lassign $argv build out figout
+set cells [lrange $argv 3 end]
+set site_area [expr {$glimmet::tpl::site_w * $glimmet::tpl::row_h}]
+set figs {}
+proc fig {q subject value unit} { lappend ::figs [join [list $q $subject - $value $unit] "\t"] }
 set kitlef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 set fh [open $kitlef]; set t [read $fh]; close $fh
 set name ""
@@ -32,7 +38,11 @@ foreach c $cells {
     }
     set fh [open $f]; set info [read $fh]; close $fh
     set sites [dict get $info sites]
-    set area [expr {$sites * 0.46 * 2.38}]
+    set area [expr {$sites * $site_area}]
+    fig area $c [format %.4f $area] um2
+    fig transistors $c [dict get $info devices] -
+    fig breaks $c [dict get $info breaks] -
+    fig breaks_bound $c [dict get $info bound] -
     set k [kitname $c]
     set kcol "-"
     if {[info exists kit($k)]} { set kcol [format "%s %.2f (%.0f %%)" [string map {sky130_fd_sc_hd__ ""} $k] $kit($k) [expr {100.0 * $area / $kit($k)}]] }
@@ -81,6 +91,7 @@ foreach c $cells {
         foreach ja [dict get $info junctions $a] { foreach jb [dict get $info junctions $b] {
             set d [expr {min($d, abs([lindex $ja 0] - [lindex $jb 0]))}] } }
         lappend seps [format "%s-%s %.2f" $a $b $d]
+        fig pair_separation $c:$a-$b [format %.3f $d] um
     }
     set caps [node_caps [file join $build cells $c ${c}_pex.spice] [dict get $info storage]]
     set cs {}
@@ -90,7 +101,10 @@ foreach c $cells {
     set spreads {}
     dict for {g vals} $groups {
         set mx [tcl::mathfunc::max {*}$vals]
-        lappend spreads [format "%s %.0f %%" $g [expr {$mx > 0 ? 100.0 * ($mx - [tcl::mathfunc::min {*}$vals]) / $mx : 0}]]
+        set sp [expr {$mx > 0 ? 100.0 * ($mx - [tcl::mathfunc::min {*}$vals]) / $mx : 0}]
+        lappend spreads [format "%s %.0f %%" $g $sp]
+        # a DICE/Quatro latch: one whose nodes form sensitive pairs
+        if {[lsearch -glob [concat {*}[dict get $info separate]] ${g}_*] >= 0} { fig node_c_spread $c:$g [format %.1f $sp] % }
     }
     lappend hard "| $c | [join $seps {; }] | [join $cs {; }] | [join $spreads {; }] |"
 }
@@ -110,13 +124,15 @@ set ffrows {}
 foreach k {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1} {
     set n [kit_devices $k]
     lappend ffrows [format "| %s (kit) | %.2f | %d | %.3f | - | - |" $k $kit($k) $n [expr {$kit($k) / max(1, $n)}]]
+    fig area $k [format %.4f $kit($k)] um2
+    fig transistors $k $n -
 }
 foreach c $cells {
     if {![string match *__dfxtp_* $c]} continue
     set f [file join $build cells $c $c.info]
     if {![file exists $f]} continue
     set fh [open $f]; set info [read $fh]; close $fh
-    set area [expr {[dict get $info sites] * 0.46 * 2.38}]
+    set area [expr {[dict get $info sites] * $site_area}]
     set n [dict get $info devices]
     lappend ffrows [format "| %s | %.2f | %d | %.3f | %s / %s | %s%s |" $c $area $n [expr {$area / $n}] \
         [dict get $info breaks] [dict get $info bound] [expr {[dict get $info met2] ? "li1+met1+met2" : "li1+met1"}] \
@@ -140,3 +156,7 @@ if {[llength $hard]} {
     foreach r $hard { puts $fh $r }
     close $fh
 }
+file mkdir [file dirname $figout]
+set fh [open $figout w]
+puts $fh [join $figs "\n"]
+close $fh

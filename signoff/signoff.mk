@@ -1,10 +1,9 @@
-# Glimmet per-cell sign-off suite (issue 2, checks 1-6). Included by the top Makefile.
-#   make signoff-cell C=<cell>   checks 1a (Magic DRC, tap sandwich), 2 (KLayout deck), 3 (LVS + PEX netlist),
-#                                4 (LEF access points / pin geometry), 5 (XOR vs kit) for one cell
-#   make signoff                 all cells in parallel (make -j), the abutment array (1b, 2), XOR of all cells in
-#                                one process (5), and the damaged copies (6)
-# Results: $(BUILD)/results/<check>__<subject>.txt ; logs: $(BUILD)/signoff/<subject>/
-# Prototype on kit copies (nothing committed):
+# Glimmet per-cell sign-off: every check is a file target $(BUILD)/results/<check>__<subject>.txt
+# with the views it reads as prerequisites (make -n shows the graph). Included by the top Makefile.
+#   make signoff-cell C=<cell>   Magic DRC (tap sandwich), KLayout deck, LVS, LEF access, XOR of one cell
+#   make signoff                 every cell, the abutment array, the XOR against the kit, the damaged copies
+#   make pex                     the R+C netlists the characterisation and the benches read
+# Logs: $(BUILD)/signoff/<subject>/. Prototype on kit copies (nothing committed):
 #   tests/cases/make_proto.sh build && make -f signoff/signoff.mk signoff -j8 BUILD=build/proto-run \
 #       SO_CELLDIR=build/proto/cells SO_SRCDIR=build/proto/src SO_TAP=proto__tapvpwrvgnd_1
 PDK_ROOT   ?= /opt/pdk
@@ -16,30 +15,56 @@ SO_TAP     ?= glimmet_sc7t__tapvpwrvgnd_1
 SO_CELLS   ?= $(CELLS)
 SO_PY      := PDK_ROOT=$(PDK_ROOT) python3 signoff/so.py --build $(BUILD) --celldir $(SO_CELLDIR) \
               --srcdir $(SO_SRCDIR) --tap $(SO_TAP)
+SO_SRC     := signoff/so.py tech/template.py tech/template.tcl
+SO_R       := $(BUILD)/results
+SO_VIEWS    = $(foreach c,$(1),$(SO_CELLDIR)/$(c)/$(c).gds $(SO_CELLDIR)/$(c)/$(c).lef)
 
-.PHONY: signoff signoff-cell signoff-cells signoff-array signoff-xor signoff-damage
+.PHONY: signoff signoff-cell pex
+.SECONDEXPANSION:
+
+# A cell's views come from its build (one Magic run writes .mag, .gds, .lef and .info).
+$(SO_CELLDIR)/%.gds $(SO_CELLDIR)/%.lef $(SO_CELLDIR)/%.mag $(SO_CELLDIR)/%.info: $$(@D)/.built
+	@test -f $@ || { echo "$@ missing after the cell's build"; exit 1; }
+
+# The R+C netlist (Magic extresist), read by the characterisation and the benches.
+$(SO_CELLDIR)/%_pex.spice: $(SO_CELLDIR)/%.gds signoff/so.py
+	$(SO_PY) pex $(notdir $*)
+pex: $(foreach c,$(SO_CELLS),$(SO_CELLDIR)/$(c)/$(c)_pex.spice)
+
+# Magic DRC in a tap sandwich, the KLayout deck on it, LVS and LEF access: one process per cell.
+SO_CELL_CHECKS := drc_magic drc_klayout lvs lef
+$(foreach k,$(SO_CELL_CHECKS),$(SO_R)/$(k)__%.txt): $$(call SO_VIEWS,$$* $(SO_TAP)) $(SO_SRCDIR)/$$*/$$*.spice $(SO_SRC)
+	@mkdir -p $(@D)
+	@$(SO_PY) cell --no-xor $*
+
+# The abutment array (every ordered pair, flipped rows) and the XOR against the kit: one run for all cells.
+$(SO_R)/drc_magic__array.txt $(SO_R)/drc_klayout__array.txt &: \
+    $(call SO_VIEWS,$(SO_CELLS)) $(foreach c,$(SO_CELLS),$(SO_CELLDIR)/$(c)/$(c).mag) $(SO_SRC)
+	@mkdir -p $(@D)
+	$(SO_PY) array $(SO_CELLS)
+
+$(foreach c,$(SO_CELLS),$(SO_R)/xor__$(c).txt) &: $(call SO_VIEWS,$(SO_CELLS)) $(SO_SRC)
+	@mkdir -p $(@D)
+	$(SO_PY) xor $(SO_CELLS)
+
+# The damaged copies (results damage_<fault>_<check>__<cell>): their names depend on what the cells
+# hold, so a stamp stands for them.
+$(BUILD)/signoff/damage.done: $(call SO_VIEWS,$(SO_CELLS)) $(foreach c,$(SO_CELLS),$(SO_CELLDIR)/$(c)/$(c).mag $(SO_CELLDIR)/$(c)/$(c).info) \
+    $(foreach c,$(SO_CELLS),$(SO_SRCDIR)/$(c)/$(c).spice) $(SO_SRC)
+	@mkdir -p $(@D)
+	$(SO_PY) damage $(SO_CELLS)
+	@touch $@
+
+SO_RESULTS := $(SO_R)/drc_magic__array.txt $(SO_R)/drc_klayout__array.txt \
+  $(foreach c,$(SO_CELLS),$(foreach k,$(SO_CELL_CHECKS) xor,$(SO_R)/$(k)__$(c).txt)) $(BUILD)/signoff/damage.done
 
 signoff-cell:
 	@test -n "$(C)" || { echo "usage: make signoff-cell C=<cell>"; exit 2; }
-	$(SO_PY) cell $(C)
+	@rm -f $(foreach k,$(SO_CELL_CHECKS),$(SO_R)/$(k)__$(C).txt)
+	$(MAKE) --no-print-directory $(foreach k,$(SO_CELL_CHECKS),$(SO_R)/$(k)__$(C).txt) $(SO_CELLDIR)/$(C)/$(C)_pex.spice
+	$(SO_PY) xor $(C)
 
-SO_CELL_TARGETS := $(addprefix signoff-cell-,$(SO_CELLS))
-.PHONY: $(SO_CELL_TARGETS)
-$(SO_CELL_TARGETS): signoff-cell-%:
-	@$(SO_PY) cell --no-xor $*
-
-signoff-cells: $(SO_CELL_TARGETS)
-
-signoff-array:
-	$(SO_PY) array $(SO_CELLS)
-
-signoff-xor:
-	$(SO_PY) xor $(SO_CELLS)
-
-signoff-damage:
-	$(SO_PY) damage $(SO_CELLS)
-
-# the array is the longest single job: list it first so make -j starts it early
-signoff: signoff-array signoff-cells signoff-xor signoff-damage
-	@n=$$(cat $(BUILD)/results/*.txt 2>/dev/null | grep -c '^PASS'); f=$$(cat $(BUILD)/results/*.txt 2>/dev/null | grep -c '^FAIL'); \
-	  echo "signoff: results in $(BUILD)/results ($$n PASS, $$f FAIL over all checks)"
+# the array is the longest single job: it comes first so that make -j starts it early
+signoff: $(SO_RESULTS)
+	@n=$$(cat $(SO_R)/*.txt 2>/dev/null | grep -c '^PASS'); f=$$(cat $(SO_R)/*.txt 2>/dev/null | grep -c '^FAIL'); \
+	  echo "signoff: results in $(SO_R) ($$n PASS, $$f FAIL over all checks)"

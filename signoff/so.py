@@ -6,7 +6,8 @@ and keeps its logs in <build>/signoff/<subject>/.
 
   so.py drc_magic   CELL     Magic DRC drc(full) of tap|CELL|tap (built from the GDS), writes the sandwich GDS
   so.py drc_klayout CELL     kit KLayout deck on the sandwich GDS (feol beol offgrid floating_met, thr=2)
-  so.py lvs         CELL     Magic extraction (own dir) + netgen vs cells/CELL/CELL.spice; also writes CELL_pex.spice
+  so.py lvs         CELL     Magic extraction (own dir) + netgen vs cells/CELL/CELL.spice
+  so.py pex         CELL     R+C netlist <celldir>/CELL/CELL_pex.spice from the cell GDS
   so.py lef         CELL     LEF pin access points on the met1 grid + LEF pins lie on the drawn pin geometry
   so.py xor  CELL...         XOR 65/20 66/20 67/20 68/20 against every kit sky130_fd_sc_hd cell (one process)
   so.py array                abutment array of all cells in Magic (DRC full) + KLayout deck on its GDS
@@ -196,7 +197,31 @@ def canonical_caps(text):
     return "\n".join(lines)
 
 
-def lvs(cell, celldir=None, out=None, results=None, check="lvs", pex=True):
+def pex(cell, celldir=None):
+    """R+C netlist <celldir>/<cell>/<cell>_pex.spice from the cell GDS: extresist tolerance 10 and
+    ext2spice extresist on, coupling capacitors put in a fixed order (canonical_caps)"""
+    p = paths(cell, celldir)
+    if missing(p["gds"]):
+        sys.exit(f"pex: missing {p['gds']}")
+    ed = os.path.join(logdir(cell), "pex")
+    shutil.rmtree(ed, ignore_errors=True)
+    os.makedirs(ed)
+    s = (f"drc off\ngds read {os.path.abspath(p['gds'])}\nload {cell}\nselect top cell\n"
+         "extract all\nselect top cell\nextresist tolerance 10\nextresist all\n"
+         f"ext2spice lvs\next2spice cthresh 0\next2spice extresist on\next2spice -o {cell}_pex.spice\nquit -noprompt\n")
+    magic(s, ed, "pex")
+    px = os.path.join(ed, f"{cell}_pex.spice")
+    if not os.path.isfile(px):
+        sys.exit(f"pex: Magic wrote no {px} (see {ed}/pex.log)")
+    with open(px) as f:
+        text = canonical_caps(f.read())
+    out = os.path.join(p["dir"], f"{cell}_pex.spice")
+    with open(out + ".tmp", "w") as f:
+        f.write(text)
+    os.replace(out + ".tmp", out)
+
+
+def lvs(cell, celldir=None, out=None, results=None, check="lvs"):
     p = paths(cell, celldir)
     miss = missing(p["gds"], p["spice"])
     if miss:
@@ -206,22 +231,11 @@ def lvs(cell, celldir=None, out=None, results=None, check="lvs", pex=True):
     shutil.rmtree(ed, ignore_errors=True)
     os.makedirs(ed)
     s = f"drc off\ngds read {os.path.abspath(p['gds'])}\nload {cell}\nselect top cell\n"
-    s += f"extract all\next2spice lvs\next2spice -o {cell}_lvs.spice\n"
-    if pex:
-        s += ("extract all\nselect top cell\nextresist tolerance 10\nextresist all\n"
-              f"ext2spice lvs\next2spice cthresh 0\next2spice extresist on\next2spice -o {cell}_pex.spice\n")
-    s += "quit -noprompt\n"
+    s += f"extract all\next2spice lvs\next2spice -o {cell}_lvs.spice\nquit -noprompt\n"
     rc, dt_ext = magic(s, ed, "ext")
     lay = os.path.join(ed, f"{cell}_lvs.spice")
     if not os.path.isfile(lay):
         return result(check, cell, False, f"extraction produced no netlist (see {ed}/ext.log)", results)
-    if pex:
-        px = os.path.join(ed, f"{cell}_pex.spice")
-        if os.path.isfile(px):
-            with open(px) as f:
-                text = canonical_caps(f.read())
-            with open(os.path.join(p["dir"], f"{cell}_pex.spice"), "w") as f:
-                f.write(text)
     ref_ports, ref_dev = spice_subckt(p["spice"], cell)
     if ref_ports is not None and ref_dev == 0:
         # netgen refuses to compare a cell without devices ("Not checked"): compare ports and devices directly
@@ -984,7 +998,7 @@ def r_dk(s, cd, ld, rr):
 
 
 def r_lvs(s, cd, ld, rr):
-    return lvs(s, cd, ld, rr, pex=False)
+    return lvs(s, cd, ld, rr)
 
 
 def r_lef(s, cd, ld, rr):
@@ -1086,6 +1100,8 @@ def main():
         for c in A.cells: drc_klayout(c, os.path.join(logdir(c), f"{c}__tapsw.gds"), logdir(c))
     elif A.cmd == "lvs":
         for c in A.cells: lvs(c)
+    elif A.cmd == "pex":
+        for c in A.cells: pex(c)
     elif A.cmd == "lef":
         for c in A.cells: lef_check(c)
     elif A.cmd == "cell":      # checks 1a, 2, 3, 4 (+5 unless --no-xor) for each cell, one process
