@@ -62,7 +62,7 @@ bench-check:
 	@mkdir -p $(BUILD)/results
 	-@$(MAKE) -f $(firstword $(MAKEFILE_LIST)) --no-print-directory -k $(BENCH_CHECK_JSON)
 	python3 benches/check.py --results $(BUILD)/results --dir $(BENCH_DIR)/check --ffs $(BENCH_FFS) --hard $(BENCH_HARD) --ref $(BENCH_REF) \
-	  --qref $(notdir $(BENCH_QREF_CHECK))
+	  --qref $(notdir $(BENCH_QREF_CHECK)) --figures $(BUILD)/figures/bench.tsv
 
 # ---- full sweeps and reports ----
 $(BENCH_DIR)/full/meta_%.json: benches/meta.py $(BENCH_SRC) $(BENCH_DIR)/kit/.extracted $$(call BENCH_CELLSRC,$$(firstword $$(subst __CORNER_, ,$$*)))

@@ -84,8 +84,9 @@ def svg_plot(r, path_png):
     s.append("</svg>")
     svg = path_png[:-4] + ".svg"
     open(svg, "w").write("\n".join(s))
-    # ImageMagick's SVG renderer has no default font here and drops the whole picture without one
-    return subprocess.call(["convert", "-font", "DejaVu-Sans", svg, path_png]) == 0
+    # ImageMagick 7 (`magick`: `convert` may be another program earlier on PATH); its SVG renderer has
+    # no default font here and drops the whole picture without one
+    return subprocess.call(["magick", "-font", "DejaVu-Sans", svg, path_png]) == 0
 
 
 def meta_md(a):

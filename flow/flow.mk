@@ -69,7 +69,8 @@ SPICE_ABS = "$(abspath $(BLOCK_SPICE))"
 
 $(RESULTS)/block_route.txt: $(BLOCK_DIR)/$(BLOCK_TOP).def flow/route_check.py
 	@mkdir -p $(@D)
-	-python3 flow/route_check.py $(BLOCK_DIR)/openroad.log $(BLOCK_DIR)/drt_drc.rpt > $@; head -1 $@
+	@mkdir -p $(BUILD)/figures
+	-python3 flow/route_check.py $(BLOCK_DIR)/openroad.log $(BLOCK_DIR)/drt_drc.rpt $(BUILD)/figures/block_route.tsv > $@; head -1 $@
 
 $(RESULTS)/block_pinaccess.txt: $(TECH_LEF) $(BLOCK_LEF) flow/pin_access.py flow/pin_access.tcl
 	@mkdir -p $(@D)
@@ -103,10 +104,11 @@ $(BLOCK_DMG)/$(BLOCK_TOP).v: $(BLOCK_LEF) flow/gen_block.py flow/lefcells.py flo
 	@mkdir -p $(@D)
 	python3 flow/gen_block.py --lef $(BLOCK_LEF) --target $(BLOCK_DMG_TARGET) --seed $(BLOCK_SEED) \
 	  --only '$(BLOCK_DMG_ONLY)' --top $(BLOCK_TOP) -o $@ > /dev/null
-$(RESULTS)/block_damage.txt: $(BLOCK_DMG)/$(BLOCK_TOP).v $(GOOD_RESULTS) $(TECH_LEF) $(BLOCK_GDS_DEPS) $(FLOW_SCRIPTS)
+$(RESULTS)/damage_block-pin-moved_block__$(BLOCK_TOP).txt: $(BLOCK_DMG)/$(BLOCK_TOP).v $(GOOD_RESULTS) $(TECH_LEF) $(BLOCK_GDS_DEPS) $(FLOW_SCRIPTS)
 	-flow/damage_block.sh $(abspath $(BLOCK_DMG)/run) $(abspath $<) $(LEFS_ABS) $(GDS_ABS) $(SPICE_ABS) $(abspath $(RESULTS)) $@
 
-BLOCK_RESULTS = $(addprefix $(RESULTS)/block_,route.txt pinaccess.txt drc_magic.txt drc_klayout.txt lvs.txt drc_selftest.txt damage.txt) \
+BLOCK_RESULTS = $(addprefix $(RESULTS)/block_,route.txt pinaccess.txt drc_magic.txt drc_klayout.txt lvs.txt drc_selftest.txt) \
+  $(RESULTS)/damage_block-pin-moved_block__$(BLOCK_TOP).txt \
   $(if $(and $(LIB_FILES),$(FLOW_HOME)),$(RESULTS)/block_orfs.txt)
 block-signoff: $(BLOCK_RESULTS)
 	@cat $(BLOCK_RESULTS) | grep -E '^(PASS|FAIL)' | cut -c1-160

@@ -60,7 +60,7 @@ if os.path.exists(os.path.join(bd, "merged.gds")):
 
 res = []
 for f in sorted(os.listdir(rd)):
-    if f.startswith("block_") and f.endswith(".txt"):
+    if f.startswith(("block_", "damage_block-")) and f.endswith(".txt"):
         res.append((f[:-4], rd_file(os.path.join(rd, f)).splitlines()[0][:400]))
 times = rd_file(os.path.join(bd, "times.txt"))
 timing = dict(l.split(None, 1) for l in rd_file(os.path.join(bd, "timing.txt")).splitlines() if l.strip())

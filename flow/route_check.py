@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Routing sign-off from the OpenROAD log: 0 DRT violations at the end, no pin-access problem.
-usage: route_check.py OPENROAD.log DRC.rpt -> PASS/FAIL line on stdout, rc 0 only for PASS."""
+usage: route_check.py OPENROAD.log DRC.rpt [FIGURES.tsv] -> PASS/FAIL line on stdout, rc 0 only for PASS;
+FIGURES.tsv gets the row "drt_violations block - N -" (violations + pins without access + router pin-access
+warnings), unless the route did not finish."""
 import re
 import sys
 
@@ -31,6 +33,10 @@ try:
         reasons.append("%d markers in %s" % (n, sys.argv[2]))
 except OSError:
     pass
+if viol and noap and len(sys.argv) > 3:
+    n = int(viol[-1]) + max(int(x) for x in noap) + len(pa)
+    with open(sys.argv[3], "w") as f:
+        f.write(f"drt_violations\tblock\t-\t{n}\t-\n")
 wl = re.findall(r"Total wire length = (\d+) um", log)
 vias = re.findall(r"Total number of vias = (\d+)", log)
 if reasons:
