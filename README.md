@@ -32,6 +32,8 @@ iverilog, Python 3 with the `klayout` module); `make deps` installs the Python m
 | `flow/` | OpenROAD platform for the library and the routed test block |
 | `char/` | characterisation (ngspice) and Liberty |
 | `reports/` | short Markdown reports written by the build |
+| `spec/` | the brief as data (cells, faults, figures, block constraints): an exact copy of `../shared/spec`, `make spec` |
+| `tests/` | the suite's driver (`suite.sh`), the UNMET list (`unmet.py`), the tally, and test inputs (`tests/cases/`) |
 
 ## The template
 
@@ -96,9 +98,24 @@ that a block router lands on the bar and not on an inner wire under the cell's m
 
 ## The suite
 
-`make test` rebuilds every cell and runs, each writing `build/results/<check>__<subject>.txt`:
-cell build, committed LEF equal to the rebuilt one, bad-input cases (`tests/cases/synth_errors`),
-per-cell sign-off and damaged copies (`signoff/`), Liberty regeneration and checks (`char/`),
-the routed block (`flow/`), and the benches' reduced check (`benches/`). `make prefunc` (not in the
-suite) simulates the flip-flop schematics waiting in `staging/` (D from an ideal source). A stage that fails without writing a result counts as a failure.
-`tests/summarize.sh` prints the closing `N passed, N failed`.
+`make test` (`tests/suite.sh`) rebuilds every cell and runs, each writing `build/results/<check>__<subject>.txt`:
+`spec/` equal to the brief's data, cell build, committed LEF equal to the rebuilt one, bad-input cases
+(`tests/cases/synth_errors`), per-cell sign-off and damaged copies (`signoff/`), Liberty regeneration and
+checks (`char/`), the routed block (`flow/`), the benches' reduced check (`benches/`), the reports, and the
+test of the UNMET program. `make prefunc` (not in the suite) simulates the flip-flop schematics waiting in
+`staging/` (D from an ideal source). A stage that fails without writing a result counts as a failure.
+Every checker is proven on damaged copies just past its limit (`damage_<fault>_<check>__<subject>`, the
+fault ids of `spec/faults.tsv`): the damaged copy must fail and its undamaged twin must pass.
+
+The suite ends with its CPU time, the **UNMET** list (`tests/unmet.py`) and `tests/summarize.sh`'s closing
+`N passed, N failed`. UNMET has one line per row of `spec/` that does not hold yet:
+`UNMET <file> <id or cell> target <t> now <value>`: each cell of `spec/cells.tsv` not built and signed off,
+each fault of `spec/faults.tsv` not made and caught, each figure of `spec/figures.tsv` not measured or not
+met, each row of `spec/block.tsv` the block's files do not match. Figures come from rows
+`quantity subject corner value unit` that the stages write to `build/figures/*.tsv` (or that committed
+reports carry in `reports/figures/*.tsv`), never from the program. An unmet row does not fail the suite.
+`spec/` is an exact copy of `../shared/spec/*.tsv`, made by `make spec` and never edited.
+
+`.ci/run` runs the suite on a clean checkout: it installs the Debian packages and Python modules it uses,
+checks that the EDA tools and `$PDK_ROOT/sky130A` are there, and passes with an empty HOME
+(`env HOME=$(mktemp -d) bash .ci/run`).
