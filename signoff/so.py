@@ -8,7 +8,7 @@ and keeps its logs in <build>/signoff/<subject>/.
   so.py drc_klayout CELL     kit KLayout deck on the sandwich GDS (feol beol offgrid floating_met, thr=2)
   so.py lvs         CELL     Magic extraction (own dir) + netgen vs cells/CELL/CELL.spice; also writes CELL_pex.spice
   so.py lef         CELL     LEF pin access points on the met1 grid + LEF pins lie on the drawn pin geometry
-  so.py xor  CELL...         XOR 65/20 66/20 67/20 68/20 against every kit sky130_fd_sc_hd cell (one process)
+  so.py xor  CELL...         XOR 65/20 66/20 67/20 68/20 vs every kit sky130_fd_sc_hd cell in R0 MY MX R180, aligned
   so.py array                abutment array of all cells in Magic (DRC full) + KLayout deck on its GDS
   so.py damage               damaged copies under <build>/damage/: the checkers must catch them
 
@@ -465,55 +465,50 @@ def lef_check(cell, celldir=None, lef=None, results=None, check="lef"):
 
 
 # ----------------------------------------------------------------------------- 5 XOR vs kit
-XOR_LAYERS = [(65, 20), (66, 20), (67, 20), (68, 20)]
+# A library cell whose nearest kit cell differs by less than this (XOR area / union area over 65/20 66/20 67/20
+# 68/20) is taken for a traced kit cell. Measured: the library's nearest kit cells differ by 0.47 to 0.73 (the
+# 2.38 um rows never line up with the 2.72 um kit rails); a kit cell with its li1 moved one 5 nm grid step
+# differs from it by 0.01, with every layer grown 5 nm by 0.04 (kit dfxtp_1 to dfxtp_2: 0.06).
+XOR_NEAR = 0.10
 
 
 def xor_check(cells, celldir=None, results=None, check="xor", kit=KIT_GDS):
-    import klayout.db as db
-    t0 = time.time()
-    kl = db.Layout()
-    kl.read(kit)
-    def regions(ly, c):
-        out = []
-        for ld in XOR_LAYERS:
-            li = ly.find_layer(*ld)
-            out.append(db.Region(c.begin_shapes_rec(li)).merged() if li is not None else db.Region())
-        return out
-    if abs(kl.dbu - 0.001) > 1e-12:
-        raise RuntimeError("kit dbu")
-    kits = []
-    for c in kl.each_cell():
-        if c.name.startswith("sky130_fd_sc_hd__"):
-            r = regions(kl, c)
-            kits.append((c.name, r, tuple(x.bbox() for x in r), tuple(x.count() for x in r)))
-    tload = time.time() - t0
+    """every cell in R0 MY MX R180, bbox-normalised, against every kit cell: FAIL if equal to one (empty XOR on
+    every layer) or nearer than XOR_NEAR; the result names the nearest kit cell and its difference"""
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import kitxor
+    K = kitxor.kit(os.path.abspath(kit))   # loaded once per process
+    lnames = " ".join(f"{l}/{d}" for l, d in kitxor.LAYERS)
     ok_all = True
     for cell in cells:
         t1 = time.time()
         p = paths(cell, celldir)
         if missing(p["gds"]):
             ok_all &= result(check, cell, False, f"missing {p['gds']}", results); continue
-        ly = db.Layout(); ly.read(p["gds"])
+        ly = kitxor.db.Layout(); ly.read(p["gds"])
         c = ly.cell(cell)
         if c is None:
             ok_all &= result(check, cell, False, f"cell {cell} not in GDS", results); continue
-        r = regions(ly, c)
-        if abs(ly.dbu - kl.dbu) > 1e-12:   # bring to the kit's database unit
-            r = [x.transformed(db.ICplxTrans(ly.dbu / kl.dbu)) for x in r]
-        bb = tuple(x.bbox() for x in r)
-        cnt = tuple(x.count() for x in r)
-        equal, full = [], 0
-        for kn, kr, kbb, kcnt in kits:
-            if kbb != bb or kcnt != cnt:    # equal layouts have equal merged bboxes and polygon counts
-                continue
-            full += 1
-            if all((a ^ b).is_empty() for a, b in zip(r, kr)):
-                equal.append(kn)
-        ok = not equal
-        reason = (f"equal to kit cell(s) {' '.join(equal)} on 65/20 66/20 67/20 68/20" if equal else
-                  f"differs from all {len(kits)} kit cells ({full} full XORs after bbox/count screen, "
-                  f"{time.time() - t1:.2f} s; kit load {tload:.1f} s)")
-        ok_all &= result(check, cell, ok, reason, results)
+        rs = kitxor.regions(ly, c, K.ly.dbu)
+        if all(r.is_empty() for r in rs):
+            ok_all &= result(check, cell, False, f"no shapes on {lnames}", results); continue
+        m = K.compare(rs)
+        d, kn, o = m["nearest"]
+        um2 = K.ly.dbu ** 2
+        x, u = sum(l[0] for l in m["layer"]), sum(l[1] for l in m["layer"])
+        near = (f"nearest kit cell {kn} in orientation {o}: difference {d:.3f} (XOR {x * um2:.3f} um2 / union "
+                f"{u * um2:.3f} um2; per layer " + " ".join(f"{l}/{t} {a / b:.3f}" if b else f"{l}/{t} -"
+                                                             for (l, t), (a, b) in zip(kitxor.LAYERS, m["layer"])) + ")")
+        stats = (f"{len(K.cells)} kit cells x R0 MY MX R180, bbox-normalised; {m['compared']} (kit cell, orientation) "
+                 f"pairs compared in full; {time.time() - t1:.2f} s, kit load {K.load_s:.2f} s")
+        if m["equal"]:
+            ok, head = False, "; ".join(f"equal to kit cell {k} in orientation {q}" for k, q in m["equal"]) + \
+                f" (empty XOR on {lnames})"
+        elif d < XOR_NEAR:
+            ok, head = False, f"near kit cell {kn} in orientation {o}: difference {d:.3f} < {XOR_NEAR:.2f} (a traced copy)"
+        else:
+            ok, head = True, f"no kit cell equal or within {XOR_NEAR:.2f}"
+        ok_all &= result(check, cell, ok, f"{head}; {near}\n  {stats}", results)
     return ok_all
 
 
@@ -1040,14 +1035,37 @@ def damage_array(D):
 
 
 def damage_xor(D):
-    def kitcopy(d, s):   # XOR: a kit cell saved under the Glimmet name must be reported equal
-        import klayout.db as db
-        kl = db.Layout(); kl.read(KIT_GDS)
+    import klayout.db as db
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import kitxor
+
+    kl = kitxor.kit(os.path.abspath(KIT_GDS)).ly
+
+    def kit_as(d, s, kn, trans=None):   # kit cell kn, flattened, (transformed,) saved under the library name
         ly = db.Layout(); ly.dbu = kl.dbu
-        t = ly.create_cell(s); t.copy_tree(kl.cell("sky130_fd_sc_hd__inv_1")); t.flatten(True)
+        t = ly.create_cell(s); t.copy_tree(kl.cell(kn)); t.flatten(True)
+        if trans is not None:
+            t.transform(trans)
         ly.write(os.path.join(d, s + ".gds"))
+
+    def kitcopy(d, s):   # XOR: a kit cell saved under the Glimmet name must be reported equal
+        kit_as(d, s, "sky130_fd_sc_hd__inv_1")
         return "kit sky130_fd_sc_hd__inv_1 saved under the Glimmet name"
-    D.case("kit-copy", kitcopy, [("xor", lambda s, cd, ld, rr: xor_check([s], cd, rr), [r"equal to kit cell"])], D.order)
+
+    def kitmirror(d, s):   # mirrored about Y and moved one site: equal only in orientation MY
+        sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tech"))
+        from template import T
+        for kn in ("sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__o21ai_1"):
+            r = kitxor.regions(kl, kl.cell(kn))
+            if any(not (a ^ b).is_empty() for a, b in zip(kitxor.normalised(r), kitxor.normalised(r, db.Trans.M90))):
+                kit_as(d, s, kn, db.Trans(db.Trans.M90, int(round(T.site_w / kl.dbu)), 0))
+                return f"kit {kn} (not symmetric about Y) mirrored about Y, shifted by one site ({T.site_w} um), " \
+                       "saved under the Glimmet name"
+        raise RuntimeError("no kit cell asymmetric about Y among the picks")
+    xr = lambda s, cd, ld, rr: xor_check([s], cd, rr)
+    D.case("kit-copy", kitcopy, [("xor", xr, [r"equal to kit cell sky130_fd_sc_hd__inv_1 in orientation R0"])], D.order)
+    D.case("kit-mirror", kitmirror, [("xor", xr, [r"^FAIL equal to kit cell sky130_fd_sc_hd__\w+ in orientation MY"])],
+           D.order)
 
 
 DAMAGE_AREAS = {"drc": damage_drc, "lvs": damage_lvs, "lef": damage_lef, "array": damage_array, "xor": damage_xor}

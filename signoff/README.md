@@ -10,13 +10,14 @@
 | `lvs__<cell>` | 3 Magic `extract all; ext2spice lvs` from the cell GDS in `build/signoff/<cell>/ext`, netgen `-json` vs `cells/<cell>/<cell>.spice` | "Circuits match uniquely.", no "Property errors", JSON badnets/badelements empty, no properties, equal pins. Cells without devices (tap, fill): netgen refuses them ("Not checked"), so ports and device count are compared directly |
 | (file) `build/cells/<cell>/<cell>_pex.spice` | 3 R+C netlist: `extresist tolerance 10; extresist all; ext2spice cthresh 0; ext2spice extresist on`; coupling capacitors sorted by node pair and renumbered (Magic writes them in a hash order that changes between runs and moved the Liberty's last digits) | — |
 | `lef__<cell>` | 4 every signal pin has >= 2 access points (x = 0.23+0.46k, y = 0.17+0.34m): either a 0.26x0.26 met1 landing inside the pin's met1, or a 0.17 mcon inside the pin's li1 with a 0.23x0.29 (either orientation) met1 pad; landing/pad >= 0.14 um from other pins' met1 and OBS met1. Every li1/met1 LEF pin rect lies inside the GDS drawing (67/20, 68/20) of the net labelled with the pin's name (grown through mcon). nwell/pwell pin rects are not compared | 0 problems |
-| `xor__<cell>` | 5 XOR 65/20 66/20 67/20 68/20 vs every kit `sky130_fd_sc_hd` cell (kit loaded once; screen by merged bbox + polygon count per layer, which equal layouts always share; full XOR on the rest) | no kit cell equal |
+| `xor__<cell>` | 5 `kitxor.py`: merged 65/20 66/20 67/20 68/20 of the cell in R0, MY, MX, R180, each moved so the union bbox of those layers sits at the origin (a copy shifted by any amount lines up), against every kit `sky130_fd_sc_hd` cell normalised the same way (kit loaded once). Equal: full XOR on every kit cell with the same normalised per-layer bboxes and polygon counts (which equal layouts always share). Nearest: difference = XOR area / union area summed over the layers, exact over all kit cells (kit cells taken in order of the lower bound the per-layer areas give, stopping when the bound reaches the best; at least the first kit cell in full for every cell; measured 3 to 308 kit cells per library cell; R90 and its mirrors are no standard-cell placement and are not compared). The result names the nearest kit cell, orientation, difference and per-layer differences. Built library: nearest 0.472 (tap vs tapvgnd_1) to 0.733; a kit cell with li1 moved 5 nm: 0.009-0.010, every layer grown 5 nm: 0.036-0.040. 21 cells 8 s CPU | no kit cell equal in any orientation, nearest difference >= 0.10 (`XOR_NEAR`) |
 | `damage_<case>_<check>__<cell>` | 6 damaged copies made fresh under `build/damage/<case>/` with klayout.db on the GDS/LEF (geometry picked automatically); the checker must FAIL with the case's evidence (rule name, netgen mismatch, "not on drawn net", "equal to kit") **and** the same checker on an undamaged copy must not show it | caught |
 
 Damage cases: `li1space` / `met1space` (grow a shape to leave 0.10 um to its nearest facing neighbour -> Magic li.3/met1.2 and KLayout li.3/m1.2),
 `contact` (remove the only licon of a poly node -> LVS), `cut` (0.2 um cut through an unlabelled li1 wire with >= 2 licons, checked
 to leave its licons on >= 2 separate nets, counting met1/mcon -> LVS), `lefpin` (first signal pin moved off by its width + 0.46 um -> LEF check), `noflip`
-(array with every row N -> Magic DRC), `railshort` (li1 strip VGND-VPWR in a device-less cell, the tap first -> LVS port check), `kitcopy` (kit inv_1 saved under the subject's name -> XOR).
+(array with every row N -> Magic DRC), `railshort` (li1 strip VGND-VPWR in a device-less cell, the tap first -> LVS port check), `kit-copy` (kit inv_1 saved under the subject's name -> XOR: equal in R0), `kit-mirror` (a kit cell not symmetric about Y, nand2_1 first,
+mirrored about Y and moved one site `T.site_w` -> XOR: equal in MY).
 
 Commands:
 ```
