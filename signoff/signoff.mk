@@ -15,7 +15,7 @@ SO_TAP     ?= glimmet_sc7t__tapvpwrvgnd_1
 SO_CELLS   ?= $(CELLS)
 SO_PY      := PDK_ROOT=$(PDK_ROOT) python3 signoff/so.py --build $(BUILD) --celldir $(SO_CELLDIR) \
               --srcdir $(SO_SRCDIR) --tap $(SO_TAP)
-SO_SRC     := signoff/so.py tech/template.py tech/template.tcl
+SO_SRC     := $(wildcard signoff/*.py) tech/template.py tech/template.tcl
 SO_R       := $(BUILD)/results
 SO_VIEWS    = $(foreach c,$(1),$(SO_CELLDIR)/$(c)/$(c).gds $(SO_CELLDIR)/$(c)/$(c).lef)
 
