@@ -90,4 +90,5 @@ BENCH_FULL_JSON = $(foreach k,$(BENCH_CORNERS),$(foreach c,$(BENCH_FFS) $(BENCH_
 bench:
 	-@$(MAKE) -f $(firstword $(MAKEFILE_LIST)) --no-print-directory -k $(BENCH_FULL_JSON)
 	python3 benches/report.py --dir $(BENCH_DIR)/full --plots $(BENCH_DIR)/plots --meta-md reports/metastability.md --seu-md reports/seu.md \
+	  --figures reports/figures/metastability.tsv \
 	  --ffs $(BENCH_FFS) $(BENCH_KIT) --hard $(BENCH_HARD) --ref $(BENCH_REF) --corners $(BENCH_CORNERS)
