@@ -385,6 +385,13 @@ def gds_net_geometry(gdsfile, cell):
     return ly.dbu, nets, draw
 
 
+def template():
+    """tech/template.tcl's rules and grid (tech/template.py)"""
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tech"))
+    from template import T
+    return T
+
+
 def lef_check(cell, celldir=None, lef=None, results=None, check="lef"):
     import klayout.db as db
     p = paths(cell, celldir)
@@ -418,14 +425,18 @@ def lef_check(cell, celldir=None, lef=None, results=None, check="lef"):
                 bb = off.bbox()
                 problems.append(f"pin {pn} {layer}: {off.area() * dbu * dbu:.4f} um2 of LEF pin not on drawn net '{pn}' "
                                 f"(near {bb.left * dbu:.3f},{bb.bottom * dbu:.3f})")
-    # (a) access points on the met1 grid
+    # (a) distinct access points on the met1 grid (x = site centres, y = met1 tracks)
+    T = template()
     all_m1 = {pn: rects(pd["rects"], "met1").merged() for pn, pd in pins.items()}
     obs_m1 = rects(obs, "met1").merged()
     sig = [pn for pn, pd in pins.items() if pd["use"] not in ("POWER", "GROUND") and pn not in POWER_PINS]
     W, H = size
-    xs = [0.23 + 0.46 * k for k in range(int(W / 0.46) + 1) if 0.23 + 0.46 * k < W]
-    ys = [0.17 + 0.34 * m for m in range(int(H / 0.34) + 1) if 0.17 + 0.34 * m < H]
-    sp = u(0.14) - 1   # touching at exactly 0.14 um is legal
+    xs, ys = T.xs(W), T.ys(H)
+    sp = u(T.rule("m1_space")) - 1   # touching at exactly m1.2 is legal
+    w1 = T.rule("m1_width")
+    land = 2 * T.via1_pad[1]                                           # via1 with its met1 enclosure
+    mcs = T.rule("mcon_size")
+    pads = [mcs + 2 * T.rule("m1_mcon_encl"), mcs + 2 * T.rule("m1_mcon_encl1")]   # met1 pad over an mcon
     def box(cx, cy, w, h):
         return db.Region(db.Box(cx - u(w) // 2, cy - u(h) // 2, cx + u(w) - u(w) // 2, cy + u(h) - u(h) // 2))
     for pn in sig:
@@ -438,24 +449,23 @@ def lef_check(cell, celldir=None, lef=None, results=None, check="lef"):
         other = other.merged()
         aps, planar = [], []
         for x in xs:
-            for y in ys:
+            for y in ys:   # one grid point counts once, whichever way it is reached
                 cx, cy = u(x), u(y)
-                if not pm1.is_empty() and (box(cx, cy, 0.14, 0.14) - pm1).is_empty():
+                if not pm1.is_empty() and (box(cx, cy, w1, w1) - pm1).is_empty():
                     planar.append(f"{x:.2f},{y:.2f}")   # information only: a min-width met1 wire end fits
-                land = box(cx, cy, 0.26, 0.26)
-                if not pm1.is_empty() and (land - pm1).is_empty() and (land.sized(sp) & other).is_empty():
+                lb = box(cx, cy, land, land)
+                if not pm1.is_empty() and (lb - pm1).is_empty() and (lb.sized(sp) & other).is_empty():
                     aps.append(f"met1@{x:.2f},{y:.2f}")
                     continue
-                mc = box(cx, cy, 0.17, 0.17)
-                if not pli.is_empty() and (mc - pli).is_empty():
-                    for pw, ph in ((0.23, 0.29), (0.29, 0.23)):
+                if not pli.is_empty() and (box(cx, cy, mcs, mcs) - pli).is_empty():
+                    for pw, ph in (pads, pads[::-1]):
                         if (box(cx, cy, pw, ph).sized(sp) & other).is_empty():
                             aps.append(f"li1+mcon@{x:.2f},{y:.2f}")
                             break
         lines.append(f"  pin {pn}: {len(aps)} access points {' '.join(aps)}"
-                     + (f"\n    (info, not counted: 0.14 um met1 wire ends fit at {' '.join(planar)})" if planar else ""))
+                     + (f"\n    (info, not counted: {w1:.2f} um met1 wire ends fit at {' '.join(planar)})" if planar else ""))
         if len(aps) < 2:
-            problems.append(f"pin {pn}: only {len(aps)} access point(s) on the met1 grid")
+            problems.append(f"pin {pn}: only {len(aps)} distinct access point(s) on the met1 grid")
     if not sig:
         lines.append("  (no signal pins)")
     dt = time.time() - t0
@@ -892,29 +902,76 @@ def dmg_railshort(gds, lef, cell):
     return f"li1 strip x {W/2-0.085:.3f}..{W/2+0.085:.3f} shorts VGND to VPWR"
 
 
-def dmg_lefpin(lef, cell):
-    """move every rect of the first signal pin by (pin bbox width + 0.46) in x, off its drawn shape"""
-    size, pins, obs = parse_lef(lef)
+def first_signal_pin(pins):
     sig = [p for p, d in pins.items() if d["use"] not in ("POWER", "GROUND") and p not in POWER_PINS and d["rects"]]
     if not sig:
         raise RuntimeError("no signal pin")
-    pn = sig[0]
-    rs = pins[pn]["rects"]
-    dx = max(r[3] for r in rs) - min(r[1] for r in rs) + 0.46
-    lines = open(lef).read().split("\n")
-    out, inpin = [], False
-    for l in lines:
+    return sig[0]
+
+
+def edit_pin_rects(lef, pn, fn):
+    """rewrite the RECTs of pin pn: fn(layer, (x1, y1, x2, y2)) -> new rect or None (dropped); a LAYER left
+    without rects is dropped too"""
+    out, inpin, layer, held = [], False, None, []
+    for l in open(lef).read().split("\n"):
         t = l.split()
         if t[:2] == ["PIN", pn]:
             inpin = True
         elif t[:2] == ["END", pn]:
             inpin = False
+        if inpin and t and t[0] == "LAYER":
+            layer, held = t[1], [l]
+            continue
         if inpin and t and t[0] == "RECT":
-            v = [float(x) for x in t[1:5]]
-            l = l[:len(l) - len(l.lstrip())] + f"RECT {v[0]+dx:.3f} {v[1]:.3f} {v[2]+dx:.3f} {v[3]:.3f} ;"
+            r = fn(layer, tuple(float(x) for x in t[1:5]))
+            if r is not None:
+                out += held + [l[:len(l) - len(l.lstrip())] + "RECT %.3f %.3f %.3f %.3f ;" % r]
+                held = []
+            continue
+        held = []
         out.append(l)
     open(lef, "w").write("\n".join(out))
+
+
+def mfg_grid():
+    """the kit's manufacturing grid (um), from its tech LEF"""
+    with open(f"{PDK}/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef") as f:
+        return float(re.search(r"^\s*MANUFACTURINGGRID\s+([\d.]+)", f.read(), re.M).group(1))
+
+
+def dmg_lefpin(lef, cell, dx=None):
+    """move every rect of the first signal pin in x, off its drawn shape: by dx, or by the pin's
+    bbox width plus one site"""
+    size, pins, obs = parse_lef(lef)
+    pn = first_signal_pin(pins)
+    rs = pins[pn]["rects"]
+    if dx is None:
+        dx = max(r[3] for r in rs) - min(r[1] for r in rs) + template().site_w
+    edit_pin_rects(lef, pn, lambda layer, r: (r[0] + dx, r[1], r[2] + dx, r[3]))
     return f"pin {pn} moved by {dx:.3f} um in x"
+
+
+def dmg_one_access(lef, cell):
+    """clip the first signal pin (li1 and met1 rects) to one site by one met1 pitch around its first
+    on-grid point where a via1 lands inside its met1: exactly one on-grid access point is left"""
+    import klayout.db as db
+    T = template()
+    size, pins, obs = parse_lef(lef)
+    pn = first_signal_pin(pins)
+    u = lambda v: int(round(v * 1000))
+    m1 = db.Region([db.Box(*(u(v) for v in r[1:])) for r in pins[pn]["rects"] if r[0] == "met1"]).merged()
+    h = T.via1_pad[1]
+    pts = [(x, y) for x in T.xs(size[0]) for y in T.ys(size[1])
+           if (db.Region(db.Box(u(x - h), u(y - h), u(x + h), u(y + h))) - m1).is_empty()]
+    if not pts:
+        raise RuntimeError(f"pin {pn} has no on-grid via1 landing in met1")
+    x, y = pts[0]
+    k = (x - T.site_w / 2, y - T.gy, x + T.site_w / 2, y + T.gy)
+    def clip(layer, r):
+        c = (max(r[0], k[0]), max(r[1], k[1]), min(r[2], k[2]), min(r[3], k[3]))
+        return c if c[0] < c[2] and c[1] < c[3] else None
+    edit_pin_rects(lef, pn, clip)
+    return f"pin {pn} clipped to {k[0]:.3f},{k[1]:.3f} {k[2]:.3f},{k[3]:.3f} around {x:.2f},{y:.2f} (of {len(pts)} on-grid via1 landings)"
 
 
 class Damage:
@@ -1023,8 +1080,11 @@ def damage_lvs(D):
 
 
 def damage_lef(D):
-    D.case("lef-pin-far", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s),
-           [("lef", r_lef, [r"pin \S+ (li1|met1): .* not on drawn net"])], D.order)
+    off = [("lef", r_lef, [r"pin \S+ (li1|met1): .* not on drawn net"])]
+    D.case("lef-pin-far", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s), off, D.order)
+    D.case("lef-pin-off", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s, mfg_grid()), off, D.order)
+    D.case("one-access", lambda d, s: dmg_one_access(os.path.join(d, s + ".lef"), s),
+           [("lef", r_lef, [r"pin \S+: only 1 distinct access point"])], D.order)
 
 
 def damage_array(D):

@@ -9,13 +9,16 @@
 | `drc_klayout__<cell>`, `drc_klayout__array` | 2 kit deck `sky130A_mr.drc` feol beol offgrid floating_met thr=2 on the sandwich / array GDS | 0 `<item>` and > 0 `<category>` |
 | `lvs__<cell>` | 3 Magic `extract all; ext2spice lvs` from the cell GDS in `build/signoff/<cell>/ext`, netgen `-json` vs `cells/<cell>/<cell>.spice` | "Circuits match uniquely.", no "Property errors", JSON badnets/badelements empty, no properties, equal pins. Cells without devices (tap, fill): netgen refuses them ("Not checked"), so ports and device count are compared directly |
 | (file) `build/cells/<cell>/<cell>_pex.spice` | 3 R+C netlist: `extresist tolerance 10; extresist all; ext2spice cthresh 0; ext2spice extresist on`; coupling capacitors sorted by node pair and renumbered (Magic writes them in a hash order that changes between runs and moved the Liberty's last digits) | — |
-| `lef__<cell>` | 4 every signal pin has >= 2 access points (x = 0.23+0.46k, y = 0.17+0.34m): either a 0.26x0.26 met1 landing inside the pin's met1, or a 0.17 mcon inside the pin's li1 with a 0.23x0.29 (either orientation) met1 pad; landing/pad >= 0.14 um from other pins' met1 and OBS met1. Every li1/met1 LEF pin rect lies inside the GDS drawing (67/20, 68/20) of the net labelled with the pin's name (grown through mcon). nwell/pwell pin rects are not compared | 0 problems |
+| `lef__<cell>` | 4 every signal pin has >= 2 distinct access points (x = site centres `T.xs`, y = met1 tracks `T.ys`; a point reached both ways counts once): either a 0.26x0.26 met1 landing inside the pin's met1, or a 0.17 mcon inside the pin's li1 with a 0.23x0.29 (either orientation) met1 pad; landing/pad >= 0.14 um from other pins' met1 and OBS met1. Every li1/met1 LEF pin rect lies inside the GDS drawing (67/20, 68/20) of the net labelled with the pin's name (grown through mcon). nwell/pwell pin rects are not compared | 0 problems |
 | `xor__<cell>` | 5 XOR 65/20 66/20 67/20 68/20 vs every kit `sky130_fd_sc_hd` cell (kit loaded once; screen by merged bbox + polygon count per layer, which equal layouts always share; full XOR on the rest) | no kit cell equal |
 | `damage_<case>_<check>__<cell>` | 6 damaged copies made fresh under `build/damage/<case>/` with klayout.db on the GDS/LEF (geometry picked automatically); the checker must FAIL with the case's evidence (rule name, netgen mismatch, "not on drawn net", "equal to kit") **and** the same checker on an undamaged copy must not show it | caught |
 
 Damage cases: `li1space` / `met1space` (grow a shape to leave 0.10 um to its nearest facing neighbour -> Magic li.3/met1.2 and KLayout li.3/m1.2),
 `contact` (remove the only licon of a poly node -> LVS), `cut` (0.2 um cut through an unlabelled li1 wire with >= 2 licons, checked
-to leave its licons on >= 2 separate nets, counting met1/mcon -> LVS), `lefpin` (first signal pin moved off by its width + 0.46 um -> LEF check), `noflip`
+to leave its licons on >= 2 separate nets, counting met1/mcon -> LVS), `lef-pin-far` (first signal pin moved off by its width + one site -> LEF check), `lef-pin-off` (the same pin moved by one
+manufacturing grid step, 0.005 um, read from the kit tech LEF -> LEF check, "not on drawn net"), `one-access` (that pin's li1/met1
+clipped to one site by one met1 pitch around its first on-grid via1 landing -> LEF check "only 1 distinct access point"; the same
+damage on the library macro is run through TritonRoute by `flow/pin_access.py --damage one-access`, see flow/README.md), `noflip`
 (array with every row N -> Magic DRC), `railshort` (li1 strip VGND-VPWR in a device-less cell, the tap first -> LVS port check), `kitcopy` (kit inv_1 saved under the subject's name -> XOR).
 
 Commands:
