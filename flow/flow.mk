@@ -71,10 +71,19 @@ $(RESULTS)/block_route.txt: $(BLOCK_DIR)/$(BLOCK_TOP).def flow/route_check.py
 	@mkdir -p $(@D)
 	-python3 flow/route_check.py $(BLOCK_DIR)/openroad.log $(BLOCK_DIR)/drt_drc.rpt > $@; head -1 $@
 
-$(RESULTS)/block_pinaccess.txt: $(TECH_LEF) $(BLOCK_LEF) flow/pin_access.py flow/pin_access.tcl
-	@mkdir -p $(@D)
+# TritonRoute access points per signal pin in N, FS, FN, S, one pin connected at a time (one openroad
+# process per cell); a copy of one cell's macro with a pin clipped to one on-grid access point must fail it
+PA_DEPS = $(TECH_LEF) $(BLOCK_LEF) flow/pin_access.py flow/pin_access.tcl flow/lefcells.py tech/template.py tech/template.tcl
+$(RESULTS)/block_pinaccess.txt: $(PA_DEPS)
+	@mkdir -p $(@D) $(BLOCK_DIR)
 	-python3 flow/pin_access.py --lef $(abspath $(BLOCK_LEF)) --work $(BLOCK_DIR)/pa --result $@ \
 	  --jobs $(NUM_CORES) > $(BLOCK_DIR)/pa.log 2>&1; head -1 $@
+PA_DMG_CELL ?= glimmet_sc7t__buf_1
+PA_DMG := $(RESULTS)/damage_one-access_pinaccess__$(PA_DMG_CELL).txt
+$(PA_DMG): $(PA_DEPS) signoff/so.py
+	@mkdir -p $(@D) $(BLOCK_DIR)
+	-python3 flow/pin_access.py --lef $(abspath $(BLOCK_LEF)) --work $(BLOCK_DIR)/pa_damage --result $@ \
+	  --damage one-access --cell $(PA_DMG_CELL) > $(BLOCK_DIR)/pa_damage.log 2>&1; head -1 $@
 
 $(BLOCK_DIR)/merged.gds: $(BLOCK_DIR)/$(BLOCK_TOP).def $(BLOCK_GDS_DEPS) flow/merge_gds.py
 	$(CHK) merge $(BLOCK_DIR) /dev/null $(LEFS_ABS) $(GDS_ABS) ""
@@ -108,6 +117,7 @@ $(RESULTS)/block_damage.txt: $(BLOCK_DMG)/$(BLOCK_TOP).v $(GOOD_RESULTS) $(TECH_
 
 BLOCK_RESULTS = $(addprefix $(RESULTS)/block_,route.txt pinaccess.txt drc_magic.txt drc_klayout.txt lvs.txt drc_selftest.txt damage.txt) \
   $(if $(and $(LIB_FILES),$(FLOW_HOME)),$(RESULTS)/block_orfs.txt)
+BLOCK_RESULTS += $(PA_DMG)
 block-signoff: $(BLOCK_RESULTS)
 	@cat $(BLOCK_RESULTS) | grep -E '^(PASS|FAIL)' | cut -c1-160
 	@! grep -l '^FAIL' $(BLOCK_RESULTS)

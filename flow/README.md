@@ -8,7 +8,7 @@ every 14 um, met1 follow-pin rails + met4/met5 straps). It serves two flows:
   | target | what |
   |---|---|
   | `make block` | builds the library LEF (`$(LIBLEF)`, so the cells first), generates a ~800-instance netlist with every logic/seq/tie cell (`flow/gen_block.py`), places and routes it (`flow/block.tcl`), and, when `lib/glimmet_sc7t__tt_025C_1v80.lib` exists, times it with OpenSTA (`build/block/timing.txt`) |
-  | `make block-signoff` | route check, per-pin access points, Magic drc(full) and the KLayout deck on the merged GDS, Magic extraction + netgen LVS, a DRC self-test (injected error), a damaged copy (LEF pin moved; counted only for checks that pass on the good block and fail on the damaged one), and the ORFS run below; `build/results/block_*.txt` |
+  | `make block-signoff` | route check, per-pin TritonRoute access points (distinct on-grid met1 via points >= 2 in each of N, FS, FN, S; `block_pinaccess`, and `damage_one-access_pinaccess__glimmet_sc7t__buf_1`: a copy with one pin clipped to one such point must fail it), Magic drc(full) and the KLayout deck on the merged GDS, Magic extraction + netgen LVS, a DRC self-test (injected error), a damaged copy (LEF pin moved; counted only for checks that pass on the good block and fail on the damaged one), and the ORFS run below; `build/results/block_*.txt` |
   | `make block-report` | `reports/block.md` and `build/block/block.png` |
   | `make block-orfs` | the example design below through `$FLOW_HOME`'s Makefile up to `route` (`build/results/block_orfs.txt`) |
 
