@@ -78,7 +78,7 @@ PA_DEPS = $(TECH_LEF) $(BLOCK_LEF) flow/pin_access.py flow/pin_access.tcl flow/l
 $(RESULTS)/block_pinaccess.txt: $(PA_DEPS)
 	@mkdir -p $(@D) $(BLOCK_DIR)
 	-python3 flow/pin_access.py --lef $(abspath $(BLOCK_LEF)) --work $(BLOCK_DIR)/pa --result $@ \
-	  --jobs $(NUM_CORES) > $(BLOCK_DIR)/pa.log 2>&1; head -1 $@
+	  --jobs $(NUM_CORES) --figures $(BUILD)/figures/pinaccess.tsv > $(BLOCK_DIR)/pa.log 2>&1; head -1 $@
 PA_DMG_CELL ?= glimmet_sc7t__buf_1
 PA_DMG := $(RESULTS)/damage_one-access_pinaccess__$(PA_DMG_CELL).txt
 $(PA_DMG): $(PA_DEPS) signoff/so.py

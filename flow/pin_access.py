@@ -205,6 +205,7 @@ def main():
     ap.add_argument("--pa-args", default="", help="extra pin_access arguments, e.g. '-min_access_points 20'")
     ap.add_argument("--damage", choices=["one-access"], default=None)
     ap.add_argument("--cell", default=None, help="--damage: the cell to damage")
+    ap.add_argument("--figures", default=None, help="figure rows 'pin_access_points <cell>/<pin>/<orient> - n -'")
     a = ap.parse_args()
     a.lef = [os.path.abspath(x) for x in a.lef]
     if a.damage:
@@ -212,9 +213,15 @@ def main():
             ap.error("--damage needs --cell")
         ok, text = damage(a)
     else:
-        verdict, table, _ = check(a.lef, a.work, a.jobs, a.min, a.cells_dir, a.only, a.split, a.pa_args)
+        verdict, table, counts = check(a.lef, a.work, a.jobs, a.min, a.cells_dir, a.only, a.split, a.pa_args)
         with open(os.path.join(a.work, "pin_access.txt"), "w") as f:
             f.write(table)
+        if a.figures:
+            os.makedirs(os.path.dirname(os.path.abspath(a.figures)), exist_ok=True)
+            with open(a.figures, "w") as f:
+                for (cell, pin), per in sorted(counts.items()):
+                    for o, n in per.items():
+                        f.write("pin_access_points\t%s/%s/%s\t-\t%d\t-\n" % (cell, pin, o, n))
         ok, text = verdict.startswith("PASS"), verdict + "\n" + table
     os.makedirs(os.path.dirname(a.result) or ".", exist_ok=True)
     with open(a.result, "w") as f:
