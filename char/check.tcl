@@ -1,8 +1,10 @@
 # Glimmet characterisation checks for one cell (one ngspice run per corner).
 #  func : ngspice on the (pex) netlist over a random stimulus vs. the Verilog model under iverilog
 #         (tie cells: values vs. the model, and DC levels under a resistive load)
-#  arc  : first timing arc re-simulated at table point (3,3); cell_rise/fall and transitions within 10 %
-#         also compared against a damaged copy of the Liberty (cell_rise halved) which must FAIL
+#  arc  : first timing arc re-simulated at table point (3,3); cell_rise/fall and transitions within ARC_GATE
+#         of the simulation. The same compare judges damaged Liberty copies (results damage_<fault>_<check>__<cell>):
+#         cell_rise halved; each entry at (3,3) set to sim x 1.11 or 0.89 must fail, x 1.09 or 0.91
+#         must pass; rise/fall tables swapped must fail where the two simulated values differ by more than the gate
 #  dc   : tap/fill/decap/tie leakage vs. the stated leakage; decap capacitance measured and stated
 # usage: tclsh char/check.tcl CELL [-dir D] [-build B] [-libs {tt F ss F}] [-netfile F] [-corners {tt ss}]
 #                             [-results DIR] [-tag SUFFIX] [-what {func arc dc}] [-schematic-ok 1]
@@ -39,41 +41,56 @@ proc result {check ok msg} {
 }
 
 # ------------------------------------------------------------------ Liberty reading (own format, brace matching)
-proc lib_cell_block {libfile cell} {
-    set d [gc::readfile $libfile]
-    set i [string first "cell (\"$cell\")" $d]
-    if {$i < 0} { return "" }
-    set j [string first "\{" $d $i]; set depth 0
-    for {set k $j} {$k < [string length $d]} {incr k} {
-        set c [string index $d $k]
-        if {$c eq "\{"} { incr depth } elseif {$c eq "\}"} { incr depth -1; if {$depth == 0} break }
-    }
-    return [string range $d $i $k]
-}
-proc group_body {text start} {
+# the arc gate, the one home of its tolerance: |sim - lib| / |sim| of each compared table entry at most this
+set ARC_GATE 0.10
+# the scales of spec/faults.tsv lib-plus, lib-minus, lib-inside: a Liberty entry 11 % off the simulation
+# must fail the gate and 9 % off must pass, so the damage cases also catch a gate that was widened or tightened
+set LIB_FAULT_SCALE {lib-plus 1.11 lib-minus 0.89 lib-inside 1.09 lib-inside 0.91}
+# offset of the brace closing the group whose header starts at text offset start
+proc group_end {text start} {
     set j [string first "\{" $text $start]; set depth 0
     for {set k $j} {$k < [string length $text]} {incr k} {
         set c [string index $text $k]
         if {$c eq "\{"} { incr depth } elseif {$c eq "\}"} { incr depth -1; if {$depth == 0} break }
     }
-    return [string range $text $j $k]
+    return $k
+}
+proc group_body {text start} { return [string range $text [string first "\{" $text $start] [group_end $text $start]] }
+proc lib_cell_block {libfile cell} {
+    set d [gc::readfile $libfile]
+    set i [string first "cell (\"$cell\")" $d]
+    if {$i < 0} { return "" }
+    return [string range $d $i [group_end $d $i]]
+}
+# offset in Liberty text d of the cell's first timing group with a cell_rise table (the checked arc), or -1
+proc lib_first_arc_at {d cell} {
+    set ci [string first "cell (\"$cell\")" $d]
+    if {$ci < 0} { return -1 }
+    set ce [group_end $d $ci]
+    set i $ci
+    while {1} {
+        set i [string first "timing ()" $d [expr {$i+1}]]
+        if {$i < 0 || $i > $ce} { return -1 }
+        if {[string first "cell_rise (" [string range $d $i [group_end $d $i]]] >= 0} { return $i }
+    }
+}
+# {start end} of table tb (header to closing brace) inside the arc group at offset ai
+proc lib_table_span {d ai tb} {
+    set k [string first "$tb (" $d $ai]
+    if {$k < 0 || $k > [group_end $d $ai]} { error "no $tb table in the arc at offset $ai" }
+    return [list $k [group_end $d $k]]
 }
 proc lib_first_arc {libfile cell} {
-    set b [lib_cell_block $libfile $cell]
-    if {$b eq ""} { return "" }
-    set i -1
-    while {1} {
-        set i [string first "timing ()" $b [expr {$i+1}]]
-        if {$i < 0} { return "" }
-        set t [group_body $b $i]
-        if {[string first "cell_rise (" $t] >= 0} break
-    }
+    set d [gc::readfile $libfile]
+    set ai [lib_first_arc_at $d $cell]
+    if {$ai < 0} { return "" }
+    set t [group_body $d $ai]
     set a [dict create when "" related_pin "" sense ""]
     regexp {related_pin : "([^"]+)"} $t -> rp; dict set a related_pin $rp
     regexp {timing_sense : "([^"]+)"} $t -> s; dict set a sense $s
     if {[regexp {\n\s*when : "([^"]+)"} $t -> w]} { dict set a when $w }
     # output pin: the last 'pin ("X")' before the timing group
-    set pre [string range $b 0 $i]
+    set pre [string range $d [string first "cell (\"$cell\")" $d] $ai]
     set pins [regexp -all -inline {pin \("([^"]+)"\)} $pre]
     dict set a out [lindex $pins end]
     foreach tb {cell_rise cell_fall rise_transition fall_transition} {
@@ -87,6 +104,46 @@ proc lib_first_arc {libfile cell} {
         dict set a $tb [dict create i1 [split [string map {" " ""} $i1] ,] i2 [split [string map {" " ""} $i2] ,] v $rows]
     }
     return $a
+}
+# Liberty text d with entry (row r, column c) of the arc's table tb set to val, printed with the
+# decimals the entry had
+proc lib_set_entry {d cell tb r c val} {
+    lassign [lib_table_span $d [lib_first_arc_at $d $cell] $tb] k ke
+    set vi [string first "values(" $d $k]
+    lassign [lindex [regexp -all -indices -inline {"[^"]*"} [string range $d $vi $ke]] $r] rs re
+    set rs [expr {$vi + $rs + 1}]; set re [expr {$vi + $re - 1}]
+    set f [split [string range $d $rs $re] ,]
+    set old [string trim [lindex $f $c]]
+    set nd 7; regexp {\.(\d+)$} $old -> fr; if {[info exists fr]} { set nd [string length $fr] }
+    lset f $c [regsub {\S+} [lindex $f $c] [format %.${nd}f $val]]
+    return "[string range $d 0 [expr {$rs-1}]][join $f ,][string range $d [expr {$re+1}] end]"
+}
+# Liberty text d with the bodies of the arc's tables ta and tb exchanged
+proc lib_swap_tables {d cell ta tb} {
+    set ai [lib_first_arc_at $d $cell]
+    lassign [lib_table_span $d $ai $ta] a0 a1; set a0 [string first "\{" $d $a0]
+    lassign [lib_table_span $d $ai $tb] b0 b1; set b0 [string first "\{" $d $b0]
+    if {$a0 > $b0} { lassign [list $a0 $a1 $b0 $b1] b0 b1 a0 a1 }
+    return "[string range $d 0 [expr {$a0-1}]][string range $d $b0 $b1][string range $d [expr {$a1+1}] [expr {$b0-1}]][string range $d $a0 $a1][string range $d [expr {$b1+1}] end]"
+}
+# every value of the arc's table tb halved
+proc lib_halve_table {d cell tb} {
+    lassign [lib_table_span $d [lib_first_arc_at $d $cell] $tb] k ke
+    set vi [string first "values(" $d $k]; set ve [string first ");" $d $vi]
+    set nt [regsub -all {[-0-9]+\.[0-9]+} [string range $d $vi $ve] {[expr {\0/2.0}]}]
+    return "[string range $d 0 [expr {$vi-1}]][subst -nobackslashes -novariables $nt][string range $d [expr {$ve+1}] end]"
+}
+# the arc gate: which of the four entries at (3,3) of arc arcd are off the simulated values m by more than ARC_GATE
+proc compare {arcd m} {
+    set bad {}; set txt {}
+    foreach tb {cell_rise cell_fall rise_transition fall_transition} {
+        set tv [lindex [dict get $arcd $tb v] 3 3]
+        set sv [dict get $m $tb]
+        set err [expr {abs($sv - $tv) / max(abs($sv), 1e-4)}]
+        lappend txt "$tb sim [format %.4f $sv] lib [format %.4f $tv] ([format %.1f [expr {100*$err}]] %)"
+        if {$err > $::ARC_GATE} { lappend bad $tb }
+    }
+    return [list $bad [join $txt ", "]]
 }
 proc lib_attr {libfile cell attr} {
     set b [lib_cell_block $libfile $cell]
@@ -155,9 +212,83 @@ proc iverilog_ref {} {
     return $ref
 }
 
+# ------------------------------------------------------------------ damaged Liberty copies of the arc
+# Each copy is written as a real Liberty file, re-read by lib_first_arc and judged by compare, with
+# the simulation of the arc check (no further ngspice run). Verdicts per corner, one result per case.
+set dmg [dict create]
+proc dmg_note {fault check corner ok msg} {
+    dict lappend ::dmg "$fault $check" [list $ok "$corner $msg"]
+}
+# write Liberty text d as damaged copy name, re-read it: {bad txt arc}
+proc dmg_read {corner name d} {
+    set f $::build/char/damage/$corner/$::cell.$name.lib
+    gc::writefile $f $d
+    set darc [lib_first_arc $f $::cell]
+    return [list {*}[compare $darc $::m_sim] $darc]
+}
+proc at33 {arcd tb} { return [lindex [dict get $arcd $tb v] 3 3] }
+proc arc_damage {corner libfile arc m bad} {
+    set ::m_sim $m
+    set d [gc::readfile $libfile]
+    set all {cell_rise cell_fall rise_transition fall_transition}
+    # every value of cell_rise halved
+    lassign [dmg_read $corner delay-half [lib_halve_table $d $::cell cell_rise]] dbad dtxt
+    if {"cell_rise" in $bad} { dmg_note lib-delay-half arc $corner 0 "undamaged copy already fails cell_rise" } \
+    elseif {"cell_rise" ni $dbad} { dmg_note lib-delay-half arc $corner 0 "halved cell_rise NOT caught ($dtxt)" } \
+    else { dmg_note lib-delay-half arc $corner 1 "halved cell_rise caught ($dtxt)" }
+    # one entry at the checked point set to sim x the fault's scale: just outside and just inside the gate
+    set G $::ARC_GATE
+    foreach tb $all {
+        set sv [dict get $m $tb]
+        foreach {fault f} $::LIB_FAULT_SCALE {
+            set val [expr {$sv*$f}]
+            lassign [dmg_read $corner $fault-$tb-[format %.2f $f] [lib_set_entry $d $::cell $tb 3 3 $val]] dbad dtxt darc
+            # the write must land on the checked entry and on no other
+            set moved {}
+            foreach o $all { if {$o ne $tb && [at33 $darc $o] != [at33 $arc $o]} { lappend moved $o } }
+            set got [at33 $darc $tb]
+            set what "$tb x[format %.2f $f] of sim [format %.5f $sv] = lib [format %.7f $got], err [format %.2f [expr {100*abs($sv-$got)/abs($sv)}]] %"
+            if {abs($got - $val) > 1e-6 || [llength $moved]} {
+                dmg_note $fault $tb $corner 0 "damaged copy not as intended: $what, changed also: $moved"
+            } elseif {$fault eq "lib-inside"} {
+                dmg_note $fault $tb $corner [expr {$tb ni $dbad}] "$what: [expr {$tb in $dbad ? "FAILS the gate of [expr {100*$G}] %" : "passes"}]"
+            } elseif {$tb in $bad} {
+                dmg_note $fault $tb $corner 0 "undamaged copy already fails $tb"
+            } else {
+                dmg_note $fault $tb $corner [expr {$tb in $dbad}] "$what: [expr {$tb in $dbad ? "caught" : "NOT caught"}]"
+            }
+        }
+    }
+    # rise and fall tables swapped: visible only where the cell's two simulated values differ by
+    # more than the gate (a correct table swapped is then off by more than the gate)
+    foreach {what ta tb} {delay-swap cell_rise cell_fall transition-swap rise_transition fall_transition} {
+        set a [dict get $m $ta]; set b [dict get $m $tb]
+        set diff [expr {abs($a-$b)/min(abs($a),abs($b))}]
+        if {$diff <= $G} continue
+        lassign [dmg_read $corner $what [lib_swap_tables $d $::cell $ta $tb]] dbad dtxt darc
+        set caught [expr {$ta in $dbad || $tb in $dbad}]
+        set txt "$ta/$tb sim [format %.4f $a]/[format %.4f $b] differ [format %.1f [expr {100*$diff}]] %; swapped copy lib [format %.4f [at33 $darc $ta]]/[format %.4f [at33 $darc $tb]]"
+        if {[at33 $darc $ta] != [at33 $arc $tb] || [at33 $darc $tb] != [at33 $arc $ta]} { dmg_note lib-edge $what $corner 0 "tables not swapped: $txt" } \
+        elseif {$ta in $bad || $tb in $bad} { dmg_note lib-edge $what $corner 0 "undamaged copy already fails $ta/$tb" } \
+        else { dmg_note lib-edge $what $corner $caught "[expr {$caught ? "caught" : "NOT caught"}]: $txt" }
+    }
+}
+proc dmg_results {} {
+    global results cell tag
+    dict for {k notes} $::dmg {
+        lassign $k fault check
+        set ok 1; set msg {}
+        foreach n $notes { lassign $n o t; if {!$o} { set ok 0 }; lappend msg $t }
+        if {!$ok} { set ::anyfail 1 }
+        set v [expr {$ok ? "PASS" : "FAIL"}]
+        gc::writefile $results/damage_${fault}_$check${tag}__$cell.txt "$v [join $msg "; "]\n"
+        puts "$v damage_${fault}_$check${tag}__$cell: [join $msg "; "]"
+    }
+}
+
 # ------------------------------------------------------------------ per corner deck
 set funcfail {}; set funcmsg {}
-set arcfail {}; set arcmsg {}; set dmgcaught 1; set dmgmsg {}
+set arcfail {}; set arcmsg {}
 set dcfail {}; set dcmsg {}
 set ref ""
 if {"func" in $what && $class in {logic tie seq}} { set ref [iverilog_ref] }
@@ -352,35 +483,10 @@ foreach corner [dict get $opt -corners] {
         dict set m [expr {$ro ? "cell_fall" : "cell_rise"}] [expr {[gc::get $res ad2]*1e9}]
         dict set m rise_transition [expr {[gc::get $res atr]*1e9}]
         dict set m fall_transition [expr {[gc::get $res atf]*1e9}]
-        set cmp {}
-        proc compare {arcd m} {
-            set bad {}; set txt {}
-            foreach tb {cell_rise cell_fall rise_transition fall_transition} {
-                set tv [lindex [dict get $arcd $tb v] 3 3]
-                set sv [dict get $m $tb]
-                set err [expr {abs($sv - $tv) / max(abs($sv), 1e-4)}]
-                lappend txt "$tb sim [format %.4f $sv] lib [format %.4f $tv] ([format %.1f [expr {100*$err}]] %)"
-                if {$err > 0.10} { lappend bad $tb }
-            }
-            return [list $bad [join $txt ", "]]
-        }
         lassign [compare $arc $m] bad txt
         if {[llength $bad]} { lappend arcfail $corner }
         lappend arcmsg "$corner [dict get $arc related_pin]->[dict get $arc out] at slew [lindex [dict get $arc cell_rise i1] 3] load [lindex [dict get $arc cell_rise i2] 3]: $txt"
-        # damaged copy: every value of the cell's first cell_rise table halved
-        set dl $build/char/damage/$corner/$cell.lib
-        set d [gc::readfile $libfile]
-        set ci [string first "cell (\"$cell\")" $d]
-        set ti [string first "cell_rise (" $d $ci]
-        set vi [string first "values(" $d $ti]; set ve [string first ");" $d $vi]
-        set vtext [string range $d $vi $ve]
-        set nt [regsub -all {[-0-9]+\.[0-9]+} $vtext {[expr {\0/2.0}]} ]
-        set nt [subst -nobackslashes -novariables $nt]
-        gc::writefile $dl "[string range $d 0 [expr {$vi-1}]]$nt[string range $d [expr {$ve+1}] end]"
-        set darc [lib_first_arc $dl $cell]
-        lassign [compare $darc $m] dbad dtxt
-        if {![llength $dbad]} { set dmgcaught 0; lappend dmgmsg "$corner: damaged lib NOT caught ($dtxt)" } \
-        else { lappend dmgmsg "$corner: halved cell_rise caught ($dbad)" }
+        arc_damage $corner $libfile $arc $m $bad
     }
     # --- evaluate dc
     if {"dc" in $what && $class in {tap fill decap tie}} {
@@ -410,7 +516,7 @@ foreach corner [dict get $opt -corners] {
 if {"func" in $what && $class in {logic tie seq}} { result func [expr {![llength $funcfail]}] [join $funcmsg "; "] }
 if {"arc" in $what && $class in {logic seq}} {
     result arc [expr {![llength $arcfail]}] [join $arcmsg "; "]
-    result damage_delay $dmgcaught [join $dmgmsg "; "]
+    dmg_results
 }
 if {"dc" in $what && $class in {tap fill decap tie}} { result dc [expr {![llength $dcfail]}] [join $dcmsg "; "] }
 # a failed check makes the exit code non-zero (make char-check must fail)
