@@ -56,12 +56,21 @@ reports/cells.md: signoff/report_cells.tcl $(foreach c,$(CELLS),$(BUILD)/cells/$
 synth-errors:
 	tests/synth_errors.sh $(BUILD)
 
-# The committed LEF must be what the build makes now.
-lef-check:
-	@mkdir -p $(BUILD)/results $(BUILD)/check
-	@tclsh synth/merge_lef.tcl $(BUILD)/check/glimmet_sc7t.lef $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).lef)
-	@if git diff --no-index --quiet $(LIBLEF) $(BUILD)/check/glimmet_sc7t.lef; then echo "PASS committed LEF equals the rebuilt one" > $(BUILD)/results/lef_committed__library.txt; \
-	 else echo "FAIL lef/glimmet_sc7t.lef differs from the rebuilt LEF (run make lef and commit)" > $(BUILD)/results/lef_committed__library.txt; fi
+# The committed LEF must be what the build makes now (signoff/uptodate.sh), and the comparison must
+# catch a copy with one number moved by one grid step. The committed file is named by its absolute
+# path: as $(LIBLEF) make would first remake it by the rule above and the check could never fail.
+LEFCHECK := $(BUILD)/check/glimmet_sc7t.lef
+$(LEFCHECK): synth/merge_lef.tcl $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/.built) $(BUILD)/char/cells.list
+	@mkdir -p $(@D)
+	@tclsh synth/merge_lef.tcl $@ $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).lef)
+$(BUILD)/results/lef_committed__library.txt: $(abspath $(LIBLEF)) $(LEFCHECK) signoff/uptodate.sh
+	@sh signoff/uptodate.sh $(LIBLEF) $(LEFCHECK) $@ > /dev/null || true
+$(BUILD)/results/damage_lef-stale_uptodate__library.txt: $(abspath $(LIBLEF)) $(LEFCHECK) signoff/uptodate.sh tech/template.tcl
+	@sh signoff/uptodate.sh -damage lef $(LIBLEF) $(LEFCHECK) $@ $(BUILD)/damage/lef-stale > /dev/null || true
+LEFCHECK_RESULTS := $(BUILD)/results/lef_committed__library.txt $(BUILD)/results/damage_lef-stale_uptodate__library.txt
+lef-check: $(LEFCHECK_RESULTS)
+	@cat $(LEFCHECK_RESULTS)
+	@! grep -q '^FAIL' $(LEFCHECK_RESULTS)
 
 # Whole suite from a clean build; results tallied by tests/summarize.sh.
 test: deps

@@ -69,13 +69,13 @@ lib: char-frags $(CHAR_BUILT_LIBS) $(BUILD)/char/verilog/glimmet_sc7t.v
 # ---------------------------------------------------------------- checks
 CHAR_CHECK_DONE := $(foreach c,$(CELLS),$(BUILD)/char/done/$(c).check) \
                    $(foreach c,$(CHAR_TCASES),$(BUILD)/char/done/$(c).tcase) \
-                   $(foreach k,$(CHAR_CORNERS),$(BUILD)/char/done/$(k).libcheck) \
+                   $(foreach k,$(CHAR_CORNERS),$(BUILD)/char/done/$(k).libcheck $(BUILD)/char/done/$(k).edgecover) \
                    $(BUILD)/char/done/verilog.libcheck
 
 define CHAR_CHECK_RULE
 $(BUILD)/char/done/$(1).check: $(CHAR_LIBS) char/check.tcl char/common.tcl $(call CHAR_CELLSRC,$(1)) $(MODELS)
 	@mkdir -p $$(@D) $(BUILD)/results
-	@rm -f $(foreach k,func arc damage_delay dc,$(BUILD)/results/char_$(k)__$(1).txt)
+	@rm -f $(foreach k,func arc dc,$(BUILD)/results/char_$(k)__$(1).txt) $(BUILD)/results/damage_lib-*__$(1).txt
 	@sh char/run.sh $(BUILD)/results/char_run_check__$(1).txt $(BUILD)/char/log/check_$(1).log \
 	  env $(CHAR_ENV) tclsh char/check.tcl $(1) -dir cells/$(1) -build $(BUILD) \
 	  -libs "tt lib/$(CHAR_LIBNAME_tt).lib ss lib/$(CHAR_LIBNAME_ss).lib"
@@ -96,18 +96,50 @@ $(BUILD)/char/done/$(1).tcase: char/check.tcl char/damage_swap.tcl char/common.t
 endef
 $(foreach c,$(CHAR_TCASES),$(eval $(call CHAR_TCASE_RULE,$(c))))
 
-$(BUILD)/char/done/%.libcheck: $(CHAR_BUILT_LIBS) $(CHAR_LIBS) char/libcheck.sh
-	@mkdir -p $(@D) $(BUILD)/results
-	sh char/libcheck.sh $* $(BUILD)
+# committed views against the regenerated ones (signoff/uptodate.sh), each comparison proven on a
+# damaged copy (one number changed in its last printed digit); the results are file targets
+define CHAR_UPTODATE_RULE
+$(BUILD)/results/char_uptodate__$(1).txt: lib/$(1).lib $(BUILD)/char/lib/$(1).lib signoff/uptodate.sh
+	@sh signoff/uptodate.sh lib/$(1).lib $(BUILD)/char/lib/$(1).lib $$@ > /dev/null || true
+$(BUILD)/results/damage_lib-stale_uptodate__$(1).txt: lib/$(1).lib $(BUILD)/char/lib/$(1).lib signoff/uptodate.sh
+	@sh signoff/uptodate.sh -damage lib lib/$(1).lib $(BUILD)/char/lib/$(1).lib $$@ $(BUILD)/char/damage/lib-stale > /dev/null || true
+endef
+$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_UPTODATE_RULE,$(CHAR_LIBNAME_$(k)))))
+$(BUILD)/results/char_uptodate__verilog.txt: verilog/glimmet_sc7t.v $(BUILD)/char/verilog/glimmet_sc7t.v signoff/uptodate.sh
+	@sh signoff/uptodate.sh verilog/glimmet_sc7t.v $(BUILD)/char/verilog/glimmet_sc7t.v $@ > /dev/null || true
+
+# per corner: the committed-view results, then OpenSTA on the committed library (char/libcheck.sh)
+define CHAR_LIBCHECK_RULE
+CHAR_VIEWS_$(1) := $(BUILD)/results/char_uptodate__$(CHAR_LIBNAME_$(1)).txt $(BUILD)/results/damage_lib-stale_uptodate__$(CHAR_LIBNAME_$(1)).txt
+$(BUILD)/char/done/$(1).libcheck: $$(CHAR_VIEWS_$(1)) lib/$(CHAR_LIBNAME_$(1)).lib char/libcheck.sh
+	@mkdir -p $$(@D) $(BUILD)/results
+	@cat $$(CHAR_VIEWS_$(1))
+	sh char/libcheck.sh $(1) $(BUILD)
+	@! grep -q '^FAIL' $$(CHAR_VIEWS_$(1))
+	@touch $$@
+endef
+$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_LIBCHECK_RULE,$(k))))
+
+$(BUILD)/char/done/verilog.libcheck: $(BUILD)/results/char_uptodate__verilog.txt
+	@mkdir -p $(@D)
+	@cat $<
+	@! grep -q '^FAIL' $<
 	@touch $@
 
-$(BUILD)/char/done/verilog.libcheck: $(BUILD)/char/verilog/glimmet_sc7t.v
-	@mkdir -p $(@D) $(BUILD)/results
-	@if cmp -s $< verilog/glimmet_sc7t.v; then echo "PASS verilog/glimmet_sc7t.v equals the regenerated one" ; \
-	 else echo "FAIL verilog/glimmet_sc7t.v differs from the regenerated $< (run make lib)"; fi > $(BUILD)/results/char_uptodate__verilog.txt
-	@cat $(BUILD)/results/char_uptodate__verilog.txt
-	@! grep -q '^FAIL' $(BUILD)/results/char_uptodate__verilog.txt
-	@touch $@
+# each rise/fall swap of check.tcl must be carried by at least one cell per corner (it applies only
+# where the cell's rise and fall differ by more than the arc gate)
+CHAR_EDGE_CASES := delay-swap transition-swap
+define CHAR_EDGECOVER_RULE
+$(BUILD)/char/done/$(1).edgecover: $(foreach c,$(CELLS),$(BUILD)/char/done/$(c).check)
+	@mkdir -p $$(@D)
+	@r=$(BUILD)/results/char_edgecover__$(CHAR_LIBNAME_$(1)).txt; v=PASS; m=""; \
+	 for w in $(CHAR_EDGE_CASES); do \
+	   n=$$$$(grep -l -E '^PASS (.*; )?$(1) caught:' $(BUILD)/results/damage_lib-edge_$$$${w}__*.txt 2>/dev/null | wc -l); \
+	   [ "$$$$n" -gt 0 ] || v=FAIL; m="$$$$m $$$$w caught on $$$$n cells;"; \
+	 done; echo "$$$$v $(1):$$$$m" > $$$$r; cat $$$$r; [ $$$$v = PASS ]
+	@touch $$@
+endef
+$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_EDGECOVER_RULE,$(k))))
 
 # the checks always run again (their results may have been deleted, e.g. by make test); the
 # characterisation fragments are only remade when their sources change

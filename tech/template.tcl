@@ -47,6 +47,8 @@ namespace eval glimmet::tpl {
     # signal tracks are j = 3 5 7 9 11 (y = 0.51 0.85 1.19 1.53 1.87).
     variable gx 0.23
     variable gy 0.17
+    # the kit's manufacturing grid (MANUFACTURINGGRID of its tech LEF): every drawn coordinate is on it
+    variable mfg_grid 0.005
     variable nrows 14
     variable rail_m1_half 0.24    ;# met1 rail 0.48 tall, centred on the cell edge
     variable rail_li_half 0.085   ;# li1 rail 0.17 tall

@@ -45,12 +45,20 @@ The flip-flop is the bottleneck: one bisection step, 42 copies over 17 ns, takes
 of the hardened variants that share a topology. Measure again on an unloaded machine.
 
 ## Checks (make char-check), result files in build/results
-- `char_uptodate__<lib>` (committed lib equals the regenerated one), `char_uptodate__verilog`
+- `char_uptodate__<lib>` (committed lib equals the regenerated one), `char_uptodate__verilog`: `signoff/uptodate.sh`, the one comparison of
+  every committed view (also the LEF's `lef_committed__library`). `damage_lib-stale_uptodate__<lib>`: a copy of the committed lib with its first
+  table value changed in the last printed digit must FAIL at that line, the undamaged copy must PASS
 - `char_sta__<lib>` (OpenSTA reads it with no Warning/Error and at least 1 cell), `char_sta_damage__<lib>` (a copy with related_pin "ZZZ" must warn)
 - `char_func__<cell>`: ngspice at both corners against iverilog on the Verilog model. Logic: every input combination, then random vectors.
   Flip-flops: 32 random D bits, one clock per vector. Tie cells: unloaded levels, and levels under a 10 uA resistive load (>= 90 % / <= 10 % VDD)
-- `char_arc__<cell>`: the first arc with cell_rise is simulated again at table point (3,3). cell_rise, cell_fall and both transitions must be within 10 %.
-  `char_damage_delay__<cell>`: the same measurement against a copy with that cell's cell_rise table halved must FAIL
+- `char_arc__<cell>`: the first arc with cell_rise is simulated again at table point (3,3). cell_rise, cell_fall and both transitions must be within
+  the gate `ARC_GATE` (10 %) of `char/check.tcl`. Damaged Liberty copies, each written as a file, re-read by the same reader and judged by the same
+  compare against the same simulation (no further ngspice run), both corners in one result:
+  `damage_lib-delay-half_arc__<cell>` (cell_rise table halved must fail cell_rise);
+  `damage_lib-plus_<entry>__<cell>`, `damage_lib-minus_<entry>__<cell>` (the entry at (3,3) set to sim x 1.11 / x 0.89 must fail that entry),
+  `damage_lib-inside_<entry>__<cell>` (x 1.09 and x 0.91 must pass) for entry cell_rise, cell_fall, rise_transition, fall_transition;
+  `damage_lib-edge_delay-swap__<cell>`, `damage_lib-edge_transition-swap__<cell>` (the rise and fall tables exchanged must fail), written only
+  where the two simulated values differ by more than the gate; `char_edgecover__<lib>`: each swap carried by at least one cell per corner
 - `char_dc__<cell>` (tap/fill/decap/tie): measured leakage <= max(1.5 x stated, stated + 0.05 nW), stated <= 1 nW for tap/fill/decap. The check states the decap
   C(VPWR-VGND), which must be 0.4-2.5 x the gate-oxide estimate (W L x 8.3 fF/um^2)
 - `char_func__glimmet_tc__nand2b_1` and `char_damage_swap__glimmet_tc__nand2b_1`: the asymmetric test case in tests/cases/. A_N and B are swapped

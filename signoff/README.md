@@ -11,6 +11,7 @@
 | (file) `build/cells/<cell>/<cell>_pex.spice` | 3 R+C netlist: `extresist tolerance 10; extresist all; ext2spice cthresh 0; ext2spice extresist on`; coupling capacitors sorted by node pair and renumbered (Magic writes them in a hash order that changes between runs and moved the Liberty's last digits) | — |
 | `lef__<cell>` | 4 every signal pin has >= 2 access points (x = 0.23+0.46k, y = 0.17+0.34m): either a 0.26x0.26 met1 landing inside the pin's met1, or a 0.17 mcon inside the pin's li1 with a 0.23x0.29 (either orientation) met1 pad; landing/pad >= 0.14 um from other pins' met1 and OBS met1. Every li1/met1 LEF pin rect lies inside the GDS drawing (67/20, 68/20) of the net labelled with the pin's name (grown through mcon). nwell/pwell pin rects are not compared | 0 problems |
 | `xor__<cell>` | 5 XOR 65/20 66/20 67/20 68/20 vs every kit `sky130_fd_sc_hd` cell (kit loaded once; screen by merged bbox + polygon count per layer, which equal layouts always share; full XOR on the rest) | no kit cell equal |
+| `lef_committed__library`, `damage_lef-stale_uptodate__library` | `uptodate.sh` (the comparison of every committed view: LEF here, Liberty and Verilog in `char/char.mk`): `lef/glimmet_sc7t.lef` byte for byte against the LEF merged from the build (`build/check/glimmet_sc7t.lef`); damage: a copy with its first RECT coordinate moved by one manufacturing grid step (`mfg_grid` of tech/template.tcl) must FAIL at that line, the undamaged copy must PASS (`make lef-check`) | equal; damaged copy caught |
 | `damage_<case>_<check>__<cell>` | 6 damaged copies made fresh under `build/damage/<case>/` with klayout.db on the GDS/LEF (geometry picked automatically); the checker must FAIL with the case's evidence (rule name, netgen mismatch, "not on drawn net", "equal to kit") **and** the same checker on an undamaged copy must not show it | caught |
 
 Damage cases: `li1space` / `met1space` (grow a shape to leave 0.10 um to its nearest facing neighbour -> Magic li.3/met1.2 and KLayout li.3/m1.2),
