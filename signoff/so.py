@@ -942,12 +942,6 @@ def edit_pin_rects(lef, pn, fn):
     open(lef, "w").write("\n".join(out))
 
 
-def mfg_grid():
-    """the kit's manufacturing grid (um), from its tech LEF"""
-    with open(f"{PDK}/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef") as f:
-        return float(re.search(r"^\s*MANUFACTURINGGRID\s+([\d.]+)", f.read(), re.M).group(1))
-
-
 def dmg_lefpin(lef, cell, dx=None):
     """move every rect of the first signal pin in x, off its drawn shape: by dx, or by the pin's
     bbox width plus one site"""
@@ -1091,7 +1085,7 @@ def damage_lvs(D):
 def damage_lef(D):
     off = [("lef", r_lef, [r"pin \S+ (li1|met1): .* not on drawn net"])]
     D.case("lef-pin-far", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s), off, D.order)
-    D.case("lef-pin-off", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s, mfg_grid()), off, D.order)
+    D.case("lef-pin-off", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s, template().mfg_grid), off, D.order)
     D.case("one-access", lambda d, s: dmg_one_access(os.path.join(d, s + ".lef"), s),
            [("lef", r_lef, [r"pin \S+: only 1 distinct access point"])], D.order)
 

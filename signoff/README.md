@@ -17,7 +17,7 @@
 Damage cases: `li1space` / `met1space` (grow a shape to leave 0.10 um to its nearest facing neighbour -> Magic li.3/met1.2 and KLayout li.3/m1.2),
 `contact` (remove the only licon of a poly node -> LVS), `cut` (0.2 um cut through an unlabelled li1 wire with >= 2 licons, checked
 to leave its licons on >= 2 separate nets, counting met1/mcon -> LVS), `lef-pin-far` (first signal pin moved off by its width + one site -> LEF check), `lef-pin-off` (the same pin moved by one
-manufacturing grid step, 0.005 um, read from the kit tech LEF -> LEF check, "not on drawn net"), `one-access` (that pin's li1/met1
+manufacturing grid step, `mfg_grid` of tech/template.tcl (0.005 um) -> LEF check, "not on drawn net"), `one-access` (that pin's li1/met1
 clipped to one site by one met1 pitch around its first on-grid via1 landing -> LEF check "only 1 distinct access point"; the same
 damage on the library macro is run through TritonRoute by `flow/pin_access.py --damage one-access`, see flow/README.md), `noflip`
 (array with every row N -> Magic DRC), `railshort` (li1 strip VGND-VPWR in a device-less cell, the tap first -> LVS port check), `kit-copy` (kit inv_1 saved under the subject's name -> XOR: equal in R0), `kit-mirror` (a kit cell not symmetric about Y, nand2_1 first,
