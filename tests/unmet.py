@@ -154,7 +154,7 @@ ENTRY_TYPES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "
 FAULT_CHECKS = {f: BOTH_DRC for f in ("space-li1", "space-met1", "space-poly", "space-diff", "width-met1",
                                       "encl-mcon", "space-half", "rows-unflipped", "orient-fn")}
 FAULT_CHECKS.update({f: ENTRY_TYPES for f in ("lib-plus", "lib-minus", "lib-inside")})
-FAULT_CHECKS["lib-edge"] = ["cell_rise", "rise_transition", "setup", "timing_sense"]
+FAULT_CHECKS["lib-edge"] = ["delay-swap", "transition-swap", "setup-hold-swap", "timing-sense"]
 
 
 def fault_state(fid, res):
