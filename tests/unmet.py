@@ -233,6 +233,11 @@ def worst_for(op):
     return max if op in ("<=", "<") else min
 
 
+# figures held by every subject that has the quantity (every pin, every sensitive pair, every DICE/Quatro latch)
+EVERY_MEASURED = {"pin-ap-all-orient": "pin_access_points", "pair-separation": "pair_separation",
+                  "node-c-balance": "node_c_spread"}
+
+
 def figure_state(fid, subject, op, target, corner, F, ctx):
     """None when held, else the 'now' text"""
     corners = corner.split() if corner != "-" else ["-"]
@@ -273,11 +278,12 @@ def figure_state(fid, subject, op, target, corner, F, ctx):
         if v is None:
             return "not measured"
         return None if v == 0 else fmt(v)
-    if fid == "pin-ap-all-orient":
-        subs = F.subjects("pin_access_points")
+    if fid in EVERY_MEASURED:
+        q = EVERY_MEASURED[fid]
+        subs = F.subjects(q)
         if not subs:
             return "not measured"
-        ok, now = each(F, "pin_access_points", subs, "-", op, float(target), min, nd=nd)
+        ok, now = each(F, q, subs, "-", op, float(target), worst_for(op), nd=nd)
         return None if ok else now
     if fid == "lib-corner-ff":
         return None if os.path.isfile(ctx["ff_lib"]) else f"missing ({ctx['ff_lib']})"
@@ -321,18 +327,6 @@ def figure_state(fid, subject, op, target, corner, F, ctx):
             if b is not None and lb is not None:
                 F.f.setdefault(("breaks_over_bound", s, "-"), (b - lb, "-"))
         ok, now = each(F, "breaks_over_bound", cells, "-", op, float(target), max, nd=nd)
-        return None if ok else now
-    if fid == "pair-separation":
-        subs = F.subjects("pair_separation")
-        if not subs:
-            return "not measured"
-        ok, now = each(F, "pair_separation", subs, "-", op, float(target), min, nd=nd)
-        return None if ok else now
-    if fid == "node-c-balance":
-        subs = F.subjects("node_c_spread")
-        if not subs:
-            return "not measured"
-        ok, now = each(F, "node_c_spread", subs, "-", op, float(target), max, nd=nd)
         return None if ok else now
     if fid == "lib-independent":
         subs = F.subjects("lib_independent_err", "tt") + F.subjects("lib_independent_err", "ss")
