@@ -16,7 +16,7 @@ and keeps its logs in <build>/signoff/<subject>/.
 Common options (env or flags): --build (BUILD, default build), --celldir (default BUILD/cells),
 --srcdir (default cells), --tap (default glimmet_sc7t__tapvpwrvgnd_1), --results (default BUILD/results).
 """
-import argparse, json, os, re, shutil, subprocess, sys, time, xml.etree.ElementTree as ET
+import argparse, json, math, os, re, shutil, subprocess, sys, time, xml.etree.ElementTree as ET
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK = os.path.join(PDK_ROOT, "sky130A")
@@ -520,7 +520,7 @@ def xor_check(cells, celldir=None, results=None, check="xor", kit=KIT_GDS):
         d, kn, o = m["nearest"]
         um2 = K.ly.dbu ** 2
         x, u = sum(l[0] for l in m["layer"]), sum(l[1] for l in m["layer"])
-        near = (f"nearest kit cell {kn} in orientation {o}: difference {d:.3f} (XOR {x * um2:.3f} um2 / union "
+        near = (f"nearest kit cell {kn} in orientation {o}: difference {d:.4f} (XOR {x * um2:.3f} um2 / union "
                 f"{u * um2:.3f} um2; per layer " + " ".join(f"{l}/{t} {a / b:.3f}" if b else f"{l}/{t} -"
                                                              for (l, t), (a, b) in zip(kitxor.LAYERS, m["layer"])) + ")")
         stats = (f"{len(K.cells)} kit cells x R0 MY MX R180, bbox-normalised; {m['compared']} (kit cell, orientation) "
@@ -529,7 +529,7 @@ def xor_check(cells, celldir=None, results=None, check="xor", kit=KIT_GDS):
             ok, head = False, "; ".join(f"equal to kit cell {k} in orientation {q}" for k, q in m["equal"]) + \
                 f" (empty XOR on {lnames})"
         elif d < XOR_NEAR:
-            ok, head = False, f"near kit cell {kn} in orientation {o}: difference {d:.3f} < {XOR_NEAR:.2f} (a traced copy)"
+            ok, head = False, f"near kit cell {kn} in orientation {o}: difference {d:.4f} < {XOR_NEAR:.2f} (a traced copy)"
         else:
             ok, head = True, f"no kit cell equal or within {XOR_NEAR:.2f}"
         ok_all &= result(check, cell, ok, f"{head}; {near}\n  {stats}", results)
@@ -1109,11 +1109,16 @@ def damage_xor(D):
 
     kl = kitxor.kit(os.path.abspath(KIT_GDS)).ly
 
-    def kit_as(d, s, kn, trans=None):   # kit cell kn, flattened, (transformed,) saved under the library name
+    def kit_as(d, s, kn, trans=None, cut=None):   # kit cell kn, flattened, (transformed, cut,) saved as s
         ly = db.Layout(); ly.dbu = kl.dbu
         t = ly.create_cell(s); t.copy_tree(kl.cell(kn)); t.flatten(True)
         if trans is not None:
             t.transform(trans)
+        if cut is not None:   # (layer index in kitxor.LAYERS, box) removed from that layer
+            li = ly.find_layer(*kitxor.LAYERS[cut[0]])
+            r = db.Region(t.shapes(li)).merged() - db.Region(cut[1])
+            t.shapes(li).clear(); t.shapes(li).insert(r)
+        os.makedirs(d, exist_ok=True)
         ly.write(os.path.join(d, s + ".gds"))
 
     def kitcopy(d, s):   # XOR: a kit cell saved under the Glimmet name must be reported equal
@@ -1134,6 +1139,70 @@ def damage_xor(D):
     D.case("kit-copy", kitcopy, [("xor", xr, [r"equal to kit cell sky130_fd_sc_hd__inv_1 in orientation R0"])], D.order)
     D.case("kit-mirror", kitmirror, [("xor", xr, [r"^FAIL equal to kit cell sky130_fd_sc_hd__\w+ in orientation MY"])],
            D.order)
+
+    # XOR_NEAR from both sides: a kit cell with a rectangle cut out of the inside of its largest box shape (one
+    # grid step of it left all round, so the bbox and thus the alignment stay), which makes the difference
+    # exactly cut area / kit area; the cut grows in manufacturing-grid steps across the box: the last step
+    # under XOR_NEAR must FAIL as near, the next step (second copy, <case>/<cell>/over/cells/) must PASS
+    t0 = time.time()
+    K = kitxor.kit(os.path.abspath(KIT_GDS))
+    g = int(round(template().mfg_grid / kl.dbu))
+
+    def near_plan():
+        for kn in ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"):
+            rs = kitxor.regions(kl, kl.cell(kn))
+            sb = sum(r.area() for r in rs)
+            boxes = sorted(((i, p.bbox()) for i, r in enumerate(rs) for p in r.each() if p.is_box()),
+                           key=lambda b: (-b[1].area(), b[0], b[1].left, b[1].bottom))
+            for i, b in boxes:
+                h = b.height() - 2 * g
+                if h <= 0:
+                    continue
+                n = math.ceil(XOR_NEAR * sb / (g * h)) - 1   # cut widths n*g and (n+1)*g straddle XOR_NEAR
+                if n < 1 or (n + 1) * g > b.width() - 2 * g:
+                    continue
+                cuts, ds = [], []
+                for k in (n, n + 1):
+                    c = db.Box(b.left + g, b.bottom + g, b.left + g + k * g, b.top - g)
+                    m = K.compare([r - db.Region(c) if j == i else r for j, r in enumerate(rs)])
+                    cuts.append(c); ds.append(m["nearest"][0])
+                    if m["equal"] or m["nearest"] != (c.area() / sb, kn, "R0"):   # the check's own measure
+                        break
+                else:
+                    if ds[0] < XOR_NEAR <= ds[1]:
+                        return kn, i, b, cuts, ds, sb
+        raise RuntimeError("no kit cell with a box shape wide enough for a cut of XOR_NEAR")
+    kn, li, box, cuts, ds, sb = near_plan()
+    um = kl.dbu
+    plan_s = time.time() - t0
+
+    def kitnear(d, s):
+        root = os.path.dirname(os.path.dirname(d))   # d = <root>/cells/<s>
+        kit_as(d, s, kn, cut=(li, cuts[0]))
+        kit_as(os.path.join(root, "over", "cells", s), s, kn, cut=(li, cuts[1]))
+        (l, t), w = kitxor.LAYERS[li], lambda c: c.width() * um
+        return (f"kit {kn} with {l}/{t} cut inside its {box.width() * um:.3f}x{box.height() * um:.3f} um box at "
+                f"({box.left * um:.3f},{box.bottom * um:.3f}): {w(cuts[0]):.3f}x{cuts[0].height() * um:.3f} um, "
+                f"difference {ds[0]:.4f} (kit area {sb * um * um:.3f} um2), saved under the Glimmet name; "
+                f"over-limit copy cut {w(cuts[1]):.3f} um wide (one {template().mfg_grid} um grid step more): "
+                f"difference {ds[1]:.4f}; XOR_NEAR {XOR_NEAR}; computed and verified with kitxor in {plan_s:.3f} s")
+
+    def xr_near(s, cd, ld, rr):   # the damaged side also runs the over-limit copy, its verdict on the first line
+        ok = xor_check([s], cd, rr)
+        oc, orr = (os.path.join(os.path.dirname(cd), "over", x) for x in ("cells", "results"))
+        if os.path.isdir(os.path.join(oc, s)):
+            xor_check([s], oc, orr)
+            f = os.path.join(rr, f"xor__{s}.txt")
+            first, rest = open(f).read().split("\n", 1)
+            over = open(os.path.join(orr, f"xor__{s}.txt")).read().split("\n")[0]
+            with open(f, "w") as fo:
+                fo.write(f"{first} | over-limit copy: {over}\n{rest}")
+        return ok
+    e = re.escape
+    D.case("kit-near", kitnear, [("xor", xr_near, [
+        "^" + e(f"FAIL near kit cell {kn} in orientation R0: difference {ds[0]:.4f} < {XOR_NEAR:.2f}"),
+        e(f"| over-limit copy: PASS no kit cell equal or within {XOR_NEAR:.2f}; nearest kit cell {kn} in "
+          f"orientation R0: difference {ds[1]:.4f} ")])], D.order)
 
 
 DAMAGE_AREAS = {"drc": damage_drc, "lvs": damage_lvs, "lef": damage_lef, "array": damage_array, "xor": damage_xor}

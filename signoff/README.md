@@ -12,7 +12,7 @@
 | `lef__<cell>` | 4 every signal pin has >= 2 distinct access points (x = site centres `T.xs`, y = met1 tracks `T.ys`; a point reached both ways counts once): either a 0.26x0.26 met1 landing inside the pin's met1, or a 0.17 mcon inside the pin's li1 with a 0.23x0.29 (either orientation) met1 pad; landing/pad >= 0.14 um from other pins' met1 and OBS met1. Every li1/met1 LEF pin rect lies inside the GDS drawing (67/20, 68/20) of the net labelled with the pin's name (grown through mcon). nwell/pwell pin rects are not compared | 0 problems |
 | `xor__<cell>` | 5 `kitxor.py`: merged 65/20 66/20 67/20 68/20 of the cell in R0, MY, MX, R180, each moved so the union bbox of those layers sits at the origin (a copy shifted by any amount lines up), against every kit `sky130_fd_sc_hd` cell normalised the same way (kit loaded once). Equal: full XOR on every kit cell with the same normalised per-layer bboxes and polygon counts (which equal layouts always share). Nearest: difference = XOR area / union area summed over the layers, exact over all kit cells (kit cells taken in order of the lower bound the per-layer areas give, stopping when the bound reaches the best; at least the first kit cell in full for every cell; measured 3 to 308 kit cells per library cell; R90 and its mirrors are no standard-cell placement and are not compared). The result names the nearest kit cell, orientation, difference and per-layer differences. Built library: nearest 0.472 (tap vs tapvgnd_1) to 0.733; a kit cell with li1 moved 5 nm: 0.009-0.010, every layer grown 5 nm: 0.036-0.040. 21 cells 8 s CPU | no kit cell equal in any orientation, nearest difference >= 0.10 (`XOR_NEAR`) |
 | `lef_committed__library`, `damage_lef-stale_uptodate__library` | `uptodate.sh` (the comparison of every committed view: LEF here, Liberty and Verilog in `char/char.mk`): `lef/glimmet_sc7t.lef` byte for byte against the LEF merged from the build (`build/check/glimmet_sc7t.lef`); damage: a copy with its first RECT coordinate moved by one manufacturing grid step (`mfg_grid` of tech/template.tcl) must FAIL at that line, the undamaged copy must PASS (`make lef-check`) | equal; damaged copy caught |
-| `damage_<case>_<check>__<cell>` | 6 damaged copies made fresh under `build/damage/<case>/` with klayout.db on the GDS/LEF (geometry picked automatically); the checker must FAIL with the case's evidence (rule name, netgen mismatch, "not on drawn net", "equal to kit") **and** the same checker on an undamaged copy must not show it | caught |
+| `damage_<case>_<check>__<cell>` | 6 damaged copies made fresh under `build/damage/<case>/` with klayout.db on the GDS/LEF (geometry picked automatically); the checker must FAIL with the case's evidence (rule name, netgen mismatch, "not on drawn net", "equal to kit", "near kit cell") **and** the same checker on an undamaged copy must not show it | caught |
 
 Damage cases: `li1space` / `met1space` (grow a shape to leave 0.10 um to its nearest facing neighbour -> Magic li.3/met1.2 and KLayout li.3/m1.2),
 `contact` (remove the only licon of a poly node -> LVS), `cut` (0.2 um cut through an unlabelled li1 wire with >= 2 licons, checked
@@ -21,7 +21,11 @@ manufacturing grid step, `mfg_grid` of tech/template.tcl (0.005 um) -> LEF check
 clipped to one site by one met1 pitch around its first on-grid via1 landing -> LEF check "only 1 distinct access point"; the same
 damage on the library macro is run through TritonRoute by `flow/pin_access.py --damage one-access`, see flow/README.md), `noflip`
 (array with every row N -> Magic DRC), `railshort` (li1 strip VGND-VPWR in a device-less cell, the tap first -> LVS port check), `kit-copy` (kit inv_1 saved under the subject's name -> XOR: equal in R0), `kit-mirror` (a kit cell not symmetric about Y, nand2_1 first,
-mirrored about Y and moved one site `T.site_w` -> XOR: equal in MY).
+mirrored about Y and moved one site `T.site_w` -> XOR: equal in MY), `kit-near` (kit inv_1 with a rectangle cut out of the
+inside of its largest box shape, one `mfg_grid` step left all round so the alignment stays, which makes the difference exactly
+cut area / kit area; the cut sized in `mfg_grid` steps to the last step under `XOR_NEAR` -> XOR: near inv_1, 0.0991; a second copy
+cut one step wider, 0.1002, must PASS in the same run, its verdict appended to the first line; verified with kitxor before the
+check, 0.004 s; the check made 1% looser or tighter misses it).
 
 Commands:
 ```
