@@ -980,7 +980,7 @@ def dmg_one_access(lef, cell):
 class Damage:
     """damaged copies under <build>/damage/<case>/: each case damages a fresh copy of the first candidate the
     damage applies to; every named checker must FAIL with the case's evidence and, on an undamaged copy of the
-    same cell, must not show it (a crash or a missing file does not count as caught). Results are named
+    same cell, must PASS (a crash or a missing file does not count as caught). Results are named
     damage_<fault>_<check>__<cell>, <fault> an id of spec/faults.tsv where the case is one of its rows."""
 
     def __init__(self, cells):
@@ -1024,8 +1024,9 @@ class Damage:
             full, base_full = texts["damaged"], texts["baseline"]
             word, bword = full.split("\n")[0], base_full.split("\n")[0]
             shows = lambda t: t.startswith("FAIL") and all(re.search(x, t) for x in expect)
-            caught = shows(full) and not shows(base_full)
-            why = "caught: " if caught else ("MISSED (undamaged copy already shows it): " if shows(base_full) else "MISSED: ")
+            # the undamaged twin must pass the same check
+            caught = shows(full) and bword.startswith("PASS")
+            why = "caught: " if caught else ("MISSED (undamaged copy does not pass): " if not bword.startswith("PASS") else "MISSED: ")
             self.ok &= result(f"damage_{name}_{chk}", subject, caught,
                               why + desc + f" -> {chk}: {word}\n  undamaged copy: {bword}")
 
