@@ -29,7 +29,9 @@ stage reports reports
 stage unmet-selftest "$R/unmet_selftest__cases.txt"
 
 # user and system time of all finished children (and theirs), as bash's `times` prints them
-cpu=$(times | tail -1 | awk '{ t = 0; for (i = 1; i <= 2; i++) { split($i, a, /[ms]/); t += a[1] * 60 + a[2] } printf "%.1f", t / 60 }')
+# (`times` in this shell, not in a pipe: a subshell has no children of its own)
+times > "$B/times.txt"
+cpu=$(awk -f tests/times_min.awk "$B/times.txt")
 printf 'suite_cpu\tsuite\t-\t%s\tmin\n' "$cpu" > "$B/figures/suite.tsv"
 echo "suite CPU time: $cpu min (user + system of every process the suite ran)"
 

@@ -6,9 +6,9 @@
 
 One line per row that does not hold, then a count:
   UNMET <file> <id or cell> target <t> now <value or "not built" / "not measured">
-- cells.tsv: a cell is held when it is built and signed off: every sign-off result of it passes (build, Magic
-  and KLayout DRC, LVS, LEF access, XOR, characterisation at both corners) and the abutment array passes, it is
-  in the library LEF and in both Liberty files, and the routed block uses it.
+- cells.tsv: a cell is held when it is built and signed off: every result of it passes (build, Magic and KLayout
+  DRC, LVS, LEF access, XOR, the post-extraction characterisation checks), the abutment array and the committed
+  LEF and Liberty checks pass, it is in the library LEF and in both Liberty files, and the routed block uses it.
 - faults.tsv: a fault is held when damage results damage_<fault>_<check>__<subject>.txt exist and all pass (each
   says the damaged copy failed its check and the undamaged twin passed), with every check the fault names.
 - figures.tsv: measured values come only from figure files (rows "quantity subject corner value unit") that the
@@ -85,7 +85,10 @@ def decimals(t):
 
 
 # ------------------------------------------------------------------ cells
-SIGNOFF_CHECKS = ["build", "drc_magic", "drc_klayout", "lvs", "lef", "xor", "char_run_tt", "char_run_ss"]
+SIGNOFF_CHECKS = ["build", "drc_magic", "drc_klayout", "lvs", "lef", "xor"]
+# results every cell stands on: the abutment array, and the committed views regenerated from the build
+LIBRARY_CHECKS = ["drc_magic__array", "drc_klayout__array", "lef_committed__library",
+                  "char_uptodate__glimmet_sc7t__tt_025C_1v80", "char_uptodate__glimmet_sc7t__ss_100C_1v60"]
 
 
 def lef_macros(path):
@@ -124,7 +127,10 @@ def cell_state(cell, res, lef, libs, used):
     # every other result of the cell (damage results judge a checker on a damaged copy, not the cell)
     failed += sorted(n.split("__")[0] for n, v in res.items() if n.endswith("__" + cell) and v[0] != "PASS"
                      and n.split("__")[0] not in failed and not n.startswith("damage_"))
-    for k in ("drc_magic__array", "drc_klayout__array"):
+    # the post-extraction checks of its class (function, arc, DC) at both corners
+    if not any(n.startswith("char_") and n.endswith("__" + cell) for n in res):
+        missing.append("char (function/arc/DC)")
+    for k in LIBRARY_CHECKS:
         if res.get(k, ("",))[0] != "PASS":
             failed.append(k)
     notin = [what for what, s in (("library LEF", lef),) + tuple((f"lib/{os.path.basename(p)}", c) for p, c in libs)
