@@ -9,7 +9,8 @@ and keeps its logs in <build>/signoff/<subject>/.
   so.py lvs         CELL     Magic extraction (own dir) + netgen vs cells/CELL/CELL.spice; also writes CELL_pex.spice
   so.py lef         CELL     LEF pin access points on the met1 grid + LEF pins lie on the drawn pin geometry
   so.py xor  CELL...         XOR 65/20 66/20 67/20 68/20 against every kit sky130_fd_sc_hd cell (one process)
-  so.py array                abutment array of all cells in Magic (DRC full) + KLayout deck on its GDS
+  so.py array                abutment arrays of all cells, every ordered pair in N|N N|FN FN|N FN|FN and the
+                             same in FS rows, in Magic (DRC full) + KLayout deck on the same placement from GDS
   so.py damage               damaged copies under <build>/damage/: the checkers must catch them
 
 Common options (env or flags): --build (BUILD, default build), --celldir (default BUILD/cells),
@@ -518,8 +519,16 @@ def xor_check(cells, celldir=None, results=None, check="xor", kit=KIT_GDS):
 
 
 # ----------------------------------------------------------------------------- 1b array
+# A row's orientation -> its cells' orientations, unmirrored and mirrored about Y (a placer uses all four).
+ROW_ORIENTS = {"N": ("N", "FN"), "FS": ("FS", "S")}
+MAGIC_ORIENT = {"N": "", "FS": "v ", "FN": "h ", "S": "180 "}   # getcell orientation words
+ARRAY_SEG, ARRAY_ROWW = 14.0, 60.0   # um of cells between taps (latch-up 15 um), um of a row
+ARRAY_PART_ROWS = 150                 # cell rows of one array (Magic DRC time grows faster than the array)
+ARRAY_JOBS = 2                       # arrays checked at a time
+
+
 def euler_sequence(n):
-    """Cell index sequence in which every ordered pair (i, j), i == j included, appears adjacent once."""
+    """Node index sequence in which every ordered pair (i, j), i == j included, appears adjacent once."""
     adj = {i: list(range(n)) for i in range(n)}   # complete digraph with loops: Eulerian
     stack, seq = [0], []
     while stack:
@@ -531,7 +540,89 @@ def euler_sequence(n):
     return seq[::-1]
 
 
-def array(cells, celldir=None, flip=True, ld=None, results=None):
+def slot_origin(orient, x, w, r, rh):
+    """where the cell's (0, 0) lands when it fills the slot [x, x+w] x [r*rh, (r+1)*rh] in `orient`:
+    a mirror about Y moves the origin to the slot's right edge, a mirror about X to its top"""
+    return (x + w if orient in ("FN", "S") else x), ((r + 1) * rh if orient in ("FS", "S") else r * rh)
+
+
+def array_plan(cells, width, tw, fills, fw, flip, mirror):
+    """parts [(name, place)], place [(cell, x, row, orient, w)], and the abutments the plan must hold.
+    Nodes are (cell, mirrored about Y); an Euler circuit of the complete digraph over them abuts every
+    ordered pair of nodes once. Its segments tap | n_i .. n_j | tap (<= ARRAY_SEG um of cells; consecutive
+    segments share their boundary node) fill rows of <= ARRAY_ROWW um, which go into parts of
+    ARRAY_PART_ROWS cell rows; each part is placed once with its cell rows N and once with them FS (flip),
+    so every pair abuts as N|N N|FN FN|N FN|FN and FS|FS FS|S S|FS S|S."""
+    nodes = [(c, m) for c in cells for m in ((0, 1) if mirror else (0,))]
+    seq = [nodes[i] for i in euler_sequence(len(nodes))]
+    segs, i = [], 0
+    while i < len(seq) - 1:
+        j, w = i + 1, width[seq[i][0]] + width[seq[i + 1][0]]
+        while j + 1 < len(seq) and w + width[seq[j + 1][0]] <= ARRAY_SEG:
+            j += 1; w += width[seq[j][0]]
+        segs.append(seq[i:j + 1]); i = j
+    rows, cur, cw = [], [], 0.0
+    for s in segs:
+        sw = sum(width[c] for c, _ in s) + tw
+        if cur and cw + sw > ARRAY_ROWW:
+            rows.append(cur); cur, cw = [], 0.0
+        cur.append(s); cw += sw
+    if cur:
+        rows.append(cur)
+
+    # Latch-up (LU.2/LU.3, 15 um to a tap): a pair of wide cells (a flip-flop is up to ~26 um) leaves
+    # diffusion far from its segment's end taps. As in a placed block, whose tap checkerboard lets a row
+    # lean on the taps of the rows that share its wells, each cell row lies between two helper rows of taps
+    # every 20 sites (fill between): rows go H C H C ... H, the helper rows in the other orientation.
+    def helper(W, r, o):
+        out, x = [], 0.0
+        while x < W - 1e-6:
+            out.append((A.tap, x, r, o, tw)); x += tw
+            nxt = min(W, x + 20 * tw - tw)
+            for c in fills:
+                while x + fw[c] <= nxt + 1e-6:
+                    out.append((c, x, r, o, fw[c])); x += fw[c]
+        return out
+
+    parts = []
+    for k in range(0, len(rows), ARRAY_PART_ROWS):
+        chunk = rows[k:k + ARRAY_PART_ROWS]
+        for ro in (("N", "FS") if flip else ("N",)):
+            ho = ("FS" if ro == "N" else "N") if flip else "N"
+            place, W = [], 0.0
+            for q, row in enumerate(chunk):
+                r, x = 2 * q + 1, 0.0
+                for s in row:
+                    place.append((A.tap, x, r, ro, tw)); x += tw
+                    for c, m in s:
+                        place.append((c, x, r, ROW_ORIENTS[ro][m], width[c])); x += width[c]
+                place.append((A.tap, x, r, ro, tw)); x += tw
+                W = max(W, x)
+            for q in range(len(chunk) + 1):
+                place += helper(W, 2 * q, ho)
+            parts.append((f"{ro}{k // ARRAY_PART_ROWS}", place))
+    want = {(ro, a, ROW_ORIENTS[ro][ma], b, ROW_ORIENTS[ro][mb])
+            for ro in (("N", "FS") if flip else ("N",)) for a, ma in nodes for b, mb in nodes}
+    return parts, want, len(rows)
+
+
+def abutments(place):
+    """(row orientation, left cell, its orientation, right cell, its orientation) of every abutting pair"""
+    out, byrow = set(), {}
+    for c, x, r, o, w in place:
+        byrow.setdefault(r, []).append((x, w, c, o))
+    for r, row in byrow.items():
+        row.sort()
+        ro = "N" if row[0][3] in ("N", "FN") else "FS"
+        for (x1, w1, c1, o1), (x2, w2, c2, o2) in zip(row, row[1:]):
+            if abs(x1 + w1 - x2) < 1e-6:
+                out.add((ro, c1, o1, c2, o2))
+    return out
+
+
+def array(cells, celldir=None, flip=True, ld=None, results=None, mirror=True):
+    """abutment arrays of `cells` (see array_plan) in Magic from the .mag files (drc full) and with the kit
+    deck on the same placement built from the cell GDS; one result per checker over all parts"""
     cells = sorted(cells)
     ld = ld or logdir("array")
     os.makedirs(ld, exist_ok=True)
@@ -544,108 +635,123 @@ def array(cells, celldir=None, flip=True, ld=None, results=None):
         return result("drc_klayout", "array", False, "no array GDS (inputs missing)", results)
     width = {c: lef_size(paths(c, celldir)["lef"])[0] for c in cells}
     tw, rh = lef_size(pt["lef"])
-    seq = [cells[i] for i in euler_sequence(len(cells))]
-    # segments tap | c_i .. c_j | tap, each <= SEG um of cells (latch-up 15 um); consecutive segments share
-    # their boundary cell so every adjacent pair of seq is abutted inside some segment.
-    SEG, ROWW = 14.0, 60.0
-    segs, i = [], 0
-    while i < len(seq) - 1:
-        j, w = i + 1, width[seq[i]] + width[seq[i + 1]]
-        while j + 1 < len(seq) and w + width[seq[j + 1]] <= SEG:
-            j += 1; w += width[seq[j]]
-        segs.append(seq[i:j + 1]); i = j
-    rows, cur, cw = [], [], 0.0
-    for s in segs:
-        sw = sum(width[c] for c in s) + tw
-        if cur and cw + sw > ROWW:
-            rows.append(cur); cur, cw = [], 0.0
-        cur.append(s); cw += sw
-    if cur:
-        rows.append(cur)
-    # Latch-up (LU.2/LU.3, 15 um to a tap): a pair of wide cells (a flip-flop is
-    # up to ~25 um) leaves diffusion far from its segment's end taps. As in a
-    # placed block, whose tap checkerboard lets a row lean on the taps of the
-    # rows that share its wells, each cell row lies between two helper rows of
-    # taps every 20 sites (fill between): rows go H S H, and cell rows 1 4 7 ...
-    # alternate FS / N.
     fills = sorted((c for c in A.fills if os.path.isfile(paths(c, celldir)["lef"])),
                    key=lambda c: -lef_size(paths(c, celldir)["lef"])[0])
     fw = {c: lef_size(paths(c, celldir)["lef"])[0] for c in fills}
-    def helper(W, r):
-        out, x = [], 0.0
-        while x < W - 1e-6:
-            out.append((A.tap, x, r)); x += tw
-            nxt = min(W, x + 20 * tw - tw)
-            for c in fills:
-                while x + fw[c] <= nxt + 1e-6:
-                    out.append((c, x, r)); x += fw[c]
-        return out
-    place = []   # (cell, x, row)
-    for k, row in enumerate(rows):
-        r = 3 * k + 1
-        x = 0.0
-        for s in row:
-            place.append((A.tap, x, r)); x += tw
-            for c in s:
-                place.append((c, x, r)); x += width[c]
-        place.append((A.tap, x, r)); x += tw
-        place += helper(x, r - 1) + helper(x, r + 1)
+    parts, want, nrows = array_plan(cells, width, tw, fills, fw, flip, mirror)
+    have = set().union(*(abutments(p) for _, p in parts))
+    lost = sorted(want - have)
     top = "glimmet_signoff_array"
-    s = "drc off\n" + "".join(f"addpath {os.path.abspath(paths(c, celldir)['dir'])}\n" for c in set(cells) | {A.tap})
-    s += f"load {top} -quiet\nbox 0 0 0 0\n"
-    for c, x, r in place:
-        if r % 2 == 0 or not flip:
-            s += f"getcell {c} child 0 0 parent {x:.3f}um {r * rh:.3f}um\n"
-        else:   # FS: mirrored about x, origin at the top of the row so the rails coincide
-            s += f"getcell {c} v child 0 0 parent {x:.3f}um {(r + 1) * rh:.3f}um\n"
-    for f in (f"{ld}/{top}.mag", f"{ld}/array.gds"):   # a stale .mag would be loaded and placed on top of
-        if os.path.exists(f):                           # (found: old + new placement overlapped)
-            os.remove(f)
-    s += f"select top cell\ngds write {ld}/array.gds\n"
-    s += MAGIC_DRC_COUNT % {"report": f"{ld}/drc_magic.rpt"} + "quit -noprompt\n"
-    pairs = len(cells) ** 2
+    used = {c for _, p in parts for c, *_ in p}
     with open(os.path.join(ld, "placement.txt"), "w") as f:
-        for c, x, r in place:
-            f.write(f"{r} {'N' if r % 2 == 0 else 'FS'} {x:.3f} {c}\n")
-    rc, dt = magic(s, ld, "drc_magic")
-    info = f"; {len(place)} instances, {len(rows)} cell rows between tap rows, {pairs} ordered abutment pairs"
+        for name, place in parts:
+            for c, x, r, o, w in place:
+                f.write(f"{name} {r} {o} {x:.3f} {c}\n")
+    jobs = []
+    for name, place in parts:
+        pd = os.path.join(ld, name)
+        shutil.rmtree(pd, ignore_errors=True)   # a stale top .mag would be loaded and placed on top of
+        os.makedirs(pd)                         # (found: old + new placement overlapped)
+        s = "drc off\n" + "".join(f"addpath {os.path.abspath(paths(c, celldir)['dir'])}\n" for c in sorted(used))
+        s += f"load {top} -quiet\nbox 0 0 0 0\n"
+        for c, x, r, o, w in place:
+            ox, oy = slot_origin(o, x, w, r, rh)
+            s += f"getcell {c} {MAGIC_ORIENT[o]}child 0 0 parent {ox:.3f}um {oy:.3f}um\n"
+        s += f"select top cell\ngds write {pd}/array.gds\n"
+        s += MAGIC_DRC_COUNT % {"report": f"{pd}/drc_magic.rpt"} + "quit -noprompt\n"
+        # The kit deck runs on the shipped cell GDS placed side by side, as a block
+        # merge does: Magic's own array GDS regenerates implants across cell
+        # boundaries (bridge/close) and would hide implant gaps between cells.
+        gds_array(place, rh, celldir, f"{pd}/array_cells.gds", top)
+        jobs.append((name, pd, s))
+
+    def check(job):
+        name, pd, s = job
+        _, dm = magic(s, pd, "drc_magic")
+        t = time.time()
+        drc_klayout("array", f"{pd}/array_cells.gds", pd, os.path.join(pd, "results"))
+        return name, dm, time.time() - t
+
+    from concurrent.futures import ThreadPoolExecutor
+    t0 = time.time()
+    with ThreadPoolExecutor(ARRAY_JOBS) as ex:
+        times = {n: (dm, dk) for n, dm, dk in ex.map(check, jobs)}
+    wall = time.time() - t0
+    # both views must hold the same placement (getcell h / v / 180 against M90 / M0 / R180)
+    differ = [n for n, pd, _ in jobs if os.path.isfile(f"{pd}/array.gds") and
+              placed(f"{pd}/array.gds", top) != placed(f"{pd}/array_cells.gds", top + "_gds")]
+    # one verdict per checker over all parts; rule lines summed over the parts
+    mag, kl, mbad, kbad, ncat = {}, {}, [], [], []
+    for name, pd, _ in jobs:
+        rpt = f"{pd}/drc_magic.rpt"
+        txt = open(rpt).read() if os.path.isfile(rpt) else ""
+        if not re.search(r"^TOTAL \d+", txt, re.M):
+            mbad.append(name)
+        for l in txt.splitlines():
+            m = re.match(r"(\d+)\t(.*)", l)
+            if m:
+                mag[m.group(2)] = mag.get(m.group(2), 0) + int(m.group(1))
+        lyr = f"{pd}/drc_klayout.lyrdb"
+        if not os.path.isfile(lyr):
+            kbad.append(name); continue
+        nc, per = lyrdb_counts(lyr)
+        ncat.append(nc)
+        for k, v in per.items():
+            kl[k] = kl.get(k, 0) + v
+    npl = sum(len(p) for _, p in parts)
+    combos = "4 orientation pairs" if mirror else "1 orientation pair"
+    info = (f"; {len(parts)} array(s) checked {ARRAY_JOBS} at a time ({wall:.1f} s wall), {npl} instances, "
+            f"{nrows} cell rows in each of {'N and FS' if flip else 'N only'} rows, {len(cells) ** 2} ordered "
+            f"pairs x {combos} x {2 if flip else 1} = {len(want)} abutments, {len(want) - len(lost)} found in the placement")
+    fails = []
+    if lost:
+        fails.append(f"{len(lost)} abutments missing from the placement, e.g. {' '.join(map(str, lost[:3]))}")
     if absent:
-        info += f"; FAIL: {len(absent)} cells not built and left out: {' '.join(absent)}"
-    tmp = os.path.join(ld, "results_raw")
-    ok1 = drc_magic_verdict("drc_magic", "array", f"{ld}/drc_magic.rpt", dt, tmp)
-    # The kit deck runs on the shipped cell GDS placed side by side, as a block
-    # merge does: Magic's own array GDS regenerates implants across cell
-    # boundaries (bridge/close) and would hide implant gaps between cells.
-    gds_array(place, rh, celldir, f"{ld}/array_cells.gds", top)
-    ok2 = drc_klayout("array", f"{ld}/array_cells.gds", ld, tmp)
-    for chk in ("drc_magic", "drc_klayout"):
-        txt = open(os.path.join(tmp, f"{chk}__array.txt")).read().split("\n", 1)
-        head = txt[0] + info
-        if absent and head.startswith("PASS"):
-            head = "FAIL" + head[4:]
-        rd = results or A.results
-        os.makedirs(rd, exist_ok=True)
-        open(os.path.join(rd, f"{chk}__array.txt"), "w").write(head + "\n" + (txt[1] if len(txt) > 1 else ""))
+        fails.append(f"{len(absent)} cells not built and left out: {' '.join(absent)}")
+    if differ:
+        fails.append(f"Magic's and the GDS array differ in placement: {' '.join(differ)}")
+    nm, nk = sum(mag.values()), sum(kl.values())
+    tm, tk = sum(v[0] for v in times.values()), sum(v[1] for v in times.values())
+    heads = {
+        "drc_magic": (nm == 0 and not mbad, f"magic drc(full) {nm} error boxes ({tm:.1f} s)",
+                      [f"{v}\t{k}" for k, v in sorted(mag.items())], mbad),
+        "drc_klayout": (nk == 0 and not kbad and min(ncat, default=0) > 0,
+                        f"klayout deck {nk} items, {min(ncat, default=0)} rule categories ran ({tk:.1f} s)",
+                        [f"{k}: {v}" for k, v in sorted(kl.items())], kbad)}
+    ok = True
+    rd = results or A.results
+    os.makedirs(rd, exist_ok=True)
+    for chk, (clean, head, lines, bad) in heads.items():
+        f = fails + ([f"no report from array(s) {' '.join(bad)}"] if bad else [])
+        good = clean and not f
+        text = ("PASS " if good else "FAIL ") + head + info + "".join(f"; FAIL: {x}" for x in f)
+        open(os.path.join(rd, f"{chk}__array.txt"), "w").write(text + "".join("\n  " + l for l in lines) + "\n")
         if results is None or os.path.abspath(results) == os.path.abspath(A.results):
-            print(f"{head.split()[0]} {chk}__array: {head[5:]}")
-    ok1, ok2 = ok1 and not absent, ok2 and not absent
-    return ok1 and ok2
+            print(f"{text.split()[0]} {chk}__array: {text[5:]}")
+        ok &= good
+    return ok
 
 
-def gds_array(place, rh, celldir, out, top, flip=True):
-    """the array of `place` (cell, x, row) built from each cell's own GDS"""
+def placed(gds, top):
+    """(cell, transformation) of every instance in `top` of a GDS file"""
     import klayout.db as db
     ly = db.Layout()
+    ly.read(gds)
+    return sorted((i.cell.name, str(i.trans)) for i in ly.cell(top).each_inst())
+
+
+def gds_array(place, rh, celldir, out, top):
+    """the array of `place` (cell, x, row, orientation, width) built from each cell's own GDS"""
+    import klayout.db as db
+    tr_of = {"N": db.Trans.R0, "FS": db.Trans.M0, "FN": db.Trans.M90, "S": db.Trans.R180}
+    ly = db.Layout()
     ly.dbu = 0.001
-    for c in sorted({c for c, _, _ in place}):
+    for c in sorted({c for c, *_ in place}):
         ly.read(paths(c, celldir)["gds"])
     t = ly.create_cell(top + "_gds")
-    for c, x, r in place:
-        cx = int(round(x * 1000))
-        if r % 2 == 0 or not flip:
-            tr = db.Trans(db.Trans.R0, cx, int(round(r * rh * 1000)))
-        else:
-            tr = db.Trans(db.Trans.M0, cx, int(round((r + 1) * rh * 1000)))
+    for c, x, r, o, w in place:
+        ox, oy = slot_origin(o, x, w, r, rh)
+        tr = db.Trans(tr_of[o], int(round(ox / ly.dbu)), int(round(oy / ly.dbu)))
         t.insert(db.CellInstArray(ly.cell(c).cell_index(), tr))
     ly.write(out)
 

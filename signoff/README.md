@@ -5,8 +5,8 @@
 | result file | check | pass condition |
 |---|---|---|
 | `drc_magic__<cell>` | 1a Magic `drc(full)`, `drc euclidean on`, `select top cell`, boxes of `drc listall why` (subcells included) on tap\|cell\|tap built in Magic from the GDS files (`gds readonly true`, `getcell ... child 0 0 parent x 0`) | 0 boxes |
-| `drc_magic__array` | 1b every ordered pair of cells (self included) abutted once (Euler circuit of the complete digraph), segments of <= 14 um between tap cells, consecutive segments share their boundary cell; rows alternate N / FS (`getcell C v child 0 0 parent x (r+1)*H`); built from the `.mag` files; GDS in `build/signoff/array/array.gds`, placement list in `placement.txt` | 0 boxes |
-| `drc_klayout__<cell>`, `drc_klayout__array` | 2 kit deck `sky130A_mr.drc` feol beol offgrid floating_met thr=2 on the sandwich / array GDS | 0 `<item>` and > 0 `<category>` |
+| `drc_magic__array` | 1b every ordered pair of cells (self included) abutted in every orientation pair a row holds: N\|N N\|FN FN\|N FN\|FN in N rows and FS\|FS FS\|S S\|FS S\|S in FS rows (Euler circuit of the complete digraph over (cell, mirrored about Y) nodes, laid out once in N rows and once in FS rows; the plan is checked to hold all of them); segments of <= 14 um between tap cells, consecutive segments share their boundary node; each cell row between helper rows of taps every 20 sites (rows H C H ... H, helpers in the other orientation); split into arrays of <= 150 cell rows, checked 2 at a time, one verdict over all; built from the `.mag` files (`getcell C [v\|h\|180] child 0 0 parent` at the slot's corner: x+w for FN/S, (r+1)*H for FS/S); placement list (array, row, orientation, x, cell) in `build/signoff/array/placement.txt`, each array's GDS in `build/signoff/array/<N0\|FS0...>/array.gds` | 0 boxes, all abutments in the plan, the Magic and the GDS array hold the same instances and transformations |
+| `drc_klayout__<cell>`, `drc_klayout__array` | 2 kit deck `sky130A_mr.drc` feol beol offgrid floating_met thr=2 on the sandwich GDS / on each array built from the cell GDS (klayout.db, R0 M0 M90 R180 for N FS FN S, origin as in Magic) | 0 `<item>` and > 0 `<category>` |
 | `lvs__<cell>` | 3 Magic `extract all; ext2spice lvs` from the cell GDS in `build/signoff/<cell>/ext`, netgen `-json` vs `cells/<cell>/<cell>.spice` | "Circuits match uniquely.", no "Property errors", JSON badnets/badelements empty, no properties, equal pins. Cells without devices (tap, fill): netgen refuses them ("Not checked"), so ports and device count are compared directly |
 | (file) `build/cells/<cell>/<cell>_pex.spice` | 3 R+C netlist: `extresist tolerance 10; extresist all; ext2spice cthresh 0; ext2spice extresist on`; coupling capacitors sorted by node pair and renumbered (Magic writes them in a hash order that changes between runs and moved the Liberty's last digits) | — |
 | `lef__<cell>` | 4 every signal pin has >= 2 access points (x = 0.23+0.46k, y = 0.17+0.34m): either a 0.26x0.26 met1 landing inside the pin's met1, or a 0.17 mcon inside the pin's li1 with a 0.23x0.29 (either orientation) met1 pad; landing/pad >= 0.14 um from other pins' met1 and OBS met1. Every li1/met1 LEF pin rect lies inside the GDS drawing (67/20, 68/20) of the net labelled with the pin's name (grown through mcon). nwell/pwell pin rects are not compared | 0 problems |
