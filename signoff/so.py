@@ -16,7 +16,10 @@ and keeps its logs in <build>/signoff/<subject>/.
 Common options (env or flags): --build (BUILD, default build), --celldir (default BUILD/cells),
 --srcdir (default cells), --tap (default glimmet_sc7t__tapvpwrvgnd_1), --results (default BUILD/results).
 """
-import argparse, json, os, re, shutil, subprocess, sys, time, xml.etree.ElementTree as ET
+import argparse, json, math, os, re, shutil, subprocess, sys, time, xml.etree.ElementTree as ET
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tech"))
+from template import T  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK = os.path.join(PDK_ROOT, "sky130A")
@@ -766,12 +769,12 @@ def pick_subject(cells, prefs):
 
 
 def copy_cell(cell, dst):
-    """fresh copy of the cell's build outputs (gds, lef) into dst/<cell>/"""
+    """fresh copy of the cell's build outputs (gds, lef, mag) into dst/<cell>/"""
     src = paths(cell)
     d = os.path.join(dst, cell)
     shutil.rmtree(d, ignore_errors=True)
     os.makedirs(d)
-    for k in ("gds", "lef"):
+    for k in ("gds", "lef", "mag"):
         if os.path.isfile(src[k]):
             shutil.copy(src[k], d)
     return d
@@ -785,39 +788,263 @@ def load_flat(gds, cell):
     return ly, c
 
 
-def dmg_spacing(gds, cell, layer=(67, 20), gap=0.10):
-    """grow one shape toward its nearest neighbour on `layer` to leave `gap` um; returns description"""
+def mfg_grid():
+    """the kit's manufacturing grid (um): each DRC damage is one grid step past its rule"""
+    tlef = f"{PDK}/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    m = re.search(r"^\s*MANUFACTURINGGRID\s+([\d.]+)", open(tlef).read(), re.M)
+    if not m:
+        raise RuntimeError(f"no MANUFACTURINGGRID in {tlef}")
+    return float(m.group(1))
+
+
+def _facing(ep):
+    """(across low, across high, along low, along high, vertical) of a pair of parallel edges, else None"""
+    e1, e2 = ep.first, ep.second
+    if e1.dx() == 0 and e2.dx() == 0:
+        a, b = sorted((e1.x1, e2.x1))
+        return a, b, max(min(e1.y1, e1.y2), min(e2.y1, e2.y2)), min(max(e1.y1, e1.y2), max(e2.y1, e2.y2)), True
+    if e1.dy() == 0 and e2.dy() == 0:
+        a, b = sorted((e1.y1, e2.y1))
+        return a, b, max(min(e1.x1, e1.x2), min(e2.x1, e2.x2)), min(max(e1.x1, e1.x2), max(e2.x1, e2.x2)), False
+    return None
+
+
+def _box(a, b, lo, hi, vertical):
+    import klayout.db as db
+    return db.Box(a, lo, b, hi) if vertical else db.Box(lo, a, hi, b)
+
+
+def _free_runs(a, b, lo, hi, vertical, away):
+    """stretches of [lo, hi] along which the box [a, b] x [lo, hi] stays clear of the region `away`"""
+    import klayout.db as db
+    cuts = sorted((p.bbox().bottom, p.bbox().top) if vertical else (p.bbox().left, p.bbox().right)
+                  for p in (away & db.Region(_box(a, b, lo, hi, vertical))).each())
+    runs, x = [], lo
+    for c0, c1 in cuts:
+        if c0 > x:
+            runs.append((x, c0))
+        x = max(x, c1)
+    if hi > x:
+        runs.append((x, hi))
+    return runs
+
+
+def _layer_region(ly, c, *layers):
+    import klayout.db as db
+    r = db.Region()
+    for L in layers:
+        r += db.Region(c.shapes(ly.layer(*L)))
+    return r.merged()
+
+
+def _um(v, ly):
+    return int(round(v / ly.dbu))
+
+
+def _pairs_desc(eps, ly):
+    ds = sorted(ep.distance() for ep in eps.each())
+    if not ds:
+        raise RuntimeError("damage made no violation")
+    return ds[0] * ly.dbu, len(ds)
+
+
+def dmg_spacing(gds, cell, layer, gap, rule, keep=None):
+    """Grow one shape of `layer` toward a facing one, over their common run, to leave `gap` um between them:
+    the pair closest to the rule first (the smallest change), then the longest run. `keep(ly, c)` gives a
+    region the grown box stays off (other layers the growth must not reach). The space is measured in the
+    damaged layout (euclidean, as both decks) and must be `gap`."""
     import klayout.db as db
     ly, c = load_flat(gds, cell)
-    li = ly.layer(*layer)
-    r = db.Region(c.shapes(li)).merged()
-    g = int(round(gap / ly.dbu))
+    r = _layer_region(ly, c, layer)
+    g, rl = _um(gap, ly), _um(rule, ly)
+    away = keep(ly, c) if keep else db.Region()
     best = None
-    for ep in r.isolated_check(int(round(0.6 / ly.dbu))).each():
-        e1, e2 = ep.first, ep.second
-        if e1.dx() == 0 and e2.dx() == 0:      # vertical facing edges
-            lo = max(min(e1.y1, e1.y2), min(e2.y1, e2.y2)); hi = min(max(e1.y1, e1.y2), max(e2.y1, e2.y2))
-            a, b = sorted((e1.x1, e2.x1)); d = b - a
-            cand = db.Box(a, lo, b - g, hi) if hi - lo > 0 else None
-        elif e1.dy() == 0 and e2.dy() == 0:
-            lo = max(min(e1.x1, e1.x2), min(e2.x1, e2.x2)); hi = min(max(e1.x1, e1.x2), max(e2.x1, e2.x2))
-            a, b = sorted((e1.y1, e2.y1)); d = b - a
-            cand = db.Box(lo, a, hi, b - g) if hi - lo > 0 else None
-        else:
+    for ep in r.space_check(3 * rl, False, db.Metrics.Projection).each():
+        f = _facing(ep)
+        if f is None or f[1] - f[0] <= g:
             continue
-        if cand is None or d <= g + 5:
-            continue
-        key = (hi - lo < int(0.17 / ly.dbu), d)   # prefer a long facing run, then the closest pair
-        if best is None or key < best[0]:
-            best = (key, cand, d)
+        a, b, lo, hi, v = f
+        for s0, s1 in _free_runs(a, b - g, lo, hi, v, away):
+            if s1 - s0 >= rl:
+                key = (b - a, -(s1 - s0), v, a, s0)
+                if best is None or key < best[0]:
+                    best = (key, _box(a, b - g, s0, s1, v), b - a)
     if best is None:
-        raise RuntimeError("no facing edge pair found")
+        raise RuntimeError(f"no facing pair on {layer[0]}/{layer[1]} with a free run of {rule} um")
     _, bx, d = best
-    # the grown box must not touch the far shape (it ends `gap` short) and must not create a short
-    c.shapes(li).insert(bx)
+    c.shapes(ly.layer(*layer)).insert(bx)
+    after = _layer_region(ly, c, layer)
+    if after.count() != r.count():
+        raise RuntimeError("grown box joined two shapes")
+    got, n = _pairs_desc(after.space_check(rl), ly)
+    if abs(got - gap) > ly.dbu / 2:
+        raise RuntimeError(f"space measured {got:.3f} um, not {gap:.3f}")
     ly.write(gds)
-    return f"{layer[0]}/{layer[1]} box {bx.left*ly.dbu:.3f},{bx.bottom*ly.dbu:.3f};{bx.right*ly.dbu:.3f},{bx.top*ly.dbu:.3f} " \
-           f"cuts a {d*ly.dbu:.3f} um space to {gap:.2f} um"
+    return (f"{layer[0]}/{layer[1]} box {bx.left*ly.dbu:.3f},{bx.bottom*ly.dbu:.3f};{bx.right*ly.dbu:.3f},"
+            f"{bx.top*ly.dbu:.3f} cuts a {d*ly.dbu:.3f} um space to {gap:.3f} um (measured in the damaged "
+            f"layout: {n} edge pair(s) under {rule} um, closest {got:.3f} um)")
+
+
+def _cut(ly, c, layer, box):
+    """take `box` out of `layer`'s drawing, pin and label polygons (Magic reads all three as the one metal,
+    the deck only the drawing: a pin shape left whole hides the cut from Magic)"""
+    import klayout.db as db
+    for p in (layer[1], 16, 5):
+        sh = c.shapes(ly.layer(layer[0], p))
+        r = db.Region(sh)
+        if not (r & db.Region(box)).is_empty():
+            for s in [s for s in sh.each() if not s.is_text()]:
+                sh.erase(s)
+            sh.insert(r - db.Region(box))
+
+
+def dmg_width(gds, cell, layer, width, rule, keep=None, min_area=None):
+    """Narrow the narrowest stretch of one `layer` wire to `width` um, cutting from one side along its run
+    clear of `keep(ly, c)` (the cuts it lands on and their enclosure); the first such cut that makes no
+    other narrow place and leaves no polygon under `min_area`. Measured afterwards."""
+    import klayout.db as db
+    ly, c = load_flat(gds, cell)
+    r = _layer_region(ly, c, layer)
+    w, rl = _um(width, ly), _um(rule, ly)
+    away = keep(ly, c) if keep else db.Region()
+    cands = []
+    for ep in r.width_check(3 * rl, False, db.Metrics.Projection).each():
+        f = _facing(ep)
+        if f is None or f[1] - f[0] <= w:
+            continue
+        a, b, lo, hi, v = f
+        for s0, s1 in _free_runs(a + w, b, lo, hi, v, away):
+            if s1 - s0 >= rl:
+                cands.append(((b - a, -(s1 - s0), v, a, s0), _box(a + w, b, s0, s1, v), b - a))
+    for _, cut, w0 in sorted(cands, key=lambda k: k[0]):
+        new = r - db.Region(cut)
+        if min_area and any(p.area() < _um(1, ly) ** 2 * min_area for p in new.each()):
+            continue
+        if all(ep.distance() == w for ep in new.width_check(rl).each()):   # no other narrow place made
+            break
+    else:
+        raise RuntimeError(f"no wire on {layer[0]}/{layer[1]} to narrow with a free run of {rule} um")
+    _cut(ly, c, layer, cut)
+    got, n = _pairs_desc(_layer_region(ly, c, layer).width_check(rl), ly)
+    if abs(got - width) > ly.dbu / 2:
+        raise RuntimeError(f"width measured {got:.3f} um, not {width:.3f}")
+    ly.write(gds)
+    return (f"{layer[0]}/{layer[1]} strip {cut.left*ly.dbu:.3f},{cut.bottom*ly.dbu:.3f};{cut.right*ly.dbu:.3f},"
+            f"{cut.top*ly.dbu:.3f} removed: a {w0*ly.dbu:.3f} um wire narrowed to {width:.3f} um (measured: "
+            f"{n} edge pair(s) under {rule} um, narrowest {got:.3f} um)")
+
+
+def dmg_enclosure(gds, cell, metal, cut, encl, rule, encl1, width, space, min_area=None):
+    """Cut the `metal` enclosure of one `cut` on one side to `encl` um, a notch as long as that side: the
+    side enclosed least first, among those whose cut keeps a pair of opposite sides enclosed by `encl1`
+    (m1.5 stays met), leaves every other cut enclosed, makes no width or space violation and no polygon
+    under `min_area`. Measured afterwards."""
+    import klayout.db as db
+    ly, c = load_flat(gds, cell)
+    m = _layer_region(ly, c, metal)
+    cuts = _layer_region(ly, c, cut)
+    step, e_, rl, e1 = _um(mfg_grid(), ly), _um(encl, ly), _um(rule, ly), _um(encl1, ly)
+    cands = []
+    for p in cuts.each():
+        B = p.bbox()
+        if not (db.Region(B) - m).is_empty():
+            continue
+        def reach(side):   # enclosure of this side, up to encl1 + one step
+            t = 0
+            while t <= e1:
+                d = t + step
+                ext = db.Box(B.left - d * (side == "l"), B.bottom - d * (side == "b"),
+                             B.right + d * (side == "r"), B.top + d * (side == "t"))
+                if not (db.Region(ext) - m).is_empty():
+                    return t
+                t = d
+            return t
+        e = {s: reach(s) for s in "lrbt"}
+        for s in "lrbt":
+            if not rl <= e[s] <= e1:
+                continue
+            after = dict(e, **{s: e_})
+            if not ((after["l"] >= e1 and after["r"] >= e1) or (after["b"] >= e1 and after["t"] >= e1)):
+                continue
+            notch = {"l": db.Box(B.left - e[s], B.bottom, B.left - e_, B.top),
+                     "r": db.Box(B.right + e_, B.bottom, B.right + e[s], B.top),
+                     "b": db.Box(B.left, B.bottom - e[s], B.right, B.bottom - e_),
+                     "t": db.Box(B.left, B.top + e_, B.right, B.top + e[s])}[s]
+            cands.append(((e[s], B.left, B.bottom, s), notch, e[s], B))
+    for _, notch, e0, B in sorted(cands, key=lambda k: k[0]):
+        new = m - db.Region(notch)
+        if min_area and any(q.area() < _um(1, ly) ** 2 * min_area for q in new.each()):
+            continue
+        if not (new.width_check(_um(width, ly)).is_empty() and new.space_check(_um(space, ly)).is_empty()):
+            continue
+        if all(B.contains(ep.second.p1) and B.contains(ep.second.p2) for ep in new.enclosing_check(cuts, rl).each()):
+            break   # the other cuts stay enclosed
+    else:
+        raise RuntimeError(f"no {cut[0]}/{cut[1]} whose enclosure can be cut alone")
+    _cut(ly, c, metal, notch)
+    got, n = _pairs_desc(_layer_region(ly, c, metal).enclosing_check(cuts, rl), ly)
+    if abs(got - encl) > ly.dbu / 2:
+        raise RuntimeError(f"enclosure measured {got:.3f} um, not {encl:.3f}")
+    ly.write(gds)
+    return (f"{metal[0]}/{metal[1]} notch {notch.left*ly.dbu:.3f},{notch.bottom*ly.dbu:.3f};{notch.right*ly.dbu:.3f},"
+            f"{notch.top*ly.dbu:.3f} cuts the enclosure of the {cut[0]}/{cut[1]} at {B.left*ly.dbu:.3f},"
+            f"{B.bottom*ly.dbu:.3f} from {e0*ly.dbu:.3f} to {encl:.3f} um (measured: {n} edge pair(s) under "
+            f"{rule} um, least {got:.3f} um)")
+
+
+def dmg_orient_fn(d, cell):
+    """An li1 box r from the cell's right edge (and li.3 from its own shapes): its
+    right edge meets another right edge only when a neighbour is mirrored about Y (N|FN, FS|S), where the
+    space is 2r < li.3; against a left edge (N|N) or the tap it is r + l >= li.3, l the least li1
+    clearance of the cell's left edge and of both tap edges. Drawn in both the GDS and the .mag (the array
+    is built from the .mag in Magic and from the GDS for the deck)."""
+    import klayout.db as db
+    gds, mag = os.path.join(d, cell + ".gds"), os.path.join(d, cell + ".mag")
+    if missing(mag):
+        raise RuntimeError(f"no {mag}")
+    grid, sp, lw = mfg_grid(), T.rule("li_space"), T.rule("li_width")
+    rr = round(math.floor((sp - grid) / 2 / grid + 1e-9) * grid, 6)   # the largest r on the grid with 2r < li.3
+    h = math.ceil(T.rule("li_area") / lw / (2 * T.gy)) * 2 * T.gy   # whole track pitches, li.6 kept
+    w, _ = lef_size(os.path.join(d, cell + ".lef"))
+    ly, c = load_flat(gds, cell)
+    li = _layer_region(ly, c, (67, 20))
+
+    def clear(lay, cc, cw, right):   # least li1 clearance of an edge, off the rails (they run across it)
+        band = db.Region(db.Box(-_um(cw, lay), _um(T.rail_li_half, lay) + 1, _um(2 * cw, lay),
+                                _um(T.row_h - T.rail_li_half, lay) - 1))
+        bbs = [p.bbox() for p in (_layer_region(lay, cc, (67, 20)) & band).each()]
+        return min([(_um(cw, lay) - b.right if right else b.left) * lay.dbu for b in bbs], default=cw)
+    tl, tc = load_flat(paths(A.tap)["gds"], A.tap)
+    tw = lef_size(paths(A.tap)["lef"])[0]
+    l = min(clear(ly, c, w, False), clear(tl, tc, tw, False), clear(tl, tc, tw, True))
+    if rr + l < sp - 1e-9:
+        raise RuntimeError(f"left li1 clearance {l:.3f} um + {rr:.3f} < li.3")
+    x1, x0 = _um(w - rr, ly), _um(w - rr - lw, ly)
+    ys = [k * grid for k in range(int(round(T.row_h / grid)) + 1)]
+    for y0 in ys:   # lowest free place
+        bx = db.Box(x0, _um(y0, ly), x1, _um(y0 + h, ly))
+        if (li & db.Region(bx).sized(_um(sp, ly) - 1)).is_empty():
+            break
+    else:
+        raise RuntimeError(f"no free place for a {lw} x {h} li1 box {rr} um from the right edge")
+    c.shapes(ly.layer(67, 20)).insert(bx)
+    # measured on the cell beside a copy of itself: mirrored about Y (N|FN) and not (N|N)
+    me = _layer_region(ly, c, (67, 20))
+    fn = [ep.distance() * ly.dbu for ep in (me + me.transformed(db.Trans(db.Trans.M90, _um(2 * w, ly), 0)))
+          .merged().space_check(_um(sp, ly)).each()]
+    nn = (me + me.moved(_um(w, ly), 0)).merged().space_check(_um(sp, ly))
+    if not fn or abs(min(fn) - 2 * rr) > ly.dbu / 2 or not nn.is_empty():
+        raise RuntimeError(f"N|FN li1 space {min(fn, default=None)}, N|N {nn.count()} pairs under li.3")
+    ly.write(gds)
+    txt = open(mag).read()
+    s = float(re.search(r"FIXED_BBOX \S+ \S+ (\S+)", txt).group(1)) / w   # .mag units per um
+    rect = f"rect {round(bx.left*ly.dbu*s)} {round(bx.bottom*ly.dbu*s)} {round(bx.right*ly.dbu*s)} {round(bx.top*ly.dbu*s)}"
+    if "<< locali >>\n" not in txt:
+        raise RuntimeError("no locali in the .mag")
+    open(mag, "w").write(txt.replace("<< locali >>\n", "<< locali >>\n" + rect + "\n", 1))
+    return (f"li1 box {bx.left*ly.dbu:.3f},{bx.bottom*ly.dbu:.3f};{bx.right*ly.dbu:.3f},{bx.top*ly.dbu:.3f}, "
+            f"{rr:.3f} um from the right edge: N|FN leaves {2*rr:.3f} um < li.3 {sp}, N|N or tap {rr + l:.3f} um "
+            f"(measured on the cell beside its copy: N|FN {min(fn):.3f} um, N|N none under li.3)")
 
 
 def dmg_contact(gds, cell):
@@ -1101,11 +1328,45 @@ def gd(d, s):
     return os.path.join(d, s + ".gds")
 
 
+def only(rules, magic=True):
+    """evidence that the report names `rules` (a regex of rule names) and no other rule"""
+    line = (r"\n  \d+\t[^\n]*\((?:%s)\)" if magic else r"\n  (?:%s): \d+") % rules
+    return r"\A[^\n]*(?:%s)+\s*\Z" % line
+
+
 def damage_drc(D):
-    D.case("li1space", lambda d, s: dmg_spacing(gd(d, s), s, (67, 20)),
-           [("drc_magic", r_dm, [DRC_M, r"\(li\.3\)"]), ("drc_klayout", r_dk, [DRC_K, r"\n  li\.3: "])], D.order)
-    D.case("met1space", lambda d, s: dmg_spacing(gd(d, s), s, (68, 20)),
-           [("drc_magic", r_dm, [DRC_M, r"\(met1\.2\)"]), ("drc_klayout", r_dk, [DRC_K, r"\n  m1\.2: "])], D.order)
+    """each fault one grid step past its rule (spec/faults.tsv), caught by both decks with that rule alone"""
+    grid = mfg_grid()
+    li, m1, poly, diff = (67, 20), (68, 20), (66, 20), (65, 20)
+    under = lambda rule: round(T.rule(rule) - grid, 6)
+    half = lambda rule: round(math.floor(T.rule(rule) / 2 / grid + 1e-9) * grid, 6)
+    def drc(rm, rk, each=False):   # each: every rule of the alternatives must be there too
+        return [("drc_magic", r_dm, [DRC_M, only(rm)] + ([r"\(%s\)" % x for x in rm.split("|")] if each else [])),
+                ("drc_klayout", r_dk, [DRC_K, only(rk, False)] + ([r"\n  %s: " % x for x in rk.split("|")] if each else []))]
+    # what the grown poly / diffusion must stay off: diffusion (a new or wider gate, poly.4, licon.14) and
+    # poly (the same), and the nwell edge (difftap.8/.9 for the grown diffusion)
+    pc = lambda ly: _um(T.rule("polycont_diff"), ly)
+    keep_poly = lambda ly, c: _layer_region(ly, c, diff, (65, 44)).sized(pc(ly))
+    def keep_diff(ly, c):
+        nw, m = _layer_region(ly, c, (64, 20)), _um(T.rule("ndiff_nwell"), ly)
+        return _layer_region(ly, c, poly).sized(pc(ly)) + (nw.sized(m) - nw.sized(-m))
+    # what the narrowed met1 must stay off: the cuts it lands on, with their one-direction enclosure (m1.5)
+    keep_cuts = lambda ly, c: _layer_region(ly, c, (67, 44), (68, 44)).sized(_um(T.rule("m1_mcon_encl1"), ly))
+    for name, layer, rule, keep, rm, rk in (("space-li1", li, "li_space", None, r"li\.3", r"li\.3"),
+                                            ("space-met1", m1, "m1_space", None, r"met1\.2", r"m1\.2"),
+                                            ("space-poly", poly, "poly_space", keep_poly, r"poly\.2", r"poly\.2"),
+                                            ("space-diff", diff, "diff_space", keep_diff, r"diff/tap\.3", r"difftap\.3")):
+        D.case(name, lambda d, s, layer=layer, rule=rule, keep=keep:
+               dmg_spacing(gd(d, s), s, layer, under(rule), T.rule(rule), keep), drc(rm, rk), D.order)
+    D.case("width-met1", lambda d, s: dmg_width(gd(d, s), s, m1, under("m1_width"), T.rule("m1_width"), keep_cuts,
+                                                T.rule("m1_area")), drc(r"met1\.1", r"m1\.1"), D.order)
+    D.case("encl-mcon", lambda d, s: dmg_enclosure(gd(d, s), s, m1, (67, 44), under("m1_mcon_encl"),
+                                                   T.rule("m1_mcon_encl"), T.rule("m1_mcon_encl1"), T.rule("m1_width"),
+                                                   T.rule("m1_space"), T.rule("m1_area")),
+           drc(r"met1\.4", r"791_m1\.4"), D.order)
+    D.case("space-half", lambda d, s: dmg_spacing(gd(d, s), s, li, half("li_space"), T.rule("li_space")) + "; " +
+           dmg_spacing(gd(d, s), s, m1, half("m1_space"), T.rule("m1_space")),
+           drc(r"li\.3|met1\.2", r"li\.3|m1\.2", True), D.order)
 
 
 def damage_lvs(D):
@@ -1133,16 +1394,52 @@ def damage_lef(D):
            [("lef", r_lef, [r"pin \S+ (li1|met1): .* not on drawn net"])], D.order)
 
 
+def r_orient(chk):
+    """the subject alone in the array (with the library's tap and fills) in all four orientations, and again
+    with N/FS only (the twin: that one must pass, so the mirrored neighbours are what catch it); the Magic
+    runner builds both, the deck's runner reads their verdicts"""
+    def run_(s, cd, ld, rr):
+        md = os.path.join(os.path.dirname(ld), "log_drc_magic")
+        if chk == "drc_magic":
+            for c in [A.tap] + A.fills:
+                if not os.path.exists(os.path.join(cd, c)):
+                    os.symlink(os.path.abspath(paths(c)["dir"]), os.path.join(cd, c))
+            for tag, mirror in (("all", True), ("nfs", False)):
+                array([s], cd, True, os.path.join(md, tag), os.path.join(md, tag, "results"), mirror)
+        txt = {t: open(os.path.join(md, t, "results", f"{chk}__array.txt")).read() for t in ("all", "nfs")}
+        first, rest = (txt["all"].split("\n", 1) + [""])[:2]
+        os.makedirs(rr, exist_ok=True)
+        open(os.path.join(rr, f"{chk}__{s}.txt"), "w").write(
+            f"{first}; N/FS-only array: {txt['nfs'].split(chr(10))[0]}\n{rest}")
+    return run_
+
+
 def damage_array(D):
-    # array with the odd rows NOT flipped (wrong placement): Magic must see the well/rail conflicts
-    # (the array builder is the same for any cell set: four small cells keep this run short)
-    d = os.path.join(D.base, "rows-unflipped")
-    shutil.rmtree(d, ignore_errors=True)
-    array([c for c in D.order if os.path.isfile(paths(c)["mag"])][:4], None, False, d, os.path.join(d, "results"))
-    full = open(os.path.join(d, "results", "drc_magic__array.txt")).read()
-    caught = re.search(DRC_M, full) is not None
-    D.ok &= result("damage_rows-unflipped_drc_magic", "array", caught,
-                   ("caught: " if caught else "MISSED: ") + "array rows all N (no FS flip) -> drc_magic: " + full.split("\n")[0])
+    # rows-unflipped: every row N (a wrong placement) must fail; the same cells with rows N / FS (the twin)
+    # must not (the array builder is the same for any cell set: four small cells keep this run short)
+    sub = [c for c in D.order if os.path.isfile(paths(c)["mag"])][:4]
+    txt = {}
+    for tag, flip in (("damaged", False), ("baseline", True)):
+        d = os.path.join(D.base, "rows-unflipped", tag)
+        shutil.rmtree(d, ignore_errors=True)
+        array(sub, None, flip, d, os.path.join(d, "results"))
+        txt[tag] = {k: open(os.path.join(d, "results", f"{k}__array.txt")).read() for k in ("drc_magic", "drc_klayout")}
+    # Magic: ndiff meets the nwell of the row below (diff/tap.9). The deck has no difftap.9 and the nwell
+    # gap of N over N is exactly nwell.2a (1.27); it sees the implants (psdm 0.19 over the row top meets the
+    # next row's nsdm and the taps' psdm: psdm.1/.2, nsdm.1/.2)
+    for chk, expect in (("drc_magic", [DRC_M, r"\(diff/tap\.9\)"]),
+                        ("drc_klayout", [DRC_K, r"\n  [np]sdm\.[12]: "])):
+        full, base = txt["damaged"][chk], txt["baseline"][chk]
+        shows = lambda t: t.startswith("FAIL") and all(re.search(x, t) for x in expect)
+        caught = shows(full) and not shows(base)
+        D.ok &= result(f"damage_rows-unflipped_{chk}", "array", caught,
+                       ("caught: " if caught else "MISSED: ") + f"array rows all N (no FS flip) of {len(sub)} cells -> "
+                       f"{chk}: {full.split(chr(10))[0]}\n  rows N / FS: {base.split(chr(10))[0]}")
+    # orient-fn: a cell that breaks li.3 only beside a copy mirrored about Y
+    D.case("orient-fn", dmg_orient_fn,
+           [(k, r_orient(k), [ev, only(r"li\.3", k == "drc_magic"), r"; N/FS-only array: PASS"])
+            for k, ev in (("drc_magic", DRC_M), ("drc_klayout", DRC_K))],
+           [c for c in D.order if os.path.isfile(paths(c)["mag"])])
 
 
 def damage_xor(D):

@@ -13,10 +13,26 @@
 | `xor__<cell>` | 5 XOR 65/20 66/20 67/20 68/20 vs every kit `sky130_fd_sc_hd` cell (kit loaded once; screen by merged bbox + polygon count per layer, which equal layouts always share; full XOR on the rest) | no kit cell equal |
 | `damage_<case>_<check>__<cell>` | 6 damaged copies made fresh under `build/damage/<case>/` with klayout.db on the GDS/LEF (geometry picked automatically); the checker must FAIL with the case's evidence (rule name, netgen mismatch, "not on drawn net", "equal to kit") **and** the same checker on an undamaged copy must not show it | caught |
 
-Damage cases: `li1space` / `met1space` (grow a shape to leave 0.10 um to its nearest facing neighbour -> Magic li.3/met1.2 and KLayout li.3/m1.2),
+Damage cases (ids of `/work/shared/spec/faults.tsv`; subject: the first cell of inv_1, buf_1, buf_2, inv_2, then the rest sorted, that the
+damage applies to). The DRC faults are one manufacturing grid step (MANUFACTURINGGRID of the kit tech LEF, 0.005) past the rule of
+`tech/template.tcl`, made with klayout.db and measured in the damaged layout; each must be caught by Magic and by the deck with that
+rule alone (the evidence matches every rule line of the report):
+`space-li1` / `space-met1` / `space-poly` / `space-diff` (grow one shape over its run with the closest facing one to leave
+li_space / m1_space / poly_space / diff_space - 0.005: Magic li.3 / met1.2 / poly.2 / diff/tap.3, deck li.3 / m1.2 / poly.2 / difftap.3;
+grown poly stays polycont_diff from diffusion, grown diffusion polycont_diff from poly and ndiff_nwell from the nwell edge),
+`width-met1` (the narrowest met1 stretch clear of cuts by m1_mcon_encl1 narrowed to m1_width - 0.005: met1.1 / m1.1),
+`encl-mcon` (the least-enclosed side of one mcon notched to m1_mcon_encl - 0.005, keeping m1.5 and every other rule: met1.4 / 791_m1.4),
+`space-half` (one li1 and one met1 space cut to half the rule, 0.085 / 0.07: li.3 + met1.2 / li.3 + m1.2).
+Cuts of met1 take the pin (68/16) and label (68/5) purposes too: Magic reads them as metal1, the deck does not, so a whole pin shape
+hid a narrowed wire from Magic.
 `contact` (remove the only licon of a poly node -> LVS), `cut` (0.2 um cut through an unlabelled li1 wire with >= 2 licons, checked
-to leave its licons on >= 2 separate nets, counting met1/mcon -> LVS), `lefpin` (first signal pin moved off by its width + 0.46 um -> LEF check), `noflip`
-(array with every row N -> Magic DRC), `railshort` (li1 strip VGND-VPWR in a device-less cell, the tap first -> LVS port check), `kitcopy` (kit inv_1 saved under the subject's name -> XOR).
+to leave its licons on >= 2 separate nets, counting met1/mcon -> LVS), `lefpin` (first signal pin moved off by its width + 0.46 um -> LEF check),
+`railshort` (li1 strip VGND-VPWR in a device-less cell, the tap first -> LVS port check), `kitcopy` (kit inv_1 saved under the subject's name -> XOR).
+Array: `rows-unflipped` (the array of four cells with every row N -> Magic diff/tap.9 and the deck's implant rules psdm.1/.2, nsdm.1/.2;
+the deck has no difftap.9 and an N row over an N row leaves exactly nwell.2a, 1.27 um, between the nwells; the same cells with rows N / FS
+must pass), `orient-fn` (an li1 box r = 0.08 um from the subject's right edge, in its GDS and .mag: 2r = 0.16 < li.3 only where a right edge
+meets a right edge; the subject's array with all four orientations must fail li.3 in Magic and the deck, the same with N / FS only must pass,
+and the undamaged subject's array must pass).
 
 Commands:
 ```
