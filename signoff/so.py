@@ -10,13 +10,17 @@ and keeps its logs in <build>/signoff/<subject>/.
   so.py pex         CELL     R+C netlist <celldir>/CELL/CELL_pex.spice from the cell GDS
   so.py lef         CELL     LEF pin access points on the met1 grid + LEF pins lie on the drawn pin geometry
   so.py xor  CELL...         XOR 65/20 66/20 67/20 68/20 vs every kit sky130_fd_sc_hd cell in R0 MY MX R180, aligned
-  so.py array                abutment array of all cells in Magic (DRC full) + KLayout deck on its GDS
+  so.py array                abutment arrays of all cells, every ordered pair in N|N N|FN FN|N FN|FN and the
+                             same in FS rows, in Magic (DRC full) + KLayout deck on the same placement from GDS
   so.py damage               damaged copies under <build>/damage/: the checkers must catch them
 
 Common options (env or flags): --build (BUILD, default build), --celldir (default BUILD/cells),
 --srcdir (default cells), --tap (default glimmet_sc7t__tapvpwrvgnd_1), --results (default BUILD/results).
 """
 import argparse, json, math, os, re, shutil, subprocess, sys, time, xml.etree.ElementTree as ET
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tech"))
+from template import T  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK = os.path.join(PDK_ROOT, "sky130A")
@@ -399,13 +403,6 @@ def gds_net_geometry(gdsfile, cell):
     return ly.dbu, nets, draw
 
 
-def template():
-    """tech/template.tcl's rules and grid (tech/template.py)"""
-    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tech"))
-    from template import T
-    return T
-
-
 def lef_check(cell, celldir=None, lef=None, results=None, check="lef"):
     import klayout.db as db
     p = paths(cell, celldir)
@@ -440,7 +437,6 @@ def lef_check(cell, celldir=None, lef=None, results=None, check="lef"):
                 problems.append(f"pin {pn} {layer}: {off.area() * dbu * dbu:.4f} um2 of LEF pin not on drawn net '{pn}' "
                                 f"(near {bb.left * dbu:.3f},{bb.bottom * dbu:.3f})")
     # (a) distinct access points on the met1 grid (x = site centres, y = met1 tracks)
-    T = template()
     all_m1 = {pn: rects(pd["rects"], "met1").merged() for pn, pd in pins.items()}
     obs_m1 = rects(obs, "met1").merged()
     sig = [pn for pn, pd in pins.items() if pd["use"] not in ("POWER", "GROUND") and pn not in POWER_PINS]
@@ -537,8 +533,16 @@ def xor_check(cells, celldir=None, results=None, check="xor", kit=KIT_GDS):
 
 
 # ----------------------------------------------------------------------------- 1b array
+# A row's orientation -> its cells' orientations, unmirrored and mirrored about Y (a placer uses all four).
+ROW_ORIENTS = {"N": ("N", "FN"), "FS": ("FS", "S")}
+MAGIC_ORIENT = {"N": "", "FS": "v ", "FN": "h ", "S": "180 "}   # getcell orientation words
+ARRAY_SEG, ARRAY_ROWW = 14.0, 60.0   # um of cells between taps (latch-up 15 um), um of a row
+ARRAY_PART_ROWS = 150                 # cell rows of one array (Magic DRC time grows faster than the array)
+ARRAY_JOBS = 2                       # arrays checked at a time
+
+
 def euler_sequence(n):
-    """Cell index sequence in which every ordered pair (i, j), i == j included, appears adjacent once."""
+    """Node index sequence in which every ordered pair (i, j), i == j included, appears adjacent once."""
     adj = {i: list(range(n)) for i in range(n)}   # complete digraph with loops: Eulerian
     stack, seq = [0], []
     while stack:
@@ -550,7 +554,89 @@ def euler_sequence(n):
     return seq[::-1]
 
 
-def array(cells, celldir=None, flip=True, ld=None, results=None):
+def slot_origin(orient, x, w, r, rh):
+    """where the cell's (0, 0) lands when it fills the slot [x, x+w] x [r*rh, (r+1)*rh] in `orient`:
+    a mirror about Y moves the origin to the slot's right edge, a mirror about X to its top"""
+    return (x + w if orient in ("FN", "S") else x), ((r + 1) * rh if orient in ("FS", "S") else r * rh)
+
+
+def array_plan(cells, width, tw, fills, fw, flip, mirror):
+    """parts [(name, place)], place [(cell, x, row, orient, w)], and the abutments the plan must hold.
+    Nodes are (cell, mirrored about Y); an Euler circuit of the complete digraph over them abuts every
+    ordered pair of nodes once. Its segments tap | n_i .. n_j | tap (<= ARRAY_SEG um of cells; consecutive
+    segments share their boundary node) fill rows of <= ARRAY_ROWW um, which go into parts of
+    ARRAY_PART_ROWS cell rows; each part is placed once with its cell rows N and once with them FS (flip),
+    so every pair abuts as N|N N|FN FN|N FN|FN and FS|FS FS|S S|FS S|S."""
+    nodes = [(c, m) for c in cells for m in ((0, 1) if mirror else (0,))]
+    seq = [nodes[i] for i in euler_sequence(len(nodes))]
+    segs, i = [], 0
+    while i < len(seq) - 1:
+        j, w = i + 1, width[seq[i][0]] + width[seq[i + 1][0]]
+        while j + 1 < len(seq) and w + width[seq[j + 1][0]] <= ARRAY_SEG:
+            j += 1; w += width[seq[j][0]]
+        segs.append(seq[i:j + 1]); i = j
+    rows, cur, cw = [], [], 0.0
+    for s in segs:
+        sw = sum(width[c] for c, _ in s) + tw
+        if cur and cw + sw > ARRAY_ROWW:
+            rows.append(cur); cur, cw = [], 0.0
+        cur.append(s); cw += sw
+    if cur:
+        rows.append(cur)
+
+    # Latch-up (LU.2/LU.3, 15 um to a tap): a pair of wide cells (a flip-flop is up to ~26 um) leaves
+    # diffusion far from its segment's end taps. As in a placed block, whose tap checkerboard lets a row
+    # lean on the taps of the rows that share its wells, each cell row lies between two helper rows of taps
+    # every 20 sites (fill between): rows go H C H C ... H, the helper rows in the other orientation.
+    def helper(W, r, o):
+        out, x = [], 0.0
+        while x < W - 1e-6:
+            out.append((A.tap, x, r, o, tw)); x += tw
+            nxt = min(W, x + 20 * tw - tw)
+            for c in fills:
+                while x + fw[c] <= nxt + 1e-6:
+                    out.append((c, x, r, o, fw[c])); x += fw[c]
+        return out
+
+    parts = []
+    for k in range(0, len(rows), ARRAY_PART_ROWS):
+        chunk = rows[k:k + ARRAY_PART_ROWS]
+        for ro in (("N", "FS") if flip else ("N",)):
+            ho = ("FS" if ro == "N" else "N") if flip else "N"
+            place, W = [], 0.0
+            for q, row in enumerate(chunk):
+                r, x = 2 * q + 1, 0.0
+                for s in row:
+                    place.append((A.tap, x, r, ro, tw)); x += tw
+                    for c, m in s:
+                        place.append((c, x, r, ROW_ORIENTS[ro][m], width[c])); x += width[c]
+                place.append((A.tap, x, r, ro, tw)); x += tw
+                W = max(W, x)
+            for q in range(len(chunk) + 1):
+                place += helper(W, 2 * q, ho)
+            parts.append((f"{ro}{k // ARRAY_PART_ROWS}", place))
+    want = {(ro, a, ROW_ORIENTS[ro][ma], b, ROW_ORIENTS[ro][mb])
+            for ro in (("N", "FS") if flip else ("N",)) for a, ma in nodes for b, mb in nodes}
+    return parts, want, len(rows)
+
+
+def abutments(place):
+    """(row orientation, left cell, its orientation, right cell, its orientation) of every abutting pair"""
+    out, byrow = set(), {}
+    for c, x, r, o, w in place:
+        byrow.setdefault(r, []).append((x, w, c, o))
+    for r, row in byrow.items():
+        row.sort()
+        ro = "N" if row[0][3] in ("N", "FN") else "FS"
+        for (x1, w1, c1, o1), (x2, w2, c2, o2) in zip(row, row[1:]):
+            if abs(x1 + w1 - x2) < 1e-6:
+                out.add((ro, c1, o1, c2, o2))
+    return out
+
+
+def array(cells, celldir=None, flip=True, ld=None, results=None, mirror=True):
+    """abutment arrays of `cells` (see array_plan) in Magic from the .mag files (drc full) and with the kit
+    deck on the same placement built from the cell GDS; one result per checker over all parts"""
     cells = sorted(cells)
     ld = ld or logdir("array")
     os.makedirs(ld, exist_ok=True)
@@ -563,108 +649,123 @@ def array(cells, celldir=None, flip=True, ld=None, results=None):
         return result("drc_klayout", "array", False, "no array GDS (inputs missing)", results)
     width = {c: lef_size(paths(c, celldir)["lef"])[0] for c in cells}
     tw, rh = lef_size(pt["lef"])
-    seq = [cells[i] for i in euler_sequence(len(cells))]
-    # segments tap | c_i .. c_j | tap, each <= SEG um of cells (latch-up 15 um); consecutive segments share
-    # their boundary cell so every adjacent pair of seq is abutted inside some segment.
-    SEG, ROWW = 14.0, 60.0
-    segs, i = [], 0
-    while i < len(seq) - 1:
-        j, w = i + 1, width[seq[i]] + width[seq[i + 1]]
-        while j + 1 < len(seq) and w + width[seq[j + 1]] <= SEG:
-            j += 1; w += width[seq[j]]
-        segs.append(seq[i:j + 1]); i = j
-    rows, cur, cw = [], [], 0.0
-    for s in segs:
-        sw = sum(width[c] for c in s) + tw
-        if cur and cw + sw > ROWW:
-            rows.append(cur); cur, cw = [], 0.0
-        cur.append(s); cw += sw
-    if cur:
-        rows.append(cur)
-    # Latch-up (LU.2/LU.3, 15 um to a tap): a pair of wide cells (a flip-flop is
-    # up to ~25 um) leaves diffusion far from its segment's end taps. As in a
-    # placed block, whose tap checkerboard lets a row lean on the taps of the
-    # rows that share its wells, each cell row lies between two helper rows of
-    # taps every 20 sites (fill between): rows go H S H, and cell rows 1 4 7 ...
-    # alternate FS / N.
     fills = sorted((c for c in A.fills if os.path.isfile(paths(c, celldir)["lef"])),
                    key=lambda c: -lef_size(paths(c, celldir)["lef"])[0])
     fw = {c: lef_size(paths(c, celldir)["lef"])[0] for c in fills}
-    def helper(W, r):
-        out, x = [], 0.0
-        while x < W - 1e-6:
-            out.append((A.tap, x, r)); x += tw
-            nxt = min(W, x + 20 * tw - tw)
-            for c in fills:
-                while x + fw[c] <= nxt + 1e-6:
-                    out.append((c, x, r)); x += fw[c]
-        return out
-    place = []   # (cell, x, row)
-    for k, row in enumerate(rows):
-        r = 3 * k + 1
-        x = 0.0
-        for s in row:
-            place.append((A.tap, x, r)); x += tw
-            for c in s:
-                place.append((c, x, r)); x += width[c]
-        place.append((A.tap, x, r)); x += tw
-        place += helper(x, r - 1) + helper(x, r + 1)
+    parts, want, nrows = array_plan(cells, width, tw, fills, fw, flip, mirror)
+    have = set().union(*(abutments(p) for _, p in parts))
+    lost = sorted(want - have)
     top = "glimmet_signoff_array"
-    s = "drc off\n" + "".join(f"addpath {os.path.abspath(paths(c, celldir)['dir'])}\n" for c in set(cells) | {A.tap})
-    s += f"load {top} -quiet\nbox 0 0 0 0\n"
-    for c, x, r in place:
-        if r % 2 == 0 or not flip:
-            s += f"getcell {c} child 0 0 parent {x:.3f}um {r * rh:.3f}um\n"
-        else:   # FS: mirrored about x, origin at the top of the row so the rails coincide
-            s += f"getcell {c} v child 0 0 parent {x:.3f}um {(r + 1) * rh:.3f}um\n"
-    for f in (f"{ld}/{top}.mag", f"{ld}/array.gds"):   # a stale .mag would be loaded and placed on top of
-        if os.path.exists(f):                           # (found: old + new placement overlapped)
-            os.remove(f)
-    s += f"select top cell\ngds write {ld}/array.gds\n"
-    s += MAGIC_DRC_COUNT % {"report": f"{ld}/drc_magic.rpt"} + "quit -noprompt\n"
-    pairs = len(cells) ** 2
+    used = {c for _, p in parts for c, *_ in p}
     with open(os.path.join(ld, "placement.txt"), "w") as f:
-        for c, x, r in place:
-            f.write(f"{r} {'N' if r % 2 == 0 else 'FS'} {x:.3f} {c}\n")
-    rc, dt = magic(s, ld, "drc_magic")
-    info = f"; {len(place)} instances, {len(rows)} cell rows between tap rows, {pairs} ordered abutment pairs"
+        for name, place in parts:
+            for c, x, r, o, w in place:
+                f.write(f"{name} {r} {o} {x:.3f} {c}\n")
+    jobs = []
+    for name, place in parts:
+        pd = os.path.join(ld, name)
+        shutil.rmtree(pd, ignore_errors=True)   # a stale top .mag would be loaded and placed on top of
+        os.makedirs(pd)                         # (found: old + new placement overlapped)
+        s = "drc off\n" + "".join(f"addpath {os.path.abspath(paths(c, celldir)['dir'])}\n" for c in sorted(used))
+        s += f"load {top} -quiet\nbox 0 0 0 0\n"
+        for c, x, r, o, w in place:
+            ox, oy = slot_origin(o, x, w, r, rh)
+            s += f"getcell {c} {MAGIC_ORIENT[o]}child 0 0 parent {ox:.3f}um {oy:.3f}um\n"
+        s += f"select top cell\ngds write {pd}/array.gds\n"
+        s += MAGIC_DRC_COUNT % {"report": f"{pd}/drc_magic.rpt"} + "quit -noprompt\n"
+        # The kit deck runs on the shipped cell GDS placed side by side, as a block
+        # merge does: Magic's own array GDS regenerates implants across cell
+        # boundaries (bridge/close) and would hide implant gaps between cells.
+        gds_array(place, rh, celldir, f"{pd}/array_cells.gds", top)
+        jobs.append((name, pd, s))
+
+    def check(job):
+        name, pd, s = job
+        _, dm = magic(s, pd, "drc_magic")
+        t = time.time()
+        drc_klayout("array", f"{pd}/array_cells.gds", pd, os.path.join(pd, "results"))
+        return name, dm, time.time() - t
+
+    from concurrent.futures import ThreadPoolExecutor
+    t0 = time.time()
+    with ThreadPoolExecutor(ARRAY_JOBS) as ex:
+        times = {n: (dm, dk) for n, dm, dk in ex.map(check, jobs)}
+    wall = time.time() - t0
+    # both views must hold the same placement (getcell h / v / 180 against M90 / M0 / R180)
+    differ = [n for n, pd, _ in jobs if os.path.isfile(f"{pd}/array.gds") and
+              placed(f"{pd}/array.gds", top) != placed(f"{pd}/array_cells.gds", top + "_gds")]
+    # one verdict per checker over all parts; rule lines summed over the parts
+    mag, kl, mbad, kbad, ncat = {}, {}, [], [], []
+    for name, pd, _ in jobs:
+        rpt = f"{pd}/drc_magic.rpt"
+        txt = open(rpt).read() if os.path.isfile(rpt) else ""
+        if not re.search(r"^TOTAL \d+", txt, re.M):
+            mbad.append(name)
+        for l in txt.splitlines():
+            m = re.match(r"(\d+)\t(.*)", l)
+            if m:
+                mag[m.group(2)] = mag.get(m.group(2), 0) + int(m.group(1))
+        lyr = f"{pd}/drc_klayout.lyrdb"
+        if not os.path.isfile(lyr):
+            kbad.append(name); continue
+        nc, per = lyrdb_counts(lyr)
+        ncat.append(nc)
+        for k, v in per.items():
+            kl[k] = kl.get(k, 0) + v
+    npl = sum(len(p) for _, p in parts)
+    combos = "4 orientation pairs" if mirror else "1 orientation pair"
+    info = (f"; {len(parts)} array(s) checked {ARRAY_JOBS} at a time ({wall:.1f} s wall), {npl} instances, "
+            f"{nrows} cell rows in each of {'N and FS' if flip else 'N only'} rows, {len(cells) ** 2} ordered "
+            f"pairs x {combos} x {2 if flip else 1} = {len(want)} abutments, {len(want) - len(lost)} found in the placement")
+    fails = []
+    if lost:
+        fails.append(f"{len(lost)} abutments missing from the placement, e.g. {' '.join(map(str, lost[:3]))}")
     if absent:
-        info += f"; FAIL: {len(absent)} cells not built and left out: {' '.join(absent)}"
-    tmp = os.path.join(ld, "results_raw")
-    ok1 = drc_magic_verdict("drc_magic", "array", f"{ld}/drc_magic.rpt", dt, tmp)
-    # The kit deck runs on the shipped cell GDS placed side by side, as a block
-    # merge does: Magic's own array GDS regenerates implants across cell
-    # boundaries (bridge/close) and would hide implant gaps between cells.
-    gds_array(place, rh, celldir, f"{ld}/array_cells.gds", top)
-    ok2 = drc_klayout("array", f"{ld}/array_cells.gds", ld, tmp)
-    for chk in ("drc_magic", "drc_klayout"):
-        txt = open(os.path.join(tmp, f"{chk}__array.txt")).read().split("\n", 1)
-        head = txt[0] + info
-        if absent and head.startswith("PASS"):
-            head = "FAIL" + head[4:]
-        rd = results or A.results
-        os.makedirs(rd, exist_ok=True)
-        open(os.path.join(rd, f"{chk}__array.txt"), "w").write(head + "\n" + (txt[1] if len(txt) > 1 else ""))
+        fails.append(f"{len(absent)} cells not built and left out: {' '.join(absent)}")
+    if differ:
+        fails.append(f"Magic's and the GDS array differ in placement: {' '.join(differ)}")
+    nm, nk = sum(mag.values()), sum(kl.values())
+    tm, tk = sum(v[0] for v in times.values()), sum(v[1] for v in times.values())
+    heads = {
+        "drc_magic": (nm == 0 and not mbad, f"magic drc(full) {nm} error boxes ({tm:.1f} s)",
+                      [f"{v}\t{k}" for k, v in sorted(mag.items())], mbad),
+        "drc_klayout": (nk == 0 and not kbad and min(ncat, default=0) > 0,
+                        f"klayout deck {nk} items, {min(ncat, default=0)} rule categories ran ({tk:.1f} s)",
+                        [f"{k}: {v}" for k, v in sorted(kl.items())], kbad)}
+    ok = True
+    rd = results or A.results
+    os.makedirs(rd, exist_ok=True)
+    for chk, (clean, head, lines, bad) in heads.items():
+        f = fails + ([f"no report from array(s) {' '.join(bad)}"] if bad else [])
+        good = clean and not f
+        text = ("PASS " if good else "FAIL ") + head + info + "".join(f"; FAIL: {x}" for x in f)
+        open(os.path.join(rd, f"{chk}__array.txt"), "w").write(text + "".join("\n  " + l for l in lines) + "\n")
         if results is None or os.path.abspath(results) == os.path.abspath(A.results):
-            print(f"{head.split()[0]} {chk}__array: {head[5:]}")
-    ok1, ok2 = ok1 and not absent, ok2 and not absent
-    return ok1 and ok2
+            print(f"{text.split()[0]} {chk}__array: {text[5:]}")
+        ok &= good
+    return ok
 
 
-def gds_array(place, rh, celldir, out, top, flip=True):
-    """the array of `place` (cell, x, row) built from each cell's own GDS"""
+def placed(gds, top):
+    """(cell, transformation) of every instance in `top` of a GDS file"""
     import klayout.db as db
     ly = db.Layout()
+    ly.read(gds)
+    return sorted((i.cell.name, str(i.trans)) for i in ly.cell(top).each_inst())
+
+
+def gds_array(place, rh, celldir, out, top):
+    """the array of `place` (cell, x, row, orientation, width) built from each cell's own GDS"""
+    import klayout.db as db
+    tr_of = {"N": db.Trans.R0, "FS": db.Trans.M0, "FN": db.Trans.M90, "S": db.Trans.R180}
+    ly = db.Layout()
     ly.dbu = 0.001
-    for c in sorted({c for c, _, _ in place}):
+    for c in sorted({c for c, *_ in place}):
         ly.read(paths(c, celldir)["gds"])
     t = ly.create_cell(top + "_gds")
-    for c, x, r in place:
-        cx = int(round(x * 1000))
-        if r % 2 == 0 or not flip:
-            tr = db.Trans(db.Trans.R0, cx, int(round(r * rh * 1000)))
-        else:
-            tr = db.Trans(db.Trans.M0, cx, int(round((r + 1) * rh * 1000)))
+    for c, x, r, o, w in place:
+        ox, oy = slot_origin(o, x, w, r, rh)
+        tr = db.Trans(tr_of[o], int(round(ox / ly.dbu)), int(round(oy / ly.dbu)))
         t.insert(db.CellInstArray(ly.cell(c).cell_index(), tr))
     ly.write(out)
 
@@ -679,12 +780,12 @@ def pick_subject(cells, prefs):
 
 
 def copy_cell(cell, dst):
-    """fresh copy of the cell's build outputs (gds, lef) into dst/<cell>/"""
+    """fresh copy of the cell's build outputs (gds, lef, mag) into dst/<cell>/"""
     src = paths(cell)
     d = os.path.join(dst, cell)
     shutil.rmtree(d, ignore_errors=True)
     os.makedirs(d)
-    for k in ("gds", "lef"):
+    for k in ("gds", "lef", "mag"):
         if os.path.isfile(src[k]):
             shutil.copy(src[k], d)
     return d
@@ -698,39 +799,254 @@ def load_flat(gds, cell):
     return ly, c
 
 
-def dmg_spacing(gds, cell, layer=(67, 20), gap=0.10):
-    """grow one shape toward its nearest neighbour on `layer` to leave `gap` um; returns description"""
+def _facing(ep):
+    """(across low, across high, along low, along high, vertical) of a pair of parallel edges, else None"""
+    e1, e2 = ep.first, ep.second
+    if e1.dx() == 0 and e2.dx() == 0:
+        a, b = sorted((e1.x1, e2.x1))
+        return a, b, max(min(e1.y1, e1.y2), min(e2.y1, e2.y2)), min(max(e1.y1, e1.y2), max(e2.y1, e2.y2)), True
+    if e1.dy() == 0 and e2.dy() == 0:
+        a, b = sorted((e1.y1, e2.y1))
+        return a, b, max(min(e1.x1, e1.x2), min(e2.x1, e2.x2)), min(max(e1.x1, e1.x2), max(e2.x1, e2.x2)), False
+    return None
+
+
+def _box(a, b, lo, hi, vertical):
+    import klayout.db as db
+    return db.Box(a, lo, b, hi) if vertical else db.Box(lo, a, hi, b)
+
+
+def _free_runs(a, b, lo, hi, vertical, away):
+    """stretches of [lo, hi] along which the box [a, b] x [lo, hi] stays clear of the region `away`"""
+    import klayout.db as db
+    cuts = sorted((p.bbox().bottom, p.bbox().top) if vertical else (p.bbox().left, p.bbox().right)
+                  for p in (away & db.Region(_box(a, b, lo, hi, vertical))).each())
+    runs, x = [], lo
+    for c0, c1 in cuts:
+        if c0 > x:
+            runs.append((x, c0))
+        x = max(x, c1)
+    if hi > x:
+        runs.append((x, hi))
+    return runs
+
+
+def _layer_region(ly, c, *layers):
+    import klayout.db as db
+    r = db.Region()
+    for L in layers:
+        r += db.Region(c.shapes(ly.layer(*L)))
+    return r.merged()
+
+
+def _um(v, ly):
+    return int(round(v / ly.dbu))
+
+
+def _pairs_desc(eps, ly):
+    ds = sorted(ep.distance() for ep in eps.each())
+    if not ds:
+        raise RuntimeError("damage made no violation")
+    return ds[0] * ly.dbu, len(ds)
+
+
+def dmg_spacing(gds, cell, layer, gap, rule, keep=None):
+    """Grow one shape of `layer` toward a facing one, over their common run, to leave `gap` um between them:
+    the pair closest to the rule first (the smallest change), then the longest run. `keep(ly, c)` gives a
+    region the grown box stays off (other layers the growth must not reach). The space is measured in the
+    damaged layout (euclidean, as both decks) and must be `gap`."""
     import klayout.db as db
     ly, c = load_flat(gds, cell)
-    li = ly.layer(*layer)
-    r = db.Region(c.shapes(li)).merged()
-    g = int(round(gap / ly.dbu))
+    r = _layer_region(ly, c, layer)
+    g, rl = _um(gap, ly), _um(rule, ly)
+    away = keep(ly, c) if keep else db.Region()
     best = None
-    for ep in r.isolated_check(int(round(0.6 / ly.dbu))).each():
-        e1, e2 = ep.first, ep.second
-        if e1.dx() == 0 and e2.dx() == 0:      # vertical facing edges
-            lo = max(min(e1.y1, e1.y2), min(e2.y1, e2.y2)); hi = min(max(e1.y1, e1.y2), max(e2.y1, e2.y2))
-            a, b = sorted((e1.x1, e2.x1)); d = b - a
-            cand = db.Box(a, lo, b - g, hi) if hi - lo > 0 else None
-        elif e1.dy() == 0 and e2.dy() == 0:
-            lo = max(min(e1.x1, e1.x2), min(e2.x1, e2.x2)); hi = min(max(e1.x1, e1.x2), max(e2.x1, e2.x2))
-            a, b = sorted((e1.y1, e2.y1)); d = b - a
-            cand = db.Box(lo, a, hi, b - g) if hi - lo > 0 else None
-        else:
+    for ep in r.space_check(3 * rl, False, db.Metrics.Projection).each():
+        f = _facing(ep)
+        if f is None or f[1] - f[0] <= g:
             continue
-        if cand is None or d <= g + 5:
-            continue
-        key = (hi - lo < int(0.17 / ly.dbu), d)   # prefer a long facing run, then the closest pair
-        if best is None or key < best[0]:
-            best = (key, cand, d)
+        a, b, lo, hi, v = f
+        for s0, s1 in _free_runs(a, b - g, lo, hi, v, away):
+            if s1 - s0 >= rl:
+                key = (b - a, -(s1 - s0), v, a, s0)
+                if best is None or key < best[0]:
+                    best = (key, _box(a, b - g, s0, s1, v), b - a)
     if best is None:
-        raise RuntimeError("no facing edge pair found")
+        raise RuntimeError(f"no facing pair on {layer[0]}/{layer[1]} with a free run of {rule} um")
     _, bx, d = best
-    # the grown box must not touch the far shape (it ends `gap` short) and must not create a short
-    c.shapes(li).insert(bx)
+    c.shapes(ly.layer(*layer)).insert(bx)
+    after = _layer_region(ly, c, layer)
+    if after.count() != r.count():
+        raise RuntimeError("grown box joined two shapes")
+    got, n = _pairs_desc(after.space_check(rl), ly)
+    if abs(got - gap) > ly.dbu / 2:
+        raise RuntimeError(f"space measured {got:.3f} um, not {gap:.3f}")
     ly.write(gds)
-    return f"{layer[0]}/{layer[1]} box {bx.left*ly.dbu:.3f},{bx.bottom*ly.dbu:.3f};{bx.right*ly.dbu:.3f},{bx.top*ly.dbu:.3f} " \
-           f"cuts a {d*ly.dbu:.3f} um space to {gap:.2f} um"
+    return (f"{layer[0]}/{layer[1]} box {bx.left*ly.dbu:.3f},{bx.bottom*ly.dbu:.3f};{bx.right*ly.dbu:.3f},"
+            f"{bx.top*ly.dbu:.3f} cuts a {d*ly.dbu:.3f} um space to {gap:.3f} um (measured in the damaged "
+            f"layout: {n} edge pair(s) under {rule} um, closest {got:.3f} um)")
+
+
+def _cut(ly, c, layer, box):
+    """take `box` out of `layer`'s drawing, pin and label polygons (Magic reads all three as the one metal,
+    the deck only the drawing: a pin shape left whole hides the cut from Magic)"""
+    import klayout.db as db
+    for p in (layer[1], 16, 5):
+        sh = c.shapes(ly.layer(layer[0], p))
+        r = db.Region(sh)
+        if not (r & db.Region(box)).is_empty():
+            for s in [s for s in sh.each() if not s.is_text()]:
+                sh.erase(s)
+            sh.insert(r - db.Region(box))
+
+
+def dmg_width(gds, cell, layer, width, rule, keep=None, min_area=None):
+    """Narrow the narrowest stretch of one `layer` wire to `width` um, cutting from one side along its run
+    clear of `keep(ly, c)` (the cuts it lands on and their enclosure); the first such cut that makes no
+    other narrow place and leaves no polygon under `min_area`. Measured afterwards."""
+    import klayout.db as db
+    ly, c = load_flat(gds, cell)
+    r = _layer_region(ly, c, layer)
+    w, rl = _um(width, ly), _um(rule, ly)
+    away = keep(ly, c) if keep else db.Region()
+    cands = []
+    for ep in r.width_check(3 * rl, False, db.Metrics.Projection).each():
+        f = _facing(ep)
+        if f is None or f[1] - f[0] <= w:
+            continue
+        a, b, lo, hi, v = f
+        for s0, s1 in _free_runs(a + w, b, lo, hi, v, away):
+            if s1 - s0 >= rl:
+                cands.append(((b - a, -(s1 - s0), v, a, s0), _box(a + w, b, s0, s1, v), b - a))
+    for _, cut, w0 in sorted(cands, key=lambda k: k[0]):
+        new = r - db.Region(cut)
+        if min_area and any(p.area() < _um(1, ly) ** 2 * min_area for p in new.each()):
+            continue
+        if all(ep.distance() == w for ep in new.width_check(rl).each()):   # no other narrow place made
+            break
+    else:
+        raise RuntimeError(f"no wire on {layer[0]}/{layer[1]} to narrow with a free run of {rule} um")
+    _cut(ly, c, layer, cut)
+    got, n = _pairs_desc(_layer_region(ly, c, layer).width_check(rl), ly)
+    if abs(got - width) > ly.dbu / 2:
+        raise RuntimeError(f"width measured {got:.3f} um, not {width:.3f}")
+    ly.write(gds)
+    return (f"{layer[0]}/{layer[1]} strip {cut.left*ly.dbu:.3f},{cut.bottom*ly.dbu:.3f};{cut.right*ly.dbu:.3f},"
+            f"{cut.top*ly.dbu:.3f} removed: a {w0*ly.dbu:.3f} um wire narrowed to {width:.3f} um (measured: "
+            f"{n} edge pair(s) under {rule} um, narrowest {got:.3f} um)")
+
+
+def dmg_enclosure(gds, cell, metal, cut, encl, rule, encl1, width, space, min_area=None):
+    """Cut the `metal` enclosure of one `cut` on one side to `encl` um, a notch as long as that side: the
+    side enclosed least first, among those whose cut keeps a pair of opposite sides enclosed by `encl1`
+    (m1.5 stays met), leaves every other cut enclosed, makes no width or space violation and no polygon
+    under `min_area`. Measured afterwards."""
+    import klayout.db as db
+    ly, c = load_flat(gds, cell)
+    m = _layer_region(ly, c, metal)
+    cuts = _layer_region(ly, c, cut)
+    step, e_, rl, e1 = _um(T.mfg_grid, ly), _um(encl, ly), _um(rule, ly), _um(encl1, ly)
+    cands = []
+    for p in cuts.each():
+        B = p.bbox()
+        if not (db.Region(B) - m).is_empty():
+            continue
+        def reach(side):   # enclosure of this side, up to encl1 + one step
+            t = 0
+            while t <= e1:
+                d = t + step
+                ext = db.Box(B.left - d * (side == "l"), B.bottom - d * (side == "b"),
+                             B.right + d * (side == "r"), B.top + d * (side == "t"))
+                if not (db.Region(ext) - m).is_empty():
+                    return t
+                t = d
+            return t
+        e = {s: reach(s) for s in "lrbt"}
+        for s in "lrbt":
+            if not rl <= e[s] <= e1:
+                continue
+            after = dict(e, **{s: e_})
+            if not ((after["l"] >= e1 and after["r"] >= e1) or (after["b"] >= e1 and after["t"] >= e1)):
+                continue
+            notch = {"l": db.Box(B.left - e[s], B.bottom, B.left - e_, B.top),
+                     "r": db.Box(B.right + e_, B.bottom, B.right + e[s], B.top),
+                     "b": db.Box(B.left, B.bottom - e[s], B.right, B.bottom - e_),
+                     "t": db.Box(B.left, B.top + e_, B.right, B.top + e[s])}[s]
+            cands.append(((e[s], B.left, B.bottom, s), notch, e[s], B))
+    for _, notch, e0, B in sorted(cands, key=lambda k: k[0]):
+        new = m - db.Region(notch)
+        if min_area and any(q.area() < _um(1, ly) ** 2 * min_area for q in new.each()):
+            continue
+        if not (new.width_check(_um(width, ly)).is_empty() and new.space_check(_um(space, ly)).is_empty()):
+            continue
+        if all(B.contains(ep.second.p1) and B.contains(ep.second.p2) for ep in new.enclosing_check(cuts, rl).each()):
+            break   # the other cuts stay enclosed
+    else:
+        raise RuntimeError(f"no {cut[0]}/{cut[1]} whose enclosure can be cut alone")
+    _cut(ly, c, metal, notch)
+    got, n = _pairs_desc(_layer_region(ly, c, metal).enclosing_check(cuts, rl), ly)
+    if abs(got - encl) > ly.dbu / 2:
+        raise RuntimeError(f"enclosure measured {got:.3f} um, not {encl:.3f}")
+    ly.write(gds)
+    return (f"{metal[0]}/{metal[1]} notch {notch.left*ly.dbu:.3f},{notch.bottom*ly.dbu:.3f};{notch.right*ly.dbu:.3f},"
+            f"{notch.top*ly.dbu:.3f} cuts the enclosure of the {cut[0]}/{cut[1]} at {B.left*ly.dbu:.3f},"
+            f"{B.bottom*ly.dbu:.3f} from {e0*ly.dbu:.3f} to {encl:.3f} um (measured: {n} edge pair(s) under "
+            f"{rule} um, least {got:.3f} um)")
+
+
+def dmg_orient_fn(d, cell):
+    """An li1 box r from the cell's right edge (and li.3 from its own shapes): its
+    right edge meets another right edge only when a neighbour is mirrored about Y (N|FN, FS|S), where the
+    space is 2r < li.3; against a left edge (N|N) or the tap it is r + l >= li.3, l the least li1
+    clearance of the cell's left edge and of both tap edges. Drawn in both the GDS and the .mag (the array
+    is built from the .mag in Magic and from the GDS for the deck)."""
+    import klayout.db as db
+    gds, mag = os.path.join(d, cell + ".gds"), os.path.join(d, cell + ".mag")
+    if missing(mag):
+        raise RuntimeError(f"no {mag}")
+    grid, sp, lw = T.mfg_grid, T.rule("li_space"), T.rule("li_width")
+    rr = round(math.floor((sp - grid) / 2 / grid + 1e-9) * grid, 6)   # the largest r on the grid with 2r < li.3
+    h = math.ceil(T.rule("li_area") / lw / (2 * T.gy)) * 2 * T.gy   # whole track pitches, li.6 kept
+    w, _ = lef_size(os.path.join(d, cell + ".lef"))
+    ly, c = load_flat(gds, cell)
+    li = _layer_region(ly, c, (67, 20))
+
+    def clear(lay, cc, cw, right):   # least li1 clearance of an edge, off the rails (they run across it)
+        band = db.Region(db.Box(-_um(cw, lay), _um(T.rail_li_half, lay) + 1, _um(2 * cw, lay),
+                                _um(T.row_h - T.rail_li_half, lay) - 1))
+        bbs = [p.bbox() for p in (_layer_region(lay, cc, (67, 20)) & band).each()]
+        return min([(_um(cw, lay) - b.right if right else b.left) * lay.dbu for b in bbs], default=cw)
+    tl, tc = load_flat(paths(A.tap)["gds"], A.tap)
+    tw = lef_size(paths(A.tap)["lef"])[0]
+    l = min(clear(ly, c, w, False), clear(tl, tc, tw, False), clear(tl, tc, tw, True))
+    if rr + l < sp - 1e-9:
+        raise RuntimeError(f"left li1 clearance {l:.3f} um + {rr:.3f} < li.3")
+    x1, x0 = _um(w - rr, ly), _um(w - rr - lw, ly)
+    ys = [k * grid for k in range(int(round(T.row_h / grid)) + 1)]
+    for y0 in ys:   # lowest free place
+        bx = db.Box(x0, _um(y0, ly), x1, _um(y0 + h, ly))
+        if (li & db.Region(bx).sized(_um(sp, ly) - 1)).is_empty():
+            break
+    else:
+        raise RuntimeError(f"no free place for a {lw} x {h} li1 box {rr} um from the right edge")
+    c.shapes(ly.layer(67, 20)).insert(bx)
+    # measured on the cell beside a copy of itself: mirrored about Y (N|FN) and not (N|N)
+    me = _layer_region(ly, c, (67, 20))
+    fn = [ep.distance() * ly.dbu for ep in (me + me.transformed(db.Trans(db.Trans.M90, _um(2 * w, ly), 0)))
+          .merged().space_check(_um(sp, ly)).each()]
+    nn = (me + me.moved(_um(w, ly), 0)).merged().space_check(_um(sp, ly))
+    if not fn or abs(min(fn) - 2 * rr) > ly.dbu / 2 or not nn.is_empty():
+        raise RuntimeError(f"N|FN li1 space {min(fn, default=None)}, N|N {nn.count()} pairs under li.3")
+    ly.write(gds)
+    txt = open(mag).read()
+    s = float(re.search(r"FIXED_BBOX \S+ \S+ (\S+)", txt).group(1)) / w   # .mag units per um
+    rect = f"rect {round(bx.left*ly.dbu*s)} {round(bx.bottom*ly.dbu*s)} {round(bx.right*ly.dbu*s)} {round(bx.top*ly.dbu*s)}"
+    if "<< locali >>\n" not in txt:
+        raise RuntimeError("no locali in the .mag")
+    open(mag, "w").write(txt.replace("<< locali >>\n", "<< locali >>\n" + rect + "\n", 1))
+    return (f"li1 box {bx.left*ly.dbu:.3f},{bx.bottom*ly.dbu:.3f};{bx.right*ly.dbu:.3f},{bx.top*ly.dbu:.3f}, "
+            f"{rr:.3f} um from the right edge: N|FN leaves {2*rr:.3f} um < li.3 {sp}, N|N or tap {rr + l:.3f} um "
+            f"(measured on the cell beside its copy: N|FN {min(fn):.3f} um, N|N none under li.3)")
 
 
 def dmg_contact(gds, cell):
@@ -949,7 +1265,7 @@ def dmg_lefpin(lef, cell, dx=None):
     pn = first_signal_pin(pins)
     rs = pins[pn]["rects"]
     if dx is None:
-        dx = max(r[3] for r in rs) - min(r[1] for r in rs) + template().site_w
+        dx = max(r[3] for r in rs) - min(r[1] for r in rs) + T.site_w
     edit_pin_rects(lef, pn, lambda layer, r: (r[0] + dx, r[1], r[2] + dx, r[3]))
     return f"pin {pn} moved by {dx:.3f} um in x"
 
@@ -958,7 +1274,6 @@ def dmg_one_access(lef, cell):
     """clip the first signal pin (li1 and met1 rects) to one site by one met1 pitch around its first
     on-grid point where a via1 lands inside its met1: exactly one on-grid access point is left"""
     import klayout.db as db
-    T = template()
     size, pins, obs = parse_lef(lef)
     pn = first_signal_pin(pins)
     u = lambda v: int(round(v * 1000))
@@ -1056,11 +1371,45 @@ def gd(d, s):
     return os.path.join(d, s + ".gds")
 
 
+def only(rules, magic=True):
+    """evidence that the report names `rules` (a regex of rule names) and no other rule"""
+    line = (r"\n  \d+\t[^\n]*\((?:%s)\)" if magic else r"\n  (?:%s): \d+") % rules
+    return r"\A[^\n]*(?:%s)+\s*\Z" % line
+
+
 def damage_drc(D):
-    D.case("li1space", lambda d, s: dmg_spacing(gd(d, s), s, (67, 20)),
-           [("drc_magic", r_dm, [DRC_M, r"\(li\.3\)"]), ("drc_klayout", r_dk, [DRC_K, r"\n  li\.3: "])], D.order)
-    D.case("met1space", lambda d, s: dmg_spacing(gd(d, s), s, (68, 20)),
-           [("drc_magic", r_dm, [DRC_M, r"\(met1\.2\)"]), ("drc_klayout", r_dk, [DRC_K, r"\n  m1\.2: "])], D.order)
+    """each fault one grid step past its rule (spec/faults.tsv), caught by both decks with that rule alone"""
+    grid = T.mfg_grid
+    li, m1, poly, diff = (67, 20), (68, 20), (66, 20), (65, 20)
+    under = lambda rule: round(T.rule(rule) - grid, 6)
+    half = lambda rule: round(math.floor(T.rule(rule) / 2 / grid + 1e-9) * grid, 6)
+    def drc(rm, rk, each=False):   # each: every rule of the alternatives must be there too
+        return [("drc_magic", r_dm, [DRC_M, only(rm)] + ([r"\(%s\)" % x for x in rm.split("|")] if each else [])),
+                ("drc_klayout", r_dk, [DRC_K, only(rk, False)] + ([r"\n  %s: " % x for x in rk.split("|")] if each else []))]
+    # what the grown poly / diffusion must stay off: diffusion (a new or wider gate, poly.4, licon.14) and
+    # poly (the same), and the nwell edge (difftap.8/.9 for the grown diffusion)
+    pc = lambda ly: _um(T.rule("polycont_diff"), ly)
+    keep_poly = lambda ly, c: _layer_region(ly, c, diff, (65, 44)).sized(pc(ly))
+    def keep_diff(ly, c):
+        nw, m = _layer_region(ly, c, (64, 20)), _um(T.rule("ndiff_nwell"), ly)
+        return _layer_region(ly, c, poly).sized(pc(ly)) + (nw.sized(m) - nw.sized(-m))
+    # what the narrowed met1 must stay off: the cuts it lands on, with their one-direction enclosure (m1.5)
+    keep_cuts = lambda ly, c: _layer_region(ly, c, (67, 44), (68, 44)).sized(_um(T.rule("m1_mcon_encl1"), ly))
+    for name, layer, rule, keep, rm, rk in (("space-li1", li, "li_space", None, r"li\.3", r"li\.3"),
+                                            ("space-met1", m1, "m1_space", None, r"met1\.2", r"m1\.2"),
+                                            ("space-poly", poly, "poly_space", keep_poly, r"poly\.2", r"poly\.2"),
+                                            ("space-diff", diff, "diff_space", keep_diff, r"diff/tap\.3", r"difftap\.3")):
+        D.case(name, lambda d, s, layer=layer, rule=rule, keep=keep:
+               dmg_spacing(gd(d, s), s, layer, under(rule), T.rule(rule), keep), drc(rm, rk), D.order)
+    D.case("width-met1", lambda d, s: dmg_width(gd(d, s), s, m1, under("m1_width"), T.rule("m1_width"), keep_cuts,
+                                                T.rule("m1_area")), drc(r"met1\.1", r"m1\.1"), D.order)
+    D.case("encl-mcon", lambda d, s: dmg_enclosure(gd(d, s), s, m1, (67, 44), under("m1_mcon_encl"),
+                                                   T.rule("m1_mcon_encl"), T.rule("m1_mcon_encl1"), T.rule("m1_width"),
+                                                   T.rule("m1_space"), T.rule("m1_area")),
+           drc(r"met1\.4", r"791_m1\.4"), D.order)
+    D.case("space-half", lambda d, s: dmg_spacing(gd(d, s), s, li, half("li_space"), T.rule("li_space")) + "; " +
+           dmg_spacing(gd(d, s), s, m1, half("m1_space"), T.rule("m1_space")),
+           drc(r"li\.3|met1\.2", r"li\.3|m1\.2", True), D.order)
 
 
 def damage_lvs(D):
@@ -1086,21 +1435,57 @@ def damage_lvs(D):
 def damage_lef(D):
     off = [("lef", r_lef, [r"pin \S+ (li1|met1): .* not on drawn net"])]
     D.case("lef-pin-far", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s), off, D.order)
-    D.case("lef-pin-off", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s, template().mfg_grid), off, D.order)
+    D.case("lef-pin-off", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s, T.mfg_grid), off, D.order)
     D.case("one-access", lambda d, s: dmg_one_access(os.path.join(d, s + ".lef"), s),
            [("lef", r_lef, [r"pin \S+: only 1 distinct access point"])], D.order)
 
 
+def r_orient(chk):
+    """the subject alone in the array (with the library's tap and fills) in all four orientations, and again
+    with N/FS only (the twin: that one must pass, so the mirrored neighbours are what catch it); the Magic
+    runner builds both, the deck's runner reads their verdicts"""
+    def run_(s, cd, ld, rr):
+        md = os.path.join(os.path.dirname(ld), "log_drc_magic")
+        if chk == "drc_magic":
+            for c in [A.tap] + A.fills:
+                if not os.path.exists(os.path.join(cd, c)):
+                    os.symlink(os.path.abspath(paths(c)["dir"]), os.path.join(cd, c))
+            for tag, mirror in (("all", True), ("nfs", False)):
+                array([s], cd, True, os.path.join(md, tag), os.path.join(md, tag, "results"), mirror)
+        txt = {t: open(os.path.join(md, t, "results", f"{chk}__array.txt")).read() for t in ("all", "nfs")}
+        first, rest = (txt["all"].split("\n", 1) + [""])[:2]
+        os.makedirs(rr, exist_ok=True)
+        open(os.path.join(rr, f"{chk}__{s}.txt"), "w").write(
+            f"{first}; N/FS-only array: {txt['nfs'].split(chr(10))[0]}\n{rest}")
+    return run_
+
+
 def damage_array(D):
-    # array with the odd rows NOT flipped (wrong placement): Magic must see the well/rail conflicts
-    # (the array builder is the same for any cell set: four small cells keep this run short)
-    d = os.path.join(D.base, "rows-unflipped")
-    shutil.rmtree(d, ignore_errors=True)
-    array([c for c in D.order if os.path.isfile(paths(c)["mag"])][:4], None, False, d, os.path.join(d, "results"))
-    full = open(os.path.join(d, "results", "drc_magic__array.txt")).read()
-    caught = re.search(DRC_M, full) is not None
-    D.ok &= result("damage_rows-unflipped_drc_magic", "array", caught,
-                   ("caught: " if caught else "MISSED: ") + "array rows all N (no FS flip) -> drc_magic: " + full.split("\n")[0])
+    # rows-unflipped: every row N (a wrong placement) must fail; the same cells with rows N / FS (the twin)
+    # must not (the array builder is the same for any cell set: four small cells keep this run short)
+    sub = [c for c in D.order if os.path.isfile(paths(c)["mag"])][:4]
+    txt = {}
+    for tag, flip in (("damaged", False), ("baseline", True)):
+        d = os.path.join(D.base, "rows-unflipped", tag)
+        shutil.rmtree(d, ignore_errors=True)
+        array(sub, None, flip, d, os.path.join(d, "results"))
+        txt[tag] = {k: open(os.path.join(d, "results", f"{k}__array.txt")).read() for k in ("drc_magic", "drc_klayout")}
+    # Magic: ndiff meets the nwell of the row below (diff/tap.9). The deck has no difftap.9 and the nwell
+    # gap of N over N is exactly nwell.2a (1.27); it sees the implants (psdm 0.19 over the row top meets the
+    # next row's nsdm and the taps' psdm: psdm.1/.2, nsdm.1/.2)
+    for chk, expect in (("drc_magic", [DRC_M, r"\(diff/tap\.9\)"]),
+                        ("drc_klayout", [DRC_K, r"\n  [np]sdm\.[12]: "])):
+        full, base = txt["damaged"][chk], txt["baseline"][chk]
+        shows = lambda t: t.startswith("FAIL") and all(re.search(x, t) for x in expect)
+        caught = shows(full) and not shows(base)
+        D.ok &= result(f"damage_rows-unflipped_{chk}", "array", caught,
+                       ("caught: " if caught else "MISSED: ") + f"array rows all N (no FS flip) of {len(sub)} cells -> "
+                       f"{chk}: {full.split(chr(10))[0]}\n  rows N / FS: {base.split(chr(10))[0]}")
+    # orient-fn: a cell that breaks li.3 only beside a copy mirrored about Y
+    D.case("orient-fn", dmg_orient_fn,
+           [(k, r_orient(k), [ev, only(r"li\.3", k == "drc_magic"), r"; N/FS-only array: PASS"])
+            for k, ev in (("drc_magic", DRC_M), ("drc_klayout", DRC_K))],
+           [c for c in D.order if os.path.isfile(paths(c)["mag"])])
 
 
 def damage_xor(D):
@@ -1147,7 +1532,7 @@ def damage_xor(D):
     # under XOR_NEAR must FAIL as near, the next step (second copy, <case>/<cell>/over/cells/) must PASS
     t0 = time.time()
     K = kitxor.kit(os.path.abspath(KIT_GDS))
-    g = int(round(template().mfg_grid / kl.dbu))
+    g = int(round(T.mfg_grid / kl.dbu))
 
     def near_plan():
         for kn in ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"):
@@ -1185,7 +1570,7 @@ def damage_xor(D):
         return (f"kit {kn} with {l}/{t} cut inside its {box.width() * um:.3f}x{box.height() * um:.3f} um box at "
                 f"({box.left * um:.3f},{box.bottom * um:.3f}): {w(cuts[0]):.3f}x{cuts[0].height() * um:.3f} um, "
                 f"difference {ds[0]:.4f} (kit area {sb * um * um:.3f} um2), saved under the Glimmet name; "
-                f"over-limit copy cut {w(cuts[1]):.3f} um wide (one {template().mfg_grid} um grid step more): "
+                f"over-limit copy cut {w(cuts[1]):.3f} um wide (one {T.mfg_grid} um grid step more): "
                 f"difference {ds[1]:.4f}; XOR_NEAR {XOR_NEAR}; computed and verified with kitxor in {plan_s:.3f} s")
 
     def xr_near(s, cd, ld, rr):   # the damaged side also runs the over-limit copy, its verdict on the first line

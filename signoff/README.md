@@ -5,8 +5,8 @@
 | result file | check | pass condition |
 |---|---|---|
 | `drc_magic__<cell>` | 1a Magic `drc(full)`, `drc euclidean on`, `select top cell`, boxes of `drc listall why` (subcells included) on tap\|cell\|tap built in Magic from the GDS files (`gds readonly true`, `getcell ... child 0 0 parent x 0`) | 0 boxes |
-| `drc_magic__array` | 1b every ordered pair of cells (self included) abutted once (Euler circuit of the complete digraph), segments of <= 14 um between tap cells, consecutive segments share their boundary cell; rows alternate N / FS (`getcell C v child 0 0 parent x (r+1)*H`); built from the `.mag` files; GDS in `build/signoff/array/array.gds`, placement list in `placement.txt` | 0 boxes |
-| `drc_klayout__<cell>`, `drc_klayout__array` | 2 kit deck `sky130A_mr.drc` feol beol offgrid floating_met thr=2 on the sandwich / array GDS | 0 `<item>` and > 0 `<category>` |
+| `drc_magic__array` | 1b every ordered pair of cells (self included) abutted in every orientation pair a row holds: N\|N N\|FN FN\|N FN\|FN in N rows and FS\|FS FS\|S S\|FS S\|S in FS rows (Euler circuit of the complete digraph over (cell, mirrored about Y) nodes, laid out once in N rows and once in FS rows; the plan is checked to hold all of them); segments of <= 14 um between tap cells, consecutive segments share their boundary node; each cell row between helper rows of taps every 20 sites (rows H C H ... H, helpers in the other orientation); split into arrays of <= 150 cell rows, checked 2 at a time, one verdict over all; built from the `.mag` files (`getcell C [v\|h\|180] child 0 0 parent` at the slot's corner: x+w for FN/S, (r+1)*H for FS/S); placement list (array, row, orientation, x, cell) in `build/signoff/array/placement.txt`, each array's GDS in `build/signoff/array/<N0\|FS0...>/array.gds` | 0 boxes, all abutments in the plan, the Magic and the GDS array hold the same instances and transformations |
+| `drc_klayout__<cell>`, `drc_klayout__array` | 2 kit deck `sky130A_mr.drc` feol beol offgrid floating_met thr=2 on the sandwich GDS / on each array built from the cell GDS (klayout.db, R0 M0 M90 R180 for N FS FN S, origin as in Magic) | 0 `<item>` and > 0 `<category>` |
 | `lvs__<cell>` | 3 Magic `extract all; ext2spice lvs` from the cell GDS in `build/signoff/<cell>/ext`, netgen `-json` vs `cells/<cell>/<cell>.spice` | "Circuits match uniquely.", no "Property errors", JSON badnets/badelements empty, no properties, equal pins. Cells without devices (tap, fill): netgen refuses them ("Not checked"), so ports and device count are compared directly |
 | (file) `build/cells/<cell>/<cell>_pex.spice` | 3 R+C netlist: `extresist tolerance 10; extresist all; ext2spice cthresh 0; ext2spice extresist on`; coupling capacitors sorted by node pair and renumbered (Magic writes them in a hash order that changes between runs and moved the Liberty's last digits) | — |
 | `lef__<cell>` | 4 every signal pin has >= 2 distinct access points (x = site centres `T.xs`, y = met1 tracks `T.ys`; a point reached both ways counts once): either a 0.26x0.26 met1 landing inside the pin's met1, or a 0.17 mcon inside the pin's li1 with a 0.23x0.29 (either orientation) met1 pad; landing/pad >= 0.14 um from other pins' met1 and OBS met1. Every li1/met1 LEF pin rect lies inside the GDS drawing (67/20, 68/20) of the net labelled with the pin's name (grown through mcon). nwell/pwell pin rects are not compared | 0 problems |
@@ -14,7 +14,18 @@
 | `lef_committed__library`, `damage_lef-stale_uptodate__library` | `uptodate.sh` (the comparison of every committed view: LEF here, Liberty and Verilog in `char/char.mk`): `lef/glimmet_sc7t.lef` byte for byte against the LEF merged from the build (`build/check/glimmet_sc7t.lef`); damage: a copy with its first RECT coordinate moved by one manufacturing grid step (`mfg_grid` of tech/template.tcl) must FAIL at that line, the undamaged copy must PASS (`make lef-check`) | equal; damaged copy caught |
 | `damage_<case>_<check>__<cell>` | 6 damaged copies made fresh under `build/damage/<case>/` with klayout.db on the GDS/LEF (geometry picked automatically); the checker must FAIL with the case's evidence (rule name, netgen mismatch, "not on drawn net", "equal to kit", "near kit cell") **and** the same checker on an undamaged copy must not show it | caught |
 
-Damage cases: `li1space` / `met1space` (grow a shape to leave 0.10 um to its nearest facing neighbour -> Magic li.3/met1.2 and KLayout li.3/m1.2),
+Damage cases (ids of `/work/shared/spec/faults.tsv`; subject: the first cell of inv_1, buf_1, buf_2, inv_2, then the rest sorted, that the
+damage applies to). The DRC faults are one manufacturing grid step (`mfg_grid` of tech/template.tcl, 0.005) past the rule of
+`tech/template.tcl`, made with klayout.db and measured in the damaged layout; each must be caught by Magic and by the deck with that
+rule alone (the evidence matches every rule line of the report):
+`space-li1` / `space-met1` / `space-poly` / `space-diff` (grow one shape over its run with the closest facing one to leave
+li_space / m1_space / poly_space / diff_space - 0.005: Magic li.3 / met1.2 / poly.2 / diff/tap.3, deck li.3 / m1.2 / poly.2 / difftap.3;
+grown poly stays polycont_diff from diffusion, grown diffusion polycont_diff from poly and ndiff_nwell from the nwell edge),
+`width-met1` (the narrowest met1 stretch clear of cuts by m1_mcon_encl1 narrowed to m1_width - 0.005: met1.1 / m1.1),
+`encl-mcon` (the least-enclosed side of one mcon notched to m1_mcon_encl - 0.005, keeping m1.5 and every other rule: met1.4 / 791_m1.4),
+`space-half` (one li1 and one met1 space cut to half the rule, 0.085 / 0.07: li.3 + met1.2 / li.3 + m1.2).
+Cuts of met1 take the pin (68/16) and label (68/5) purposes too: Magic reads them as metal1, the deck does not, so a whole pin shape
+hid a narrowed wire from Magic.
 `contact` (remove the only licon of a poly node -> LVS), `cut` (0.2 um cut through an unlabelled li1 wire with >= 2 licons, checked
 to leave its licons on >= 2 separate nets, counting met1/mcon -> LVS), `lef-pin-far` (first signal pin moved off by its width + one site -> LEF check), `lef-pin-off` (the same pin moved by one
 manufacturing grid step, `mfg_grid` of tech/template.tcl (0.005 um) -> LEF check, "not on drawn net"), `one-access` (that pin's li1/met1
@@ -26,6 +37,11 @@ inside of its largest box shape, one `mfg_grid` step left all round so the align
 cut area / kit area; the cut sized in `mfg_grid` steps to the last step under `XOR_NEAR` -> XOR: near inv_1, 0.0991; a second copy
 cut one step wider, 0.1002, must PASS in the same run, its verdict appended to the first line; verified with kitxor before the
 check, 0.004 s; the check made 1% looser or tighter misses it).
+Array: `rows-unflipped` (the array of four cells with every row N -> Magic diff/tap.9 and the deck's implant rules psdm.1/.2, nsdm.1/.2;
+the deck has no difftap.9 and an N row over an N row leaves exactly nwell.2a, 1.27 um, between the nwells; the same cells with rows N / FS
+must pass), `orient-fn` (an li1 box r = 0.08 um from the subject's right edge, in its GDS and .mag: 2r = 0.16 < li.3 only where a right edge
+meets a right edge; the subject's array with all four orientations must fail li.3 in Magic and the deck, the same with N / FS only must pass,
+and the undamaged subject's array must pass).
 
 Commands:
 ```
