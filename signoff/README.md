@@ -1,4 +1,4 @@
-# signoff/ — per-cell sign-off suite (issue 2, checks 1-6)
+# signoff/ — per-cell sign-off suite
 
 `so.py` holds every checker; `signoff.mk` wires them into make (included by the top Makefile).
 
@@ -12,36 +12,37 @@
 | `lef__<cell>` | 4 every signal pin has >= 2 distinct access points (x = site centres `T.xs`, y = met1 tracks `T.ys`; a point reached both ways counts once): either a 0.26x0.26 met1 landing inside the pin's met1, or a 0.17 mcon inside the pin's li1 with a 0.23x0.29 (either orientation) met1 pad; landing/pad >= 0.14 um from other pins' met1 and OBS met1. Every li1/met1 LEF pin rect lies inside the GDS drawing (67/20, 68/20) of the net labelled with the pin's name (grown through mcon). nwell/pwell pin rects are not compared | 0 problems |
 | `xor__<cell>` | 5 `kitxor.py`: merged 65/20 66/20 67/20 68/20 of the cell in R0, MY, MX, R180, each moved so the union bbox of those layers sits at the origin (a copy shifted by any amount lines up), against every kit `sky130_fd_sc_hd` cell normalised the same way (kit loaded once). Equal: full XOR on every kit cell with the same normalised per-layer bboxes and polygon counts (which equal layouts always share). Nearest: difference = XOR area / union area summed over the layers, exact over all kit cells (kit cells taken in order of the lower bound the per-layer areas give, stopping when the bound reaches the best; at least the first kit cell in full for every cell; measured 3 to 308 kit cells per library cell; R90 and its mirrors are no standard-cell placement and are not compared). The result names the nearest kit cell, orientation, difference and per-layer differences. Built library: nearest 0.472 (tap vs tapvgnd_1) to 0.733; a kit cell with li1 moved 5 nm: 0.009-0.010, every layer grown 5 nm: 0.036-0.040. 21 cells 8 s CPU | no kit cell equal in any orientation, nearest difference >= 0.10 (`XOR_NEAR`) |
 | `lef_committed__library`, `damage_lef-stale_uptodate__library` | `uptodate.sh` (the comparison of every committed view: LEF here, Liberty and Verilog in `char/char.mk`): `lef/glimmet_sc7t.lef` byte for byte against the LEF merged from the build (`build/check/glimmet_sc7t.lef`); damage: a copy with its first RECT coordinate moved by one manufacturing grid step (`mfg_grid` of tech/template.tcl) must FAIL at that line, the undamaged copy must PASS (`make lef-check`) | equal; damaged copy caught |
-| `damage_<case>_<check>__<cell>` | 6 damaged copies made fresh under `build/damage/<case>/` with klayout.db on the GDS/LEF (geometry picked automatically); the checker must FAIL with the case's evidence (rule name, netgen mismatch, "not on drawn net", "equal to kit", "near kit cell") **and** the same checker on an undamaged copy must not show it | caught |
+| `damage_<fault>_<check>__<cell>` | 6 damaged copies made fresh under `build/damage/<fault>/` with klayout.db on the GDS/LEF (geometry picked automatically); the checker must FAIL with the case's evidence (rule name, netgen mismatch, "not on drawn net", "equal to kit", "near kit cell") **and** the same checker must PASS on an undamaged copy of the same cell | caught |
 
-Damage cases (ids of `/work/shared/spec/faults.tsv`; subject: the first cell of inv_1, buf_1, buf_2, inv_2, then the rest sorted, that the
-damage applies to). The DRC faults are one manufacturing grid step (`mfg_grid` of tech/template.tcl, 0.005) past the rule of
-`tech/template.tcl`, made with klayout.db and measured in the damaged layout; each must be caught by Magic and by the deck with that
-rule alone (the evidence matches every rule line of the report):
-`space-li1` / `space-met1` / `space-poly` / `space-diff` (grow one shape over its run with the closest facing one to leave
-li_space / m1_space / poly_space / diff_space - 0.005: Magic li.3 / met1.2 / poly.2 / diff/tap.3, deck li.3 / m1.2 / poly.2 / difftap.3;
-grown poly stays polycont_diff from diffusion, grown diffusion polycont_diff from poly and ndiff_nwell from the nwell edge),
-`width-met1` (the narrowest met1 stretch clear of cuts by m1_mcon_encl1 narrowed to m1_width - 0.005: met1.1 / m1.1),
-`encl-mcon` (the least-enclosed side of one mcon notched to m1_mcon_encl - 0.005, keeping m1.5 and every other rule: met1.4 / 791_m1.4),
-`space-half` (one li1 and one met1 space cut to half the rule, 0.085 / 0.07: li.3 + met1.2 / li.3 + m1.2).
-Cuts of met1 take the pin (68/16) and label (68/5) purposes too: Magic reads them as metal1, the deck does not, so a whole pin shape
-hid a narrowed wire from Magic.
-`contact` (remove the only licon of a poly node -> LVS), `cut` (0.2 um cut through an unlabelled li1 wire with >= 2 licons, checked
-to leave its licons on >= 2 separate nets, counting met1/mcon -> LVS), `lef-pin-far` (first signal pin moved off by its width + one site -> LEF check), `lef-pin-off` (the same pin moved by one
-manufacturing grid step, `mfg_grid` of tech/template.tcl (0.005 um) -> LEF check, "not on drawn net"), `one-access` (that pin's li1/met1
-clipped to one site by one met1 pitch around its first on-grid via1 landing -> LEF check "only 1 distinct access point"; the same
-damage on the library macro is run through TritonRoute by `flow/pin_access.py --damage one-access`, see flow/README.md), `noflip`
-(array with every row N -> Magic DRC), `railshort` (li1 strip VGND-VPWR in a device-less cell, the tap first -> LVS port check), `kit-copy` (kit inv_1 saved under the subject's name -> XOR: equal in R0), `kit-mirror` (a kit cell not symmetric about Y, nand2_1 first,
-mirrored about Y and moved one site `T.site_w` -> XOR: equal in MY), `kit-near` (kit inv_1 with a rectangle cut out of the
-inside of its largest box shape, one `mfg_grid` step left all round so the alignment stays, which makes the difference exactly
-cut area / kit area; the cut sized in `mfg_grid` steps to the last step under `XOR_NEAR` -> XOR: near inv_1, 0.0991; a second copy
-cut one step wider, 0.1002, must PASS in the same run, its verdict appended to the first line; verified with kitxor before the
-check, 0.004 s; the check made 1% looser or tighter misses it).
-Array: `rows-unflipped` (the array of four cells with every row N -> Magic diff/tap.9 and the deck's implant rules psdm.1/.2, nsdm.1/.2;
-the deck has no difftap.9 and an N row over an N row leaves exactly nwell.2a, 1.27 um, between the nwells; the same cells with rows N / FS
-must pass), `orient-fn` (an li1 box r = 0.08 um from the subject's right edge, in its GDS and .mag: 2r = 0.16 < li.3 only where a right edge
-meets a right edge; the subject's array with all four orientations must fail li.3 in Magic and the deck, the same with N / FS only must pass,
-and the undamaged subject's array must pass).
+Damage cases, by the fault ids of `spec/faults.tsv` (subject: the first cell of inv_1, buf_1, buf_2, inv_2, then the rest sorted,
+that the damage applies to). Grid steps are `mfg_grid` of tech/template.tcl (0.005 um), rules its rule table.
+
+* DRC, each one grid step past its rule, made with klayout.db and measured in the damaged layout; caught by Magic and by the deck
+  with that rule alone (the evidence matches every rule line of the report):
+  `space-li1` / `space-met1` / `space-poly` / `space-diff` (one shape grown over its run with the closest facing one to leave
+  li_space / m1_space / poly_space / diff_space - 0.005: Magic li.3 / met1.2 / poly.2 / diff/tap.3, deck li.3 / m1.2 / poly.2 /
+  difftap.3; grown poly stays polycont_diff from diffusion, grown diffusion polycont_diff from poly and ndiff_nwell from the nwell),
+  `width-met1` (the narrowest met1 stretch clear of cuts by m1_mcon_encl1 narrowed to m1_width - 0.005: met1.1 / m1.1),
+  `encl-mcon` (the least-enclosed side of one mcon notched to m1_mcon_encl - 0.005, keeping m1.5 and every other rule: met1.4 /
+  m1.4), `space-half` (one li1 and one met1 space cut to half the rule, 0.085 / 0.07). Cuts of met1 take the pin (68/16) and label
+  (68/5) purposes too: Magic reads them as metal1, the deck does not, so a whole pin shape hid a narrowed wire from Magic.
+* Array: `rows-unflipped` (four cells with every row N -> Magic diff/tap.9 and the deck's implant rules psdm.1/.2, nsdm.1/.2: the
+  deck has no difftap.9, and an N row over an N row leaves exactly nwell.2a, 1.27 um, between the nwells; the same cells with rows
+  N / FS must pass), `orient-fn` (an li1 box r = 0.08 um from the subject's right edge, in its GDS and .mag: 2r = 0.16 < li.3 only
+  where a right edge meets a right edge; the subject's array in all four orientations must fail li.3 in Magic and the deck, the same
+  with N / FS only must pass, and the undamaged subject's array must pass).
+* LVS: `contact-only` (the only licon of a poly node removed), `node-cut` (0.2 um cut through an unlabelled li1 wire with >= 2
+  licons, checked to leave its licons on >= 2 separate nets counting met1/mcon; on a row cell and on every flip-flop),
+  `inputs-swapped` (D and CLK labels swapped, every flip-flop), `storage-contact` (the only gate contact of a storage node, every
+  flip-flop), `railshort` (li1 strip VGND-VPWR in a device-less cell, the tap first -> the port check; no fault row of its own).
+* LEF: `lef-pin-far` (first signal pin moved by its width + one site), `lef-pin-off` (the same pin moved by one grid step: "not on
+  drawn net"), `one-access` (that pin's li1/met1 clipped to one site by one met1 pitch around its first on-grid via1 landing: "only 1
+  distinct access point"; the same damage on the library macro goes through TritonRoute, `flow/pin_access.py --damage one-access`).
+* XOR: `kit-copy` (kit inv_1 saved under the subject's name: equal in R0), `kit-mirror` (a kit cell not symmetric about Y, nand2_1
+  first, mirrored about Y and moved one site: equal in MY), `kit-near` (kit inv_1 with a rectangle cut out of its largest box shape,
+  one grid step left all round so that the alignment stays, sized in grid steps to the last difference under `XOR_NEAR`: near inv_1,
+  0.0991; a copy cut one step wider, 0.1002, must PASS in the same run; no fault row of its own).
+* Committed views: `lef-stale` (`damage_lef-stale_uptodate__library`, above); `lib-stale` in `char/`.
 
 Commands:
 ```
