@@ -1,4 +1,4 @@
-# benches/benches.mk -- proof-of-hardening benches (issue 6); included by the top Makefile.
+# benches/benches.mk -- proof-of-hardening benches; included by the top Makefile.
 #   make bench-check : reduced run for the suite (tt): tau fit of every Glimmet flip-flop (fit quality bounded),
 #                      SEU of every hardened cell at 3x the plain C2MOS critical charge + its negative control.
 #                      Writes $(BUILD)/results/bench_*.txt.

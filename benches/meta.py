@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Metastability / delay / energy bench (issue 6), one flip-flop and one corner per process.
+"""Metastability / delay / energy bench, one flip-flop and one corner per process.
 
 Bench (paper Fig. 10): D and CLK come from 50 ps sources through two inverters each: the first on the
 'other' supply, the last (local) one on the counted supply vcnt together with the flip-flop

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""SEU bench (issue 6): double-exponential current pulse on one storage node at a time.
+"""SEU bench: double-exponential current pulse on one storage node at a time.
 
 Pulse: I(t) = Q / (TF - TR) * (exp(-(t-ts)/TF) - exp(-(t-ts)/TR)) for t > ts, TR = 5 ps, TF = 50 ps;
 its integral is Q. 'down' pulls the node towards VGND (charge collected at an NMOS drain, can upset a node

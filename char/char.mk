@@ -1,4 +1,4 @@
-# Glimmet characterisation (issue 5): Liberty generation and checks.  Included by the top Makefile.
+# Glimmet characterisation: Liberty generation and checks.  Included by the top Makefile.
 #   make lib         both corners, all cells (parallel with -j), writes lib/*.lib and verilog/glimmet_sc7t.v
 #   make char-check  regenerates both libraries under $(BUILD)/char/lib, compares them with lib/, reads them
 #                    with OpenSTA, runs the per-cell function / arc / DC checks and the damage tests

@@ -1,4 +1,4 @@
-# Glimmet OpenROAD platform + routed test block (issue 3). Included by the top Makefile.
+# Glimmet OpenROAD platform + routed test block. Included by the top Makefile.
 #   make block           generate the block netlist, place and route it (build/block/)
 #   make block-signoff   route check, per-pin access points, merged-GDS Magic + KLayout DRC,
 #                        Magic-extract + netgen LVS, damaged-LEF copy; results in build/results/block_*.txt

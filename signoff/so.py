@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Glimmet per-cell sign-off checks (issue 2, checks 1-6).
+"""Glimmet per-cell sign-off checks (checks 1-6).
 
 Each check writes <results>/<check>__<subject>.txt whose first word is PASS or FAIL,
 and keeps its logs in <build>/signoff/<subject>/.

@@ -314,7 +314,7 @@ proc glimmet::negotiate::run {groups order {iters 80} {stall 15}} {
         foreach n $bad { set hist($n) [expr {([info exists hist($n)] ? $hist($n) : 0) + 10}] }
         # the present-congestion price grows slowly: at x1.3 a step the
         # flip-flops locked into a few via-pad conflicts once the pins' via1
-        # landings kept more met2 free (issue 4)
+        # landings kept more met2 free
         set pf [expr {$pf * 1.12}]
         # give up when the conflicts stop shrinking
         if {$it == 0 || [llength $bad] < $fewest} { set fewest [llength $bad]; set since $it }

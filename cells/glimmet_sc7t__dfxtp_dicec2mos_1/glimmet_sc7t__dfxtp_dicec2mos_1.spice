@@ -33,7 +33,7 @@
 *   adjacent pair (s_n0,s_n1) (s_n1,s_n2) (s_n2,s_n3) (s_n3,s_n0), recovers. While CLK=1 the clocked NMOS
 *   are off and the slave is driven, as the paper notes (protection for half of the cycle per node).
 *   The master is not hardened (unhardened latch, as in the paper: tolerant cell in the slave only).
-* SEU (issue 6, benches/seu.py): every node of every DICE cell of this flip-flop is struck (both stored values,
+* SEU (benches/seu.py): every node of every DICE cell of this flip-flop is struck (both stored values,
 *   both polarities, clock in the phase where that latch holds) at 3x the plain C2MOS Qcrit: the nodes of the .hints
 *   `separate` lines. The master (m_a m_ab m_b m_bb: two plain C2MOS latches, as the paper hardens the slave only)
 *   is not a DICE: its nodes get their own Qcrit in reports/seu.md, they are not part of the 3x requirement.

@@ -24,7 +24,7 @@
 * Storage nodes: master DICE m_n0..m_n3, slave DICE s_n0..s_n3.
 * Sensitive pairs (joint upset flips that DICE): master (m_n0, m_n2), (m_n1, m_n3); slave (s_n0, s_n2), (s_n1, s_n3).
 *   Single nodes and adjacent pairs recover. Each latch is protected while it holds (its clocked NMOS on).
-* SEU (issue 6, benches/seu.py): every node of every DICE cell of this flip-flop is struck (both stored values,
+* SEU (benches/seu.py): every node of every DICE cell of this flip-flop is struck (both stored values,
 *   both polarities, clock in the phase where that latch holds) at 3x the plain C2MOS Qcrit: the nodes of the .hints
 *   `separate` lines. Both latches hold state in a DICE: master m_n0..m_n3 (struck while CLK=1) and slave s_n0..s_n3
 *   (struck while CLK=0).

@@ -29,7 +29,7 @@
 * Storage nodes: master m_t1/m_t2 (valid while CLK=1 only), slave Quatro s_n0..s_n3 (holds while CLK=0).
 * Sensitive pairs: (s_n0, s_n2) and (s_n1, s_n3). Caveat: single 0->1 hit on s_n0/s_n1 (whichever is 0) fights
 *   hvt PMOS; see quatroc2mos header. While CLK=1 the slave is actively driven from the master latch.
-* SEU sizing (issue 6, benches/seu.py): the Quatro's weak strike is 0->1 on a written node (A or B, whichever
+* SEU sizing (benches/seu.py): the Quatro's weak strike is 0->1 on a written node (A or B, whichever
 *   holds 0): it turns on the NMOS of B and D (or A and C), and the cell flips once D falls, C rises and B follows.
 *   The written nodes' pull-down stacks (data NMOS + clocked NMOS) bound how far the strike lifts the node, so
 *   they are doubled: XMSN0/XMSN1 (data, gates s_n1/s_n0) and XMSC0/XMSC1 (clkn)

@@ -26,7 +26,7 @@
 *   fight hvt PMOS pull-ups; its critical charge depends on the N/P ratio and, with SKY130 hvt PMOS, is the cell's
 *   weak spot (adjacent pair (s_n0,s_n1) also; see SEU sizing below). Master is not hardened: m_t1/m_t2 get their
 *   own Qcrit in reports/seu.md, they are not Quatro nodes.
-* SEU sizing (issue 6, benches/seu.py): the Quatro's weak strike is 0->1 on a written node (A or B, whichever
+* SEU sizing (benches/seu.py): the Quatro's weak strike is 0->1 on a written node (A or B, whichever
 *   holds 0): it turns on the NMOS of B and D (or A and C), and the cell flips once D falls, C rises and B follows.
 *   The written nodes' pull-down stacks (data NMOS + clocked NMOS) bound how far the strike lifts the node, so
 *   they are doubled: XMSN0/XMSN1 (data, gates s_n1/s_n0) and XMSC0/XMSC1 (clkn)

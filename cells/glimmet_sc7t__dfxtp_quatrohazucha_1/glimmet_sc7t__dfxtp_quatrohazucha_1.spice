@@ -21,7 +21,7 @@
 * Sensitive pairs (joint upset flips that Quatro): (x_n0, x_n2) and (x_n1, x_n3), x = m or s.
 *   Caveat: a single 0->1 hit on a written node (n0 or n1, whichever holds 0) turns on two NMOS that fight hvt PMOS;
 *   its critical charge depends on the N/P ratio and is the weak spot with SKY130 hvt PMOS.
-* SEU sizing (issue 6, benches/seu.py): the Quatro's weak strike is 0->1 on a written node (A or B, whichever
+* SEU sizing (benches/seu.py): the Quatro's weak strike is 0->1 on a written node (A or B, whichever
 *   holds 0): it turns on the NMOS of B and D (or A and C), and the cell flips once D falls, C rises and B follows.
 *   The written nodes' pull-down stacks (data NMOS + clocked NMOS) bound how far the strike lifts the node, so
 *   they are doubled: XMMN0/XMMN1/XMMC0/XMMC1 (master, clock clkb) and XMSN0/XMSN1/XMSC0/XMSC1 (slave, clkn)
