@@ -15,7 +15,8 @@ Structure (deterministic for a given seed):
   * sequential cells (with CLK): shift registers clocked from a buffer tree on port clk;
     RESET_B/SET_B tied inactive via tie cells, other inputs from the DAG.
   * leftover unloaded nets are reduced with multi-input cells to at most 32 outputs.
-Tap, fill and decap cells are not instantiated here: the flow places them.
+Tap, fill and decap cells are placed by the flow, except the fill cells as wide as a decap cell: the filler
+takes one master per width, so those are instantiated here (FILL_SHADOWED each, no signal pins).
 """
 import argparse
 import math
@@ -28,6 +29,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lefcells import parse_lef, classify, signal_pins  # noqa: E402
 
 MAX_FANOUT = 4
+FILL_SHADOWED = 4
 NOUT = 32
 NIN = 16
 
@@ -273,6 +275,11 @@ def main():
         left = unloaded()
     outs_ports = left
     unused_pi = [p for p in pis if fanout[p] == 0]
+    decap_w = {macros[n]["size"][0] for n in names if cls[n] == "decap"}
+    for n in names:
+        if cls[n] == "fill" and macros[n]["size"][0] in decap_w:
+            for _ in range(FILL_SHADOWED):
+                add(n, {})
 
     # write verilog
     nout = len(outs_ports)
