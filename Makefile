@@ -54,9 +54,10 @@ pngs: $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).png)
 
 reports: reports/cells.md
 
-# reports/cells.md and its measurements as figure rows for the UNMET list
+# reports/cells.md (with each cell's DRC and LVS verdicts) and its measurements as figure rows for the UNMET list
 reports/cells.md $(BUILD)/figures/cells.tsv &: signoff/report_cells.tcl tech/template.tcl \
-    $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/.built $(BUILD)/cells/$(c)/$(c)_pex.spice)
+    $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/.built $(BUILD)/cells/$(c)/$(c)_pex.spice \
+      $(foreach k,drc_magic drc_klayout lvs,$(BUILD)/results/$(k)__$(c).txt))
 	tclsh signoff/report_cells.tcl $(BUILD) reports/cells.md $(BUILD)/figures/cells.tsv $(CELLS)
 
 # Bad input stops a cell with file:line and leaves the others' builds alone.
