@@ -47,5 +47,6 @@ TCL
   python3 -c "import sys;f='$d/$n.mag';s=open(f).read();s=s.replace('<< properties >>','<< properties >>\nstring FIXED_BBOX 0 0 %d %d'%(round($W/0.005),round($H/0.005)),1) if '<< properties >>' in s else s.replace('<< end >>','<< properties >>\nstring FIXED_BBOX 0 0 %d %d\n<< end >>'%(round($W/0.005),round($H/0.005)));open(f,'w').write(s)"
   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc $P/tmp/${n}_2.tcl >> $P/tmp/$n.log 2>&1
   ls $d/$n.mag $d/$n.lef $d/$n.gds >/dev/null
+  touch $d/.built   # the views exist: signoff.mk takes them as built
 done
 echo "proto cells in $P/cells"
