@@ -843,11 +843,15 @@ def _um(v, ly):
     return int(round(v / ly.dbu))
 
 
-def _pairs_desc(eps, ly):
+def _measured(eps, ly, target, what):
+    """(smallest distance in um, count) of the edge pairs a damage made; it must be exactly `target`"""
     ds = sorted(ep.distance() for ep in eps.each())
     if not ds:
         raise RuntimeError("damage made no violation")
-    return ds[0] * ly.dbu, len(ds)
+    got = ds[0] * ly.dbu
+    if abs(got - target) > ly.dbu / 2:
+        raise RuntimeError(f"{what} measured {got:.3f} um, not {target:.3f}")
+    return got, len(ds)
 
 
 def dmg_spacing(gds, cell, layer, gap, rule, keep=None):
@@ -878,9 +882,7 @@ def dmg_spacing(gds, cell, layer, gap, rule, keep=None):
     after = _layer_region(ly, c, layer)
     if after.count() != r.count():
         raise RuntimeError("grown box joined two shapes")
-    got, n = _pairs_desc(after.space_check(rl), ly)
-    if abs(got - gap) > ly.dbu / 2:
-        raise RuntimeError(f"space measured {got:.3f} um, not {gap:.3f}")
+    got, n = _measured(after.space_check(rl), ly, gap, "space")
     ly.write(gds)
     return (f"{layer[0]}/{layer[1]} box {bx.left*ly.dbu:.3f},{bx.bottom*ly.dbu:.3f};{bx.right*ly.dbu:.3f},"
             f"{bx.top*ly.dbu:.3f} cuts a {d*ly.dbu:.3f} um space to {gap:.3f} um (measured in the damaged "
@@ -927,9 +929,7 @@ def dmg_width(gds, cell, layer, width, rule, keep=None, min_area=None):
     else:
         raise RuntimeError(f"no wire on {layer[0]}/{layer[1]} to narrow with a free run of {rule} um")
     _cut(ly, c, layer, cut)
-    got, n = _pairs_desc(_layer_region(ly, c, layer).width_check(rl), ly)
-    if abs(got - width) > ly.dbu / 2:
-        raise RuntimeError(f"width measured {got:.3f} um, not {width:.3f}")
+    got, n = _measured(_layer_region(ly, c, layer).width_check(rl), ly, width, "width")
     ly.write(gds)
     return (f"{layer[0]}/{layer[1]} strip {cut.left*ly.dbu:.3f},{cut.bottom*ly.dbu:.3f};{cut.right*ly.dbu:.3f},"
             f"{cut.top*ly.dbu:.3f} removed: a {w0*ly.dbu:.3f} um wire narrowed to {width:.3f} um (measured: "
@@ -984,9 +984,7 @@ def dmg_enclosure(gds, cell, metal, cut, encl, rule, encl1, width, space, min_ar
     else:
         raise RuntimeError(f"no {cut[0]}/{cut[1]} whose enclosure can be cut alone")
     _cut(ly, c, metal, notch)
-    got, n = _pairs_desc(_layer_region(ly, c, metal).enclosing_check(cuts, rl), ly)
-    if abs(got - encl) > ly.dbu / 2:
-        raise RuntimeError(f"enclosure measured {got:.3f} um, not {encl:.3f}")
+    got, n = _measured(_layer_region(ly, c, metal).enclosing_check(cuts, rl), ly, encl, "enclosure")
     ly.write(gds)
     return (f"{metal[0]}/{metal[1]} notch {notch.left*ly.dbu:.3f},{notch.bottom*ly.dbu:.3f};{notch.right*ly.dbu:.3f},"
             f"{notch.top*ly.dbu:.3f} cuts the enclosure of the {cut[0]}/{cut[1]} at {B.left*ly.dbu:.3f},"
