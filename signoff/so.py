@@ -20,7 +20,9 @@ Common options (env or flags): --build (BUILD, default build), --celldir (defaul
 import argparse, json, math, os, re, shutil, subprocess, sys, time, xml.etree.ElementTree as ET
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tech"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from template import T  # noqa: E402
+import kitxor  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK = os.path.join(PDK_ROOT, "sky130A")
@@ -495,8 +497,6 @@ XOR_NEAR = 0.10
 def xor_check(cells, celldir=None, results=None, check="xor", kit=KIT_GDS):
     """every cell in R0 MY MX R180, bbox-normalised, against every kit cell: FAIL if equal to one (empty XOR on
     every layer) or nearer than XOR_NEAR; the result names the nearest kit cell and its difference"""
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    import kitxor
     K = kitxor.kit(os.path.abspath(kit))   # loaded once per process
     lnames = " ".join(f"{l}/{d}" for l, d in kitxor.LAYERS)
     ok_all = True
@@ -1475,7 +1475,7 @@ def damage_array(D):
                         ("drc_klayout", [DRC_K, r"\n  [np]sdm\.[12]: "])):
         full, base = txt["damaged"][chk], txt["baseline"][chk]
         shows = lambda t: t.startswith("FAIL") and all(re.search(x, t) for x in expect)
-        caught = shows(full) and not shows(base)
+        caught = shows(full) and base.startswith("PASS")   # the twin, rows N / FS, must pass
         D.ok &= result(f"damage_rows-unflipped_{chk}", "array", caught,
                        ("caught: " if caught else "MISSED: ") + f"array rows all N (no FS flip) of {len(sub)} cells -> "
                        f"{chk}: {full.split(chr(10))[0]}\n  rows N / FS: {base.split(chr(10))[0]}")
@@ -1488,8 +1488,6 @@ def damage_array(D):
 
 def damage_xor(D):
     import klayout.db as db
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    import kitxor
 
     kl = kitxor.kit(os.path.abspath(KIT_GDS)).ly
 
@@ -1510,8 +1508,6 @@ def damage_xor(D):
         return "kit sky130_fd_sc_hd__inv_1 saved under the Glimmet name"
 
     def kitmirror(d, s):   # mirrored about Y and moved one site: equal only in orientation MY
-        sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tech"))
-        from template import T
         for kn in ("sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__o21ai_1"):
             r = kitxor.regions(kl, kl.cell(kn))
             if any(not (a ^ b).is_empty() for a, b in zip(kitxor.normalised(r), kitxor.normalised(r, db.Trans.M90))):
