@@ -374,8 +374,6 @@ SDC_CMDS = {
 
 
 def block_state(key, value, flow_dir, sdc):
-    if key == "corner":
-        return None  # handled by block_corner_state
     if sdc is None:
         return f"no block SDC ({os.path.join(flow_dir, 'block.sdc')})"
     if key not in SDC_CMDS:
