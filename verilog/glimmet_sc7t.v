@@ -12,15 +12,14 @@
 
 `celldefine
 module glimmet_sc7t__buf_1 (
-    X,
-    A
+    A,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR,
 `endif
+    X
 );
 
     // Module ports
@@ -68,15 +67,14 @@ endmodule
 
 `celldefine
 module glimmet_sc7t__buf_2 (
-    X,
-    A
+    A,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR,
 `endif
+    X
 );
 
     // Module ports
@@ -124,15 +122,14 @@ endmodule
 
 `celldefine
 module glimmet_sc7t__buf_4 (
-    X,
-    A
+    A,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR,
 `endif
+    X
 );
 
     // Module ports
@@ -180,15 +177,14 @@ endmodule
 
 `celldefine
 module glimmet_sc7t__conb_1 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
     HI,
     LO
-`ifdef USE_POWER_PINS
-    ,
-    VPWR,
-    VGND,
-    VPB ,
-    VNB
-`endif
 );
 
     // Module ports
@@ -234,10 +230,10 @@ endmodule
 `celldefine
 module glimmet_sc7t__decap_4 (
 `ifdef USE_POWER_PINS
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR
 `endif
 );
 
@@ -272,10 +268,10 @@ endmodule
 `celldefine
 module glimmet_sc7t__decap_8 (
 `ifdef USE_POWER_PINS
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR
 `endif
 );
 
@@ -304,16 +300,15 @@ endmodule
 `default_nettype none
 
 module glimmet_sc7t__dfxtp_c2mos_1 (
-    Q,
     CLK,
-    D
+    D,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
+    VNB,
     VPB,
-    VNB
+    VPWR,
 `endif
+    Q
 );
 
     output Q;
@@ -344,16 +339,15 @@ endmodule
 `default_nettype none
 
 module glimmet_sc7t__dfxtp_dicec2mos_1 (
-    Q,
     CLK,
-    D
+    D,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
+    VNB,
     VPB,
-    VNB
+    VPWR,
 `endif
+    Q
 );
 
     output Q;
@@ -384,16 +378,15 @@ endmodule
 `default_nettype none
 
 module glimmet_sc7t__dfxtp_dicehazucha_1 (
-    Q,
     CLK,
-    D
+    D,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
+    VNB,
     VPB,
-    VNB
+    VPWR,
 `endif
+    Q
 );
 
     output Q;
@@ -424,16 +417,15 @@ endmodule
 `default_nettype none
 
 module glimmet_sc7t__dfxtp_pdffse_1 (
-    Q,
     CLK,
-    D
+    D,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
+    VNB,
     VPB,
-    VNB
+    VPWR,
 `endif
+    Q
 );
 
     output Q;
@@ -464,16 +456,15 @@ endmodule
 `default_nettype none
 
 module glimmet_sc7t__dfxtp_quatroc2mos_1 (
-    Q,
     CLK,
-    D
+    D,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
+    VNB,
     VPB,
-    VNB
+    VPWR,
 `endif
+    Q
 );
 
     output Q;
@@ -504,16 +495,15 @@ endmodule
 `default_nettype none
 
 module glimmet_sc7t__dfxtp_quatrohazucha_1 (
-    Q,
     CLK,
-    D
+    D,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
+    VNB,
     VPB,
-    VNB
+    VPWR,
 `endif
+    Q
 );
 
     output Q;
@@ -544,16 +534,15 @@ endmodule
 `default_nettype none
 
 module glimmet_sc7t__dfxtp_satgse_1 (
-    Q,
     CLK,
-    D
+    D,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
+    VNB,
     VPB,
-    VNB
+    VPWR,
 `endif
+    Q
 );
 
     output Q;
@@ -590,10 +579,10 @@ endmodule
 `celldefine
 module glimmet_sc7t__fill_1 (
 `ifdef USE_POWER_PINS
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR
 `endif
 );
 
@@ -628,10 +617,10 @@ endmodule
 `celldefine
 module glimmet_sc7t__fill_2 (
 `ifdef USE_POWER_PINS
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR
 `endif
 );
 
@@ -666,10 +655,10 @@ endmodule
 `celldefine
 module glimmet_sc7t__fill_4 (
 `ifdef USE_POWER_PINS
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR
 `endif
 );
 
@@ -704,10 +693,10 @@ endmodule
 `celldefine
 module glimmet_sc7t__fill_8 (
 `ifdef USE_POWER_PINS
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR
 `endif
 );
 
@@ -741,15 +730,14 @@ endmodule
 
 `celldefine
 module glimmet_sc7t__inv_1 (
-    Y,
-    A
+    A,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR,
 `endif
+    Y
 );
 
     // Module ports
@@ -797,15 +785,14 @@ endmodule
 
 `celldefine
 module glimmet_sc7t__inv_2 (
-    Y,
-    A
+    A,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR,
 `endif
+    Y
 );
 
     // Module ports
@@ -853,15 +840,14 @@ endmodule
 
 `celldefine
 module glimmet_sc7t__inv_4 (
-    Y,
-    A
+    A,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR,
 `endif
+    Y
 );
 
     // Module ports
@@ -910,8 +896,8 @@ endmodule
 `celldefine
 module glimmet_sc7t__tapvpwrvgnd_1 (
 `ifdef USE_POWER_PINS
-    VPWR,
-    VGND
+    VGND,
+    VPWR
 `endif
 );
 

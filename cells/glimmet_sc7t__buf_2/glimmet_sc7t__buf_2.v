@@ -9,15 +9,14 @@
 
 `celldefine
 module glimmet_sc7t__buf_2 (
-    X,
-    A
+    A,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR,
 `endif
+    X
 );
 
     // Module ports

@@ -9,15 +9,14 @@
 
 `celldefine
 module glimmet_sc7t__conb_1 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
     HI,
     LO
-`ifdef USE_POWER_PINS
-    ,
-    VPWR,
-    VGND,
-    VPB ,
-    VNB
-`endif
 );
 
     // Module ports

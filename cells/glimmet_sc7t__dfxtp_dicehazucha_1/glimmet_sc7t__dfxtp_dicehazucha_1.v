@@ -4,16 +4,15 @@
 `default_nettype none
 
 module glimmet_sc7t__dfxtp_dicehazucha_1 (
-    Q,
     CLK,
-    D
+    D,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
+    VNB,
     VPB,
-    VNB
+    VPWR,
 `endif
+    Q
 );
 
     output Q;

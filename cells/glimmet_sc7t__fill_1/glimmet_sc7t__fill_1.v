@@ -10,10 +10,10 @@
 `celldefine
 module glimmet_sc7t__fill_1 (
 `ifdef USE_POWER_PINS
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR
 `endif
 );
 

@@ -9,15 +9,14 @@
 
 `celldefine
 module glimmet_sc7t__inv_1 (
-    Y,
-    A
+    A,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
-    VPB ,
-    VNB
+    VNB,
+    VPB,
+    VPWR,
 `endif
+    Y
 );
 
     // Module ports

@@ -10,8 +10,8 @@
 `celldefine
 module glimmet_sc7t__tapvpwrvgnd_1 (
 `ifdef USE_POWER_PINS
-    VPWR,
-    VGND
+    VGND,
+    VPWR
 `endif
 );
 
