@@ -81,7 +81,7 @@ $(RESULTS)/block_pinaccess.txt: $(PA_DEPS)
 	  --jobs $(NUM_CORES) --figures $(BUILD)/figures/pinaccess.tsv > $(BLOCK_DIR)/pa.log 2>&1; head -1 $@
 PA_DMG_CELL ?= glimmet_sc7t__buf_1
 PA_DMG := $(RESULTS)/damage_one-access_pinaccess__$(PA_DMG_CELL).txt
-$(PA_DMG): $(PA_DEPS) signoff/so.py
+$(PA_DMG): $(PA_DEPS) signoff/so.py signoff/faults.py
 	@mkdir -p $(@D) $(BLOCK_DIR)
 	-python3 flow/pin_access.py --lef $(abspath $(BLOCK_LEF)) --work $(BLOCK_DIR)/pa_damage --result $@ \
 	  --damage one-access --cell $(PA_DMG_CELL) > $(BLOCK_DIR)/pa_damage.log 2>&1; head -1 $@

@@ -33,7 +33,8 @@ pex: $(foreach c,$(SO_CELLS),$(SO_CELLDIR)/$(c)/$(c)_pex.spice)
 
 # Magic DRC in a tap sandwich, the KLayout deck on it, LVS and LEF access: one process per cell.
 SO_CELL_CHECKS := drc_magic drc_klayout lvs lef
-$(foreach k,$(SO_CELL_CHECKS),$(SO_R)/$(k)__%.txt): $$(call SO_VIEWS,$$* $(SO_TAP)) $(SO_SRCDIR)/$$*/$$*.spice $(SO_SRC)
+$(foreach k,$(SO_CELL_CHECKS),$(SO_R)/$(k)__%.txt): $$(call SO_VIEWS,$$* $(SO_TAP)) $(SO_SRCDIR)/$$*/$$*.spice \
+    $(SO_SRCDIR)/$$*/$$*.v $(SO_SRC)
 	@mkdir -p $(@D)
 	@$(SO_PY) cell --no-xor $*
 
@@ -48,11 +49,14 @@ $(foreach c,$(SO_CELLS),$(SO_R)/xor__$(c).txt) &: $(call SO_VIEWS,$(SO_CELLS)) $
 	$(SO_PY) xor $(SO_CELLS)
 
 # The damaged copies (results damage_<fault>_<check>__<cell>): their names depend on what the cells
-# hold, so a stamp stands for them.
-$(BUILD)/signoff/damage.done: $(call SO_VIEWS,$(SO_CELLS)) $(foreach c,$(SO_CELLS),$(SO_CELLDIR)/$(c)/$(c).mag $(SO_CELLDIR)/$(c)/$(c).info) \
-    $(foreach c,$(SO_CELLS),$(SO_SRCDIR)/$(c)/$(c).spice) $(SO_SRC)
+# hold, so a stamp per area of so.py's damage stands for them; the areas run in parallel.
+SO_DAMAGE_AREAS := unread drc array schematic lvs lef inputs xor
+$(BUILD)/signoff/damage_%.done: $(call SO_VIEWS,$(SO_CELLS)) $(foreach c,$(SO_CELLS),$(SO_CELLDIR)/$(c)/$(c).mag $(SO_CELLDIR)/$(c)/$(c).info) \
+    $(foreach c,$(SO_CELLS),$(SO_SRCDIR)/$(c)/$(c).spice $(SO_SRCDIR)/$(c)/$(c).v) $(SO_SRC)
 	@mkdir -p $(@D)
-	$(SO_PY) damage $(SO_CELLS)
+	$(SO_PY) damage --areas $* $(SO_CELLS)
+	@touch $@
+$(BUILD)/signoff/damage.done: $(foreach a,$(SO_DAMAGE_AREAS),$(BUILD)/signoff/damage_$(a).done)
 	@touch $@
 
 SO_RESULTS := $(SO_R)/drc_magic__array.txt $(SO_R)/drc_klayout__array.txt \

@@ -17,11 +17,12 @@ and keeps its logs in <build>/signoff/<subject>/.
 Common options (env or flags): --build (BUILD, default build), --celldir (default BUILD/cells),
 --srcdir (default cells), --tap (default glimmet_sc7t__tapvpwrvgnd_1), --results (default BUILD/results).
 """
-import argparse, json, math, os, re, shutil, subprocess, sys, time, xml.etree.ElementTree as ET
+import argparse, json, math, os, re, shutil, subprocess, sys, tempfile, time, xml.etree.ElementTree as ET
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tech"))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from template import T  # noqa: E402
+import faults  # noqa: E402
 import kitxor  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -35,10 +36,13 @@ A = None  # parsed args
 
 
 # ----------------------------------------------------------------------------- helpers
-def paths(cell, celldir=None):
+def paths(cell, celldir=None, src=None):
+    """a cell's views (in celldir) and its written sources, schematic and Verilog model (in src, by default
+    the cell's folder of the sources)"""
     d = os.path.join(celldir or A.celldir, cell)
+    sd = src or os.path.join(A.srcdir, cell)
     return {"dir": d, "gds": f"{d}/{cell}.gds", "mag": f"{d}/{cell}.mag", "lef": f"{d}/{cell}.lef",
-            "spice": os.path.join(A.srcdir, cell, f"{cell}.spice")}
+            "spice": os.path.join(sd, f"{cell}.spice"), "v": os.path.join(sd, f"{cell}.v")}
 
 
 def logdir(subject, base=None):
@@ -59,11 +63,36 @@ def result(check, subject, ok, reason, results=None):
     return ok
 
 
-def run(cmd, cwd, log, timeout=1800):
+# A tool run ends by itself; this watchdog only ever fails a check: when it fires, the run's exit status is
+# WATCHDOG_RC and no check passes with it.
+WATCHDOG_S, WATCHDOG_RC = 1800, -9
+TOOL_MISSING_RC = 127
+
+
+def run(cmd, cwd, log, timeout=WATCHDOG_S):
+    """(exit status, seconds) of a tool run with its output in `log`; a tool not on PATH gives
+    TOOL_MISSING_RC, a run the watchdog stopped WATCHDOG_RC (both noted in the log)"""
     t = time.time()
     with open(log, "w") as f:
-        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, timeout=timeout)
-    return p.returncode, time.time() - t
+        try:
+            p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, timeout=timeout)
+            rc = p.returncode
+        except FileNotFoundError:
+            f.write(f"\n{cmd[0]}: not found on PATH\n"); rc = TOOL_MISSING_RC
+        except subprocess.TimeoutExpired:
+            f.write(f"\nwatchdog: {cmd[0]} stopped after {timeout} s\n"); rc = WATCHDOG_RC
+    return rc, time.time() - t
+
+
+def tool_failed(rc, tool, log):
+    """why a tool run cannot be read as a verdict, or None"""
+    if rc == TOOL_MISSING_RC:
+        return f"{tool} not found on PATH"
+    if rc == WATCHDOG_RC:
+        return f"{tool} stopped by the watchdog after {WATCHDOG_S} s (see {log})"
+    if rc != 0:
+        return f"{tool} exited with status {rc} (see {log})"
+    return None
 
 
 def magic(script_text, cwd, name):
@@ -95,7 +124,7 @@ select top cell
 drc check
 drc catchup
 set n 0
-set fo [open "%(report)s" w]
+set fo [open "%(report)s" a]
 foreach {why boxes} [drc listall why] {
     incr n [llength $boxes]
     puts $fo "[llength $boxes]\t$why"
@@ -105,43 +134,105 @@ puts $fo "TOTAL $n"
 close $fo
 """
 
+# The cell as Magic read it, before the sandwich is built: its name among the cells read, its bounding box
+# and the devices its extraction finds (the schematic's count); a GDS that was not read shows here.
+MAGIC_CELL_READ = r"""
+set fo [open "%(report)s" w]
+if {[lsearch -exact [cellname list allcells] %(cell)s] < 0} {
+    puts $fo "CELL absent: [cellname list allcells]"
+} else {
+    load %(cell)s
+    select top cell
+    puts $fo "CELL %(cell)s [box values]"
+    extract no all
+    extract all
+    set n 0
+    set fe [open %(cell)s.ext]
+    foreach l [split [read $fe] \n] { if {[string match "device *" $l]} { incr n } }
+    close $fe
+    puts $fo "DEVICES $n"
+}
+close $fo
+"""
 
-def drc_magic(cell, celldir=None, out=None, results=None, check="drc_magic"):
-    """Tap sandwich tap|cell|tap built in Magic from the GDS files; full DRC; sandwich GDS written."""
-    p, pt = paths(cell, celldir), paths(A.tap)   # the tap always comes from the real library
+
+def drc_magic(cell, celldir=None, out=None, results=None, check="drc_magic", src=None):
+    """Tap sandwich tap|cell|tap built in Magic from the GDS files; full DRC; sandwich GDS written. The
+    verdict needs Magic's exit status 0, no read error in its log, and the cell read whole: present under its
+    own name, with a non-empty bounding box and the schematic's device count."""
+    p, pt = paths(cell, celldir, src), paths(A.tap)   # the tap always comes from the real library
     if celldir and os.path.isfile(os.path.join(celldir, A.tap, A.tap + ".gds")):
         pt = paths(A.tap, celldir)
-    miss = missing(p["gds"], p["lef"], pt["gds"], pt["lef"])
+    miss = missing(p["gds"], p["lef"], p["spice"], pt["gds"], pt["lef"])
     if miss:
         return result(check, cell, False, f"missing input {' '.join(miss)}", results)
     ld = os.path.abspath(out) if out else logdir(cell)
-    cw, _ = lef_size(p["lef"])
-    tw, _ = lef_size(pt["lef"])
+    try:
+        cw, tw = (parse_lef(f)["size"][0] for f in (p["lef"], pt["lef"]))
+        ports, ndev = spice_subckt(p["spice"], cell)
+        if ports is None:
+            raise ValueError(f"no .subckt {cell} in {p['spice']}")
+    except Exception as e:
+        return result(check, cell, False, f"cannot read: {e}", results)
     top = f"{cell}__tapsw"
     inst = [(A.tap, 0.0), (cell, tw), (A.tap, tw + cw)] if cell != A.tap else [(A.tap, 0.0), (A.tap, tw), (A.tap, 2 * tw)]
+    rpt = f"{ld}/drc_magic.rpt"
+    if os.path.exists(rpt):
+        os.remove(rpt)
     s = "drc off\ngds readonly true\n"
     s += f"gds read {os.path.abspath(pt['gds'])}\n"
     if cell != A.tap:
         s += f"gds read {os.path.abspath(p['gds'])}\n"
+    s += MAGIC_CELL_READ % {"report": rpt, "cell": cell}
     s += f"load {top} -quiet\nbox 0 0 0 0\n"
     for n, x in inst:
         s += f"getcell {n} child 0 0 parent {x:.3f}um 0um\n"
     s += f"select top cell\ngds write {ld}/{top}.gds\n"
-    s += MAGIC_DRC_COUNT % {"report": f"{ld}/drc_magic.rpt"} + "quit -noprompt\n"
+    s += MAGIC_DRC_COUNT % {"report": rpt} + "quit -noprompt\n"
     rc, dt = magic(s, ld, "drc_magic")
-    return drc_magic_verdict(check, cell, f"{ld}/drc_magic.rpt", dt, results)
+    return drc_magic_verdict(check, cell, rpt, dt, results, rc, os.path.join(ld, "drc_magic.log"), ndev)
 
 
-def drc_magic_verdict(check, subject, rpt, dt, results=None):
+def magic_read_errors(log):
+    """Magic's error lines (a GDS it could not read whole prints them and goes on)"""
+    try:
+        return [l.strip() for l in open(log, errors="replace") if l.startswith("Error")]
+    except OSError:
+        return [f"no log {log}"]
+
+
+def drc_magic_verdict(check, subject, rpt, dt, results, rc, log, ndev):
+    bad = tool_failed(rc, "magic", log)
+    if bad:
+        return result(check, subject, False, bad, results)
+    errs = magic_read_errors(log)
+    if errs:
+        return result(check, subject, False, f"Magic reported {len(errs)} error(s): {errs[0]}", results)
     if not os.path.isfile(rpt):
         return result(check, subject, False, f"Magic did not produce {rpt} (see log)", results)
     txt = open(rpt).read()
-    m = re.search(r"^TOTAL (\d+)", txt, re.M)
+    cl = re.search(r"^CELL (.*)$", txt, re.M)
+    if not cl:
+        return result(check, subject, False, "Magic report has no CELL line", results)
+    w = cl.group(1).split()
+    if w[0] != subject or len(w) != 5:
+        return result(check, subject, False, f"cell {subject} not read: {cl.group(1)}", results)
+    x0, y0, x1, y1 = map(int, w[1:])
+    if x1 <= x0 or y1 <= y0:
+        return result(check, subject, False, f"cell {subject} read empty (bounding box {' '.join(w[1:])})", results)
+    dm = re.search(r"^DEVICES (\d+)$", txt, re.M)
+    if not dm or int(dm.group(1)) != ndev:
+        return result(check, subject, False, f"cell {subject} read with {dm.group(1) if dm else 'no'} devices, "
+                      f"its schematic has {ndev}", results)
+    m = re.search(r"^TOTAL (\d+)$", txt, re.M)
     if not m:
         return result(check, subject, False, "Magic report incomplete", results)
+    rules = [l for l in txt.splitlines() if re.match(r"\d+\t", l)]
     n = int(m.group(1))
-    rules = [l for l in txt.splitlines() if l and not l.startswith("\t") and not l.startswith("TOTAL")]
-    reason = f"magic drc(full) {n} error boxes ({dt:.1f} s)" + ("".join("\n  " + r for r in rules))
+    if n != sum(int(l.split("\t")[0]) for l in rules):
+        return result(check, subject, False, f"Magic TOTAL {n} is not the sum of its rule lines", results)
+    reason = (f"magic drc(full) {n} error boxes ({dt:.1f} s); cell read: {ndev} devices, bounding box "
+              f"{' '.join(w[1:])}" + "".join("\n  " + r for r in rules))
     return result(check, subject, n == 0, reason, results)
 
 
@@ -156,18 +247,65 @@ def lyrdb_counts(path):
     return ncat, per
 
 
-def drc_klayout(subject, gds, ld, results=None, check="drc_klayout"):
+def read_gds(path):
+    """a KLayout layout of a GDS file; a file it cannot read whole raises"""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(path)
+    return ly
+
+
+def sandwich_holds(sw, cell, own):
+    """why the sandwich layout does not hold `cell` exactly as the cell's own layout draws it, or None"""
+    import klayout.db as db
+    a, b = own.cell(cell), sw.cell(cell)
+    if a is None or b is None:
+        return f"cell {cell} not in {'its own GDS' if a is None else 'the sandwich'}"
+    if a.bbox().empty():
+        return f"cell {cell} is empty in its own GDS"
+    def reg(ly, c, ld):
+        li = ly.find_layer(*ld)
+        return db.Region(c.begin_shapes_rec(li)) if li is not None else db.Region()
+    for ld in sorted({(i.layer, i.datatype) for ly in (own, sw) for i in ly.layer_infos()}):
+        if not (reg(own, a, ld) ^ reg(sw, b, ld)).is_empty():
+            return f"cell {cell} in the sandwich differs from its own GDS on {ld[0]}/{ld[1]}"
+    return None
+
+
+def drc_klayout(subject, gds, ld, results=None, check="drc_klayout", cell_gds=None):
+    """the kit deck on `gds`; with cell_gds, the cell `subject` in it must first equal its own GDS"""
+    if cell_gds:
+        if not os.path.isfile(cell_gds):
+            return result(check, subject, False, f"missing input {cell_gds}", results)
+        try:
+            own = read_gds(cell_gds)
+        except Exception as e:
+            return result(check, subject, False, f"cannot read {cell_gds}: {str(e).splitlines()[0]}", results)
     if not os.path.isfile(gds):
         return result(check, subject, False, f"missing {gds} (Magic sandwich/array step must run first)", results)
+    if cell_gds:
+        try:
+            bad = sandwich_holds(read_gds(gds), subject, own)
+        except Exception as e:
+            bad = f"cannot read it: {str(e).splitlines()[0]}"
+        if bad:
+            return result(check, subject, False, f"sandwich does not hold the cell: {bad}", results)
     rpt = os.path.join(ld, "drc_klayout.lyrdb")
     if os.path.exists(rpt):
         os.remove(rpt)
+    log = os.path.join(ld, "drc_klayout.log")
     rc, dt = run(["klayout", "-b", "-r", DECK, "-rd", f"input={os.path.abspath(gds)}", "-rd", f"report={rpt}",
                   "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1", "-rd", "thr=2"],
-                 ld, os.path.join(ld, "drc_klayout.log"))
+                 ld, log)
+    bad = tool_failed(rc, "klayout", log)
+    if bad:
+        return result(check, subject, False, bad, results)
     if not os.path.isfile(rpt):
         return result(check, subject, False, f"KLayout wrote no report (rc {rc})", results)
-    ncat, per = lyrdb_counts(rpt)
+    try:
+        ncat, per = lyrdb_counts(rpt)
+    except ET.ParseError as e:
+        return result(check, subject, False, f"KLayout report unreadable: {e}", results)
     n = sum(per.values())
     reason = f"klayout deck {n} items, {ncat} rule categories ran ({dt:.1f} s)" + "".join(
         f"\n  {k}: {v}" for k, v in sorted(per.items()))
@@ -215,7 +353,11 @@ def pex(cell, celldir=None):
     s = (f"drc off\ngds read {os.path.abspath(p['gds'])}\nload {cell}\nselect top cell\n"
          "extract all\nselect top cell\nextresist tolerance 10\nextresist all\n"
          f"ext2spice lvs\next2spice cthresh 0\next2spice extresist on\next2spice -o {cell}_pex.spice\nquit -noprompt\n")
-    magic(s, ed, "pex")
+    rc, _ = magic(s, ed, "pex")
+    log = os.path.join(ed, "pex.log")
+    bad = tool_failed(rc, "magic", log) or "".join(magic_read_errors(log)[:1])
+    if bad:
+        sys.exit(f"pex: {bad}")
     px = os.path.join(ed, f"{cell}_pex.spice")
     if not os.path.isfile(px):
         sys.exit(f"pex: Magic wrote no {px} (see {ed}/pex.log)")
@@ -227,37 +369,97 @@ def pex(cell, celldir=None):
     os.replace(out + ".tmp", out)
 
 
-def lvs(cell, celldir=None, out=None, results=None, check="lvs"):
-    p = paths(cell, celldir)
-    miss = missing(p["gds"], p["spice"])
+def extract_lvs(cell, gds, ed):
+    """Magic's LVS netlist of a cell GDS in its own folder ed -> (netlist path or None, why, seconds)"""
+    shutil.rmtree(ed, ignore_errors=True)
+    os.makedirs(ed)
+    s = f"drc off\ngds read {os.path.abspath(gds)}\nload {cell}\nselect top cell\n"
+    s += f"extract all\next2spice lvs\next2spice -o {cell}_lvs.spice\nquit -noprompt\n"
+    rc, dt = magic(s, ed, "ext")
+    log = os.path.join(ed, "ext.log")
+    bad = tool_failed(rc, "magic", log)
+    errs = magic_read_errors(log)
+    lay = os.path.join(ed, f"{cell}_lvs.spice")
+    if bad or errs:
+        return None, bad or f"Magic reported {len(errs)} error(s): {errs[0]}", dt
+    if not os.path.isfile(lay):
+        return None, f"extraction produced no netlist (see {log})", dt
+    return lay, None, dt
+
+
+_VPORTS = {}
+
+
+def verilog_ports(path, cell):
+    """[(port, direction)] of module `cell` in its Verilog model, in port-list order, as yosys reads it with
+    USE_POWER_PINS defined (the power pins take their places)"""
+    key = (os.path.abspath(path), os.path.getmtime(path))
+    if key not in _VPORTS:
+        with tempfile.TemporaryDirectory() as td:
+            js = os.path.join(td, "m.json")
+            rc, _ = run(["yosys", "-q", "-p", f"read_verilog -DUSE_POWER_PINS {os.path.abspath(path)}; proc; write_json {js}"],
+                        td, os.path.join(td, "yosys.log"))
+            bad = tool_failed(rc, "yosys", "its log")
+            if bad:
+                raise RuntimeError(f"{path}: {bad}: {open(os.path.join(td, 'yosys.log')).read().strip()[-300:]}")
+            mods = json.load(open(js))["modules"]
+        if cell not in mods:
+            raise RuntimeError(f"{path}: no module {cell}")
+        _VPORTS[key] = [(n, d["direction"]) for n, d in mods[cell]["ports"].items()]
+    return _VPORTS[key]
+
+
+def port_order(cell, lay_ports, ref_ports, vfile):
+    """why the extracted ports, the schematic's .subckt line and the Verilog model's port list do not agree
+    in order (every netlist that instantiates the cell connects by position), or None"""
+    vports = [n for n, _ in verilog_ports(vfile, cell)]
+    if lay_ports != ref_ports:
+        return f"port order: layout {' '.join(lay_ports or [])} / schematic {' '.join(ref_ports)}"
+    if vports != ref_ports:
+        return f"port order: Verilog model {' '.join(vports)} / schematic {' '.join(ref_ports)}"
+    return None
+
+
+def lvs(cell, celldir=None, out=None, results=None, check="lvs", src=None, lay=None):
+    """Magic extraction and netgen against the schematic; the ports must agree in order with the schematic's
+    .subckt line and the Verilog model. lay: an extraction of the same GDS to compare instead of
+    extracting again."""
+    p = paths(cell, celldir, src)
+    spice = p["spice"]
+    miss = missing(p["gds"], spice, p["v"])
     if miss:
         return result(check, cell, False, f"missing input {' '.join(miss)}", results)
     ld = os.path.abspath(out) if out else logdir(cell)
-    ed = os.path.join(ld, "ext")
-    shutil.rmtree(ed, ignore_errors=True)
-    os.makedirs(ed)
-    s = f"drc off\ngds read {os.path.abspath(p['gds'])}\nload {cell}\nselect top cell\n"
-    s += f"extract all\next2spice lvs\next2spice -o {cell}_lvs.spice\nquit -noprompt\n"
-    rc, dt_ext = magic(s, ed, "ext")
-    lay = os.path.join(ed, f"{cell}_lvs.spice")
-    if not os.path.isfile(lay):
-        return result(check, cell, False, f"extraction produced no netlist (see {ed}/ext.log)", results)
-    ref_ports, ref_dev = spice_subckt(p["spice"], cell)
-    if ref_ports is not None and ref_dev == 0:
-        # netgen refuses to compare a cell without devices ("Not checked"): compare ports and devices directly
+    dt_ext = 0.0
+    if lay is None:
+        lay, bad, dt_ext = extract_lvs(cell, p["gds"], os.path.join(ld, "ext"))
+        if bad:
+            return result(check, cell, False, bad, results)
+    try:
+        ref_ports, ref_dev = spice_subckt(spice, cell)
         lay_ports, lay_dev = spice_subckt(lay, cell)
-        ok = lay_ports is not None and lay_dev == 0 and sorted(lay_ports) == sorted(ref_ports)
-        return result(check, cell, ok, f"device-less cell: layout ports {' '.join(sorted(lay_ports or []))} / "
-                      f"{lay_dev} devices vs schematic ports {' '.join(sorted(ref_ports))} / 0 devices "
-                      f"(netgen cannot check it; extract {dt_ext:.1f} s)", results)
+        if ref_ports is None:
+            raise RuntimeError(f"no .subckt {cell} in {spice}")
+        order = port_order(cell, lay_ports, ref_ports, p["v"])
+    except (RuntimeError, ValueError, OSError) as e:
+        return result(check, cell, False, f"cannot read: {e}", results)
+    tail = f"; {order}" if order else f"; port order {' '.join(ref_ports)}"
+    if ref_dev == 0:
+        # netgen refuses to compare a cell without devices ("Not checked"): compare ports and devices directly
+        ok = lay_dev == 0 and sorted(lay_ports) == sorted(ref_ports) and not order
+        return result(check, cell, ok, f"device-less cell: layout ports {' '.join(lay_ports)} / "
+                      f"{lay_dev} devices vs schematic ports {' '.join(ref_ports)} / 0 devices "
+                      f"(netgen cannot check it; extract {dt_ext:.1f} s){tail}", results)
     outf, js = os.path.join(ld, "lvs.out"), os.path.join(ld, "lvs.json")
     for f in (outf, js):
         if os.path.exists(f):
             os.remove(f)
-    rc, dt = run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{os.path.abspath(p['spice'])} {cell}",
-                  NETGEN_SETUP, outf, "-json"], ld, os.path.join(ld, "netgen.log"))
-    ok, why = lvs_verdict(outf, js)
-    return result(check, cell, ok, f"{why} (extract {dt_ext:.1f} s, netgen {dt:.1f} s)", results)
+    log = os.path.join(ld, "netgen.log")
+    rc, dt = run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{os.path.abspath(spice)} {cell}",
+                  NETGEN_SETUP, outf, "-json"], ld, log)
+    bad = tool_failed(rc, "netgen", log)
+    ok, why = (False, bad) if bad else lvs_verdict(outf, js)
+    return result(check, cell, ok and not order, f"{why}{tail} (extract {dt_ext:.1f} s, netgen {dt:.1f} s)", results)
 
 
 def spice_subckt(path, cell):
@@ -276,9 +478,11 @@ def spice_subckt(path, cell):
         if t[0].lower() == ".subckt" and t[1] == cell:
             ports = [x for x in t[2:] if "=" not in x]; inside = True; continue
         if inside and t[0].lower() == ".ends":
-            break
+            return ports, ndev
         if inside and t[0][0].upper() in "XMRCDQ":
             ndev += 1
+    if inside:
+        raise ValueError(f"{path}: .subckt {cell} has no .ends")
     return ports, ndev
 
 
@@ -315,27 +519,43 @@ def lvs_verdict(outf, js):
 
 # ----------------------------------------------------------------------------- 4 LEF
 def parse_lef(path):
-    """-> (size, {pin: {"use": str, "rects": [(layer, x1,y1,x2,y2)]}}, obs rects)"""
-    toks = open(path).read().replace(";", " ; ").split()
-    pins, obs, size = {}, [], None
-    i, cur, layer, mode = 0, None, None, None
+    """one MACRO's LEF -> {"macro", "size", "origin", "pins": {pin: {"use", "dir", "ports", "rects": [(layer,
+    x1, y1, x2, y2)]}}, "obs": rects}; a file that does not close its MACRO and LIBRARY, or a RECT that is not
+    four numbers, raises (a truncated or garbled LEF is never read as a smaller cell)"""
+    text = re.sub(r"#[^\n]*", "", open(path).read())
+    toks = text.replace(";", " ; ").split()
+    out = {"macro": None, "size": None, "origin": None, "pins": {}, "obs": []}
+    pins, obs = out["pins"], out["obs"]
+    i, cur, layer, mode, closed = 0, None, None, None, set()
     while i < len(toks):
         t = toks[i]
-        if t == "SIZE":
-            size = (float(toks[i + 1]), float(toks[i + 3])); i += 4; continue
-        if t == "PIN" and mode is None:
-            cur = toks[i + 1]; pins[cur] = {"use": "SIGNAL", "rects": []}; mode = "pin"; i += 2; continue
-        if t == "END" and mode == "pin" and i + 1 < len(toks) and toks[i + 1] == cur:
-            mode = None; cur = None; i += 2; continue
-        if t == "OBS":
+        if t == "MACRO" and mode is None:
+            if out["macro"] is not None:
+                raise ValueError(f"{path}: more than one MACRO")
+            out["macro"] = toks[i + 1]; mode = "macro"; i += 2; continue
+        if t == "SIZE" and mode == "macro":
+            out["size"] = (float(toks[i + 1]), float(toks[i + 3])); i += 4; continue
+        if t == "ORIGIN" and mode == "macro":
+            out["origin"] = (float(toks[i + 1]), float(toks[i + 2])); i += 3; continue
+        if t == "PIN" and mode == "macro":
+            cur = toks[i + 1]
+            if cur in pins:
+                raise ValueError(f"{path}: PIN {cur} twice")
+            pins[cur] = {"use": None, "dir": None, "ports": 0, "rects": []}; mode = "pin"; i += 2; continue
+        if t == "END" and mode == "pin" and toks[i + 1] == cur:
+            mode = "macro"; cur = None; i += 2; continue
+        if t == "OBS" and mode == "macro":
             mode = "obs"; i += 1; continue
-        if t == "END" and mode == "obs" and (i + 1 >= len(toks) or toks[i + 1] == ";" or toks[i+1] not in pins):
-            # END of OBS block (plain END)
-            if i + 1 < len(toks) and toks[i + 1] in ("MACRO",) :
-                pass
-            mode = None; i += 1; continue
-        if t == "USE" and mode == "pin":
-            pins[cur]["use"] = toks[i + 1]; i += 2; continue
+        if t == "END" and mode == "obs" and toks[i + 1] not in pins and toks[i + 1] != out["macro"]:
+            mode = "macro"; i += 1; continue
+        if t == "END" and mode == "macro" and toks[i + 1] == out["macro"]:
+            closed.add("macro"); mode = None; i += 2; continue
+        if t == "END" and mode is None and toks[i + 1:i + 2] == ["LIBRARY"]:
+            closed.add("library"); i += 2; continue
+        if t in ("USE", "DIRECTION") and mode == "pin":
+            pins[cur]["use" if t == "USE" else "dir"] = toks[i + 1]; i += 2; continue
+        if t == "PORT" and mode == "pin":
+            pins[cur]["ports"] += 1; i += 1; continue
         if t == "LAYER" and mode in ("pin", "obs"):
             layer = toks[i + 1]; i += 2; continue
         if t == "RECT" and mode in ("pin", "obs"):
@@ -343,15 +563,22 @@ def parse_lef(path):
             if toks[j] == "MASK":
                 j += 2
             r = (layer,) + tuple(float(v) for v in toks[j:j + 4])
-            (pins[cur]["rects"] if mode == "pin" else obs).append(r); i = j + 4; continue
+            if toks[j + 4] != ";":
+                raise ValueError(f"{path}: RECT {' '.join(toks[j:j + 5])} is not four numbers")
+            (pins[cur]["rects"] if mode == "pin" else obs).append(r); i = j + 5; continue
         if t == "POLYGON" and mode in ("pin", "obs"):
-            raise RuntimeError("LEF POLYGON not supported by this checker")
+            raise ValueError("LEF POLYGON not supported by this checker")
         i += 1
-    return size, pins, obs
+    if closed != {"macro", "library"}:
+        raise ValueError(f"{path}: {' and '.join(sorted({'macro', 'library'} - closed))} not closed by END "
+                         "(truncated?)")
+    return out
 
 
 GDS_DRAW = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20)}
 GDS_LABEL = {"li1": [(67, 5), (67, 16)], "met1": [(68, 5), (68, 16)]}
+# the wells' pins (the LEF's nwell and pwell layers) and the cell boundary, as the synthesiser draws them
+GDS_WELLS = {"nwell": (64, 20), "pwell": (122, 16), "boundary": (235, 4)}
 MCON = (67, 44)
 VIA1 = (68, 44)
 
@@ -371,7 +598,6 @@ def gds_net_geometry(gdsfile, cell):
     draw = {k: reg(v).merged() for k, v in GDS_DRAW.items()}
     mcon = reg(MCON)
     via1 = reg(VIA1)
-    draw_polys = {k: db.Region(list(v.each())) for k, v in draw.items()}
     labels = {}
     for lay, lds in GDS_LABEL.items():
         for ld in lds:
@@ -402,42 +628,114 @@ def gds_net_geometry(gdsfile, cell):
                 break
             g = g2
         nets[name] = g
+    draw.update({k: reg(v).merged() for k, v in GDS_WELLS.items()})
     return ly.dbu, nets, draw
 
 
-def lef_check(cell, celldir=None, lef=None, results=None, check="lef"):
+# what a LEF pin's USE and DIRECTION must be: the power and well pins by name (as the kit's cells), the
+# signal pins from the Verilog model's port directions
+POWER_USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
+LEF_DIR = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+
+
+def lef_pins_problems(L, ports, vports):
+    """the cell LEF's pins against the schematic's ports and the Verilog model's directions"""
+    problems = []
+    pins = L["pins"]
+    for pn in ports:
+        if pn not in pins:
+            problems.append(f"pin {pn}: port of the schematic missing from the LEF")
+    for pn in pins:
+        if pn not in ports:
+            problems.append(f"pin {pn}: not a port of the schematic")
+    vdir = dict(vports)
+    for pn, pd in pins.items():
+        if pn not in ports:
+            continue
+        use = POWER_USE.get(pn, "SIGNAL")
+        want = "INOUT" if pn in POWER_USE else LEF_DIR.get(vdir.get(pn), f"(no Verilog port {pn})")
+        if pd["use"] != use:
+            problems.append(f"pin {pn}: USE {pd['use']}, expected {use}")
+        if pd["dir"] != want:
+            problems.append(f"pin {pn}: DIRECTION {pd['dir']}, expected {want}")
+        if pd["ports"] == 0 or not pd["rects"]:
+            problems.append(f"pin {pn}: no PORT geometry")
+    return problems
+
+
+def lef_check(cell, celldir=None, lef=None, results=None, check="lef", src=None):
+    """The cell LEF against its layout and schematic: its pins are the schematic's ports (USE, DIRECTION from
+    the Verilog model), every pin's geometry equals its net's drawn geometry on li1/met1/met2 (and the drawn
+    nwell / pwell pin for VPB / VNB), SIZE equals the drawn boundary at ORIGIN 0 0; and every signal pin has
+    two distinct on-grid met1 access points."""
     import klayout.db as db
-    p = paths(cell, celldir)
+    p = paths(cell, celldir, src)
     lef = lef or p["lef"]
-    miss = missing(p["gds"], lef)
+    miss = missing(p["gds"], lef, p["spice"], p["v"])
     if miss:
         return result(check, cell, False, f"missing input {' '.join(miss)}", results)
     t0 = time.time()
     try:
-        size, pins, obs = parse_lef(lef)
+        L = parse_lef(lef)
+        ports, _ = spice_subckt(p["spice"], cell)
+        if ports is None:
+            raise ValueError(f"no .subckt {cell} in {p['spice']}")
+        vports = verilog_ports(p["v"], cell)
         dbu, nets, draw = gds_net_geometry(p["gds"], cell)
     except Exception as e:
         return result(check, cell, False, f"cannot read: {e}", results)
-    if size is None:
+    if L["macro"] != cell:
+        return result(check, cell, False, f"LEF MACRO {L['macro']}, not {cell}", results)
+    if L["size"] is None:
         return result(check, cell, False, "LEF has no SIZE", results)
+    size, pins, obs = L["size"], L["pins"], L["obs"]
     u = lambda v: int(round(v / dbu))
+    um = lambda v: v * dbu
     def rects(rs, layer):
         return db.Region([db.Box(u(r[1]), u(r[2]), u(r[3]), u(r[4])) for r in rs if r[0] == layer])
-    problems, lines = [], []
-    # (b) every LEF pin rectangle on li1/met1/met2 lies on the drawn geometry of the same net
+    problems = lef_pins_problems(L, ports, vports)
+    lines = []
+    # SIZE and ORIGIN against the drawn boundary
+    bb = draw["boundary"].bbox()
+    if draw["boundary"].is_empty():
+        problems.append("no drawn cell boundary (235/4) in the GDS")
+    elif (L["origin"] or (0, 0)) != (0, 0) or (u(size[0]), u(size[1])) != (bb.width(), bb.height()) \
+            or (bb.left, bb.bottom) != (0, 0):
+        problems.append(f"SIZE {size[0]:.3f} BY {size[1]:.3f} ORIGIN {L['origin']} is not the drawn boundary "
+                        f"{um(bb.left):.3f},{um(bb.bottom):.3f};{um(bb.right):.3f},{um(bb.top):.3f}")
+    # every pin's geometry equals the drawn geometry of its net; a well in a pin (VPB, VNB, or the tap's rails)
+    # equals the drawn nwell, or the cell outside it for the pwell, and each drawn well is in one pin
+    wells = {"nwell": draw["nwell"], "pwell": (draw["boundary"] - draw["nwell"]).merged()}
+    for w, drawn in wells.items():
+        holders = [pn for pn, pd in pins.items() if not rects(pd["rects"], w).is_empty()]
+        if len(holders) != (0 if drawn.is_empty() else 1):
+            problems.append(f"{w}: in the LEF pins {' '.join(holders) or '(none)'}, drawn "
+                            f"{'nowhere' if drawn.is_empty() else 'once'}")
     for pn, pd in pins.items():
-        for layer in ("li1", "met1", "met2"):
-            lr = rects(pd["rects"], layer)
-            if lr.is_empty():
+        if pn not in ports:
+            continue
+        for layer in ("li1", "met1", "met2", "nwell", "pwell"):
+            lr = rects(pd["rects"], layer).merged()
+            if layer in wells:
+                if lr.is_empty():
+                    continue
+                drawn = wells[layer]
+            else:
+                drawn = nets[pn][layer] if pn in nets else db.Region()
+            if lr.is_empty() and drawn.is_empty():
                 continue
-            if pn not in nets:
+            if pn not in nets and layer not in wells:
                 problems.append(f"pin {pn}: no label '{pn}' on li1/met1 in the GDS")
                 break
-            off = lr - nets[pn][layer]
+            off, lost = lr - drawn, drawn - lr
             if not off.is_empty():
-                bb = off.bbox()
+                b = off.bbox()
                 problems.append(f"pin {pn} {layer}: {off.area() * dbu * dbu:.4f} um2 of LEF pin not on drawn net '{pn}' "
-                                f"(near {bb.left * dbu:.3f},{bb.bottom * dbu:.3f})")
+                                f"(near {um(b.left):.3f},{um(b.bottom):.3f})")
+            if not lost.is_empty():
+                b = lost.bbox()
+                problems.append(f"pin {pn} {layer}: {lost.area() * dbu * dbu:.4f} um2 of drawn net '{pn}' not in the "
+                                f"LEF pin (near {um(b.left):.3f},{um(b.bottom):.3f})")
     # (a) distinct access points on the met1 grid (x = site centres, y = met1 tracks)
     all_m1 = {pn: rects(pd["rects"], "met1").merged() for pn, pd in pins.items()}
     obs_m1 = rects(obs, "met1").merged()
@@ -695,16 +993,22 @@ def array(cells, celldir=None, flip=True, ld=None, results=None, mirror=True):
     differ = [n for n, pd, _ in jobs if os.path.isfile(f"{pd}/array.gds") and
               placed(f"{pd}/array.gds", top) != placed(f"{pd}/array_cells.gds", top + "_gds")]
     # one verdict per checker over all parts; rule lines summed over the parts
-    mag, kl, mbad, kbad, ncat = {}, {}, [], [], []
+    mag, kl, mbad, kbad, ncat, totals = {}, {}, [], [], [], 0
     for name, pd, _ in jobs:
         rpt = f"{pd}/drc_magic.rpt"
         txt = open(rpt).read() if os.path.isfile(rpt) else ""
-        if not re.search(r"^TOTAL \d+", txt, re.M):
-            mbad.append(name)
+        tm = re.search(r"^TOTAL (\d+)$", txt, re.M)
+        part = 0
         for l in txt.splitlines():
             m = re.match(r"(\d+)\t(.*)", l)
             if m:
                 mag[m.group(2)] = mag.get(m.group(2), 0) + int(m.group(1))
+                part += int(m.group(1))
+        # the report's own TOTAL is read, and must be the sum of its rule lines
+        if not tm or int(tm.group(1)) != part:
+            mbad.append(name)
+        else:
+            totals += int(tm.group(1))
         lyr = f"{pd}/drc_klayout.lyrdb"
         if not os.path.isfile(lyr):
             kbad.append(name); continue
@@ -724,7 +1028,7 @@ def array(cells, celldir=None, flip=True, ld=None, results=None, mirror=True):
         fails.append(f"{len(absent)} cells not built and left out: {' '.join(absent)}")
     if differ:
         fails.append(f"Magic's and the GDS array differ in placement: {' '.join(differ)}")
-    nm, nk = sum(mag.values()), sum(kl.values())
+    nm, nk = totals, sum(kl.values())
     tm, tk = sum(v[0] for v in times.values()), sum(v[1] for v in times.values())
     heads = {
         "drc_magic": (nm == 0 and not mbad, f"magic drc(full) {nm} error boxes ({tm:.1f} s)",
@@ -736,7 +1040,7 @@ def array(cells, celldir=None, flip=True, ld=None, results=None, mirror=True):
     rd = results or A.results
     os.makedirs(rd, exist_ok=True)
     for chk, (clean, head, lines, bad) in heads.items():
-        f = fails + ([f"no report from array(s) {' '.join(bad)}"] if bad else [])
+        f = fails + ([f"no report, or a TOTAL that is not the sum of its rule lines, from array(s) {' '.join(bad)}"] if bad else [])
         good = clean and not f
         text = ("PASS " if good else "FAIL ") + head + info + "".join(f"; FAIL: {x}" for x in f)
         open(os.path.join(rd, f"{chk}__array.txt"), "w").write(text + "".join("\n  " + l for l in lines) + "\n")
@@ -780,12 +1084,13 @@ def pick_subject(cells, prefs):
 
 
 def copy_cell(cell, dst):
-    """fresh copy of the cell's build outputs (gds, lef, mag) into dst/<cell>/"""
+    """fresh copy of the cell's build outputs (gds, lef, mag) and its sources (schematic, Verilog model)
+    into dst/<cell>/, where the damage runners read all of them"""
     src = paths(cell)
     d = os.path.join(dst, cell)
     shutil.rmtree(d, ignore_errors=True)
     os.makedirs(d)
-    for k in ("gds", "lef", "mag"):
+    for k in ("gds", "lef", "mag", "spice", "v"):
         if os.path.isfile(src[k]):
             shutil.copy(src[k], d)
     return d
@@ -883,7 +1188,7 @@ def dmg_spacing(gds, cell, layer, gap, rule, keep=None):
     if after.count() != r.count():
         raise RuntimeError("grown box joined two shapes")
     got, n = _measured(after.space_check(rl), ly, gap, "space")
-    ly.write(gds)
+    faults.write_gds(ly, gds)
     return (f"{layer[0]}/{layer[1]} box {bx.left*ly.dbu:.3f},{bx.bottom*ly.dbu:.3f};{bx.right*ly.dbu:.3f},"
             f"{bx.top*ly.dbu:.3f} cuts a {d*ly.dbu:.3f} um space to {gap:.3f} um (measured in the damaged "
             f"layout: {n} edge pair(s) under {rule} um, closest {got:.3f} um)")
@@ -930,7 +1235,7 @@ def dmg_width(gds, cell, layer, width, rule, keep=None, min_area=None):
         raise RuntimeError(f"no wire on {layer[0]}/{layer[1]} to narrow with a free run of {rule} um")
     _cut(ly, c, layer, cut)
     got, n = _measured(_layer_region(ly, c, layer).width_check(rl), ly, width, "width")
-    ly.write(gds)
+    faults.write_gds(ly, gds)
     return (f"{layer[0]}/{layer[1]} strip {cut.left*ly.dbu:.3f},{cut.bottom*ly.dbu:.3f};{cut.right*ly.dbu:.3f},"
             f"{cut.top*ly.dbu:.3f} removed: a {w0*ly.dbu:.3f} um wire narrowed to {width:.3f} um (measured: "
             f"{n} edge pair(s) under {rule} um, narrowest {got:.3f} um)")
@@ -985,7 +1290,7 @@ def dmg_enclosure(gds, cell, metal, cut, encl, rule, encl1, width, space, min_ar
         raise RuntimeError(f"no {cut[0]}/{cut[1]} whose enclosure can be cut alone")
     _cut(ly, c, metal, notch)
     got, n = _measured(_layer_region(ly, c, metal).enclosing_check(cuts, rl), ly, encl, "enclosure")
-    ly.write(gds)
+    faults.write_gds(ly, gds)
     return (f"{metal[0]}/{metal[1]} notch {notch.left*ly.dbu:.3f},{notch.bottom*ly.dbu:.3f};{notch.right*ly.dbu:.3f},"
             f"{notch.top*ly.dbu:.3f} cuts the enclosure of the {cut[0]}/{cut[1]} at {B.left*ly.dbu:.3f},"
             f"{B.bottom*ly.dbu:.3f} from {e0*ly.dbu:.3f} to {encl:.3f} um (measured: {n} edge pair(s) under "
@@ -1035,7 +1340,7 @@ def dmg_orient_fn(d, cell):
     nn = (me + me.moved(_um(w, ly), 0)).merged().space_check(_um(sp, ly))
     if not fn or abs(min(fn) - 2 * rr) > ly.dbu / 2 or not nn.is_empty():
         raise RuntimeError(f"N|FN li1 space {min(fn, default=None)}, N|N {nn.count()} pairs under li.3")
-    ly.write(gds)
+    faults.write_gds(ly, gds)
     txt = open(mag).read()
     s = float(re.search(r"FIXED_BBOX \S+ \S+ (\S+)", txt).group(1)) / w   # .mag units per um
     rect = f"rect {round(bx.left*ly.dbu*s)} {round(bx.bottom*ly.dbu*s)} {round(bx.right*ly.dbu*s)} {round(bx.top*ly.dbu*s)}"
@@ -1062,7 +1367,7 @@ def dmg_contact(gds, cell):
             for sh in list(c.shapes(lc).each_overlapping(vb)):
                 if sh.bbox() == vb or pr.interacting(db.Region(sh.bbox())).count():
                     c.shapes(lc).erase(sh)
-            ly.write(gds)
+            faults.write_gds(ly, gds)
             return f"removed licon at {vb.center().x*ly.dbu:.3f},{vb.center().y*ly.dbu:.3f} (only contact of a poly node)"
     raise RuntimeError("no single-contact poly found")
 
@@ -1139,7 +1444,7 @@ def dmg_cut(gds, cell, dry=False):
                             return True
                         c.shapes(lid).clear()
                         c.shapes(lid).insert(cut)
-                        ly.write(gds)
+                        faults.write_gds(ly, gds)
                         return f"cut {wire} of an inner net with strip {strip.left*ly.dbu:.3f},{strip.bottom*ly.dbu:.3f};" \
                                f"{strip.right*ly.dbu:.3f},{strip.top*ly.dbu:.3f}: its {cname} now on {len(comps)} separate nets"
     if dry:
@@ -1166,7 +1471,7 @@ def dmg_swap_labels(gds, cell, a, b):
                 sh.text = t; n += 1
     if not n:
         raise RuntimeError(f"no labels {a}/{b}")
-    ly.write(gds)
+    faults.write_gds(ly, gds)
     return f"pin labels {a} and {b} swapped ({n} texts)"
 
 
@@ -1207,7 +1512,7 @@ def dmg_storage_contact(gds, cell):
         if len(victims) == 1:
             vb = victims[0].bbox()
             c.shapes(lc).erase(victims[0])
-            ly.write(gds)
+            faults.write_gds(ly, gds)
             return (f"removed the gate contact of storage node {net} at {vb.center().x*ly.dbu:.3f},{vb.center().y*ly.dbu:.3f} "
                     f"(the only contact of its gate poly; {len(xs)} such on the node)")
     raise RuntimeError("no storage node with a gate contact")
@@ -1221,7 +1526,7 @@ def dmg_railshort(gds, lef, cell):
     u = lambda v: int(round(v / ly.dbu))
     x = u(W / 2)
     c.shapes(ly.layer(67, 20)).insert(db.Box(x - u(0.085), 0, x + u(0.085), u(H)))
-    ly.write(gds)
+    faults.write_gds(ly, gds)
     return f"li1 strip x {W/2-0.085:.3f}..{W/2+0.085:.3f} shorts VGND to VPWR"
 
 
@@ -1259,7 +1564,8 @@ def edit_pin_rects(lef, pn, fn):
 def dmg_lefpin(lef, cell, dx=None):
     """move every rect of the first signal pin in x, off its drawn shape: by dx, or by the pin's
     bbox width plus one site"""
-    size, pins, obs = parse_lef(lef)
+    L = parse_lef(lef)
+    size, pins = L["size"], L["pins"]
     pn = first_signal_pin(pins)
     rs = pins[pn]["rects"]
     if dx is None:
@@ -1272,7 +1578,8 @@ def dmg_one_access(lef, cell):
     """clip the first signal pin (li1 and met1 rects) to one site by one met1 pitch around its first
     on-grid point where a via1 lands inside its met1: exactly one on-grid access point is left"""
     import klayout.db as db
-    size, pins, obs = parse_lef(lef)
+    L = parse_lef(lef)
+    size, pins = L["size"], L["pins"]
     pn = first_signal_pin(pins)
     u = lambda v: int(round(v * 1000))
     m1 = db.Region([db.Box(*(u(v) for v in r[1:])) for r in pins[pn]["rects"] if r[0] == "met1"]).merged()
@@ -1290,11 +1597,23 @@ def dmg_one_access(lef, cell):
     return f"pin {pn} clipped to {k[0]:.3f},{k[1]:.3f} {k[2]:.3f},{k[3]:.3f} around {x:.2f},{y:.2f} (of {len(pts)} on-grid via1 landings)"
 
 
+def gds_null(d, cell):
+    """the GDS damage path with no edit: read and flattened by KLayout, written back"""
+    ly, _ = load_flat(os.path.join(d, cell + ".gds"), cell)
+    faults.write_gds(ly, os.path.join(d, cell + ".gds"))
+    return "GDS rewritten with no edit"
+
+
+def no_edit(d, cell):
+    return "plain copy"
+
+
 class Damage:
-    """damaged copies under <build>/damage/<case>/: each case damages a fresh copy of the first candidate the
-    damage applies to; every named checker must FAIL with the case's evidence and, on an undamaged copy of the
-    same cell, must PASS (a crash or a missing file does not count as caught). Results are named
-    damage_<fault>_<check>__<cell>, <fault> an id of spec/faults.tsv where the case is one of its rows."""
+    """damaged copies under <build>/damage/<fault>/<cell>/<variant>/: every variant damages a fresh copy of
+    the cell; every named checker must FAIL with the case's evidence (a variant inside the limit must PASS)
+    and, on the twin, the copy written by the same path with no edit, must PASS (a crash or a missing file
+    does not count as caught). Results are named damage_<fault>_<check>[-<variant>]__<cell>, <fault> an id
+    of spec/faults.tsv where the case is one of its rows; a fault with no cell to damage is a FAIL."""
 
     def __init__(self, cells):
         self.base = os.path.abspath(os.path.join(A.build, "damage"))
@@ -1305,43 +1624,91 @@ class Damage:
         self.order = [c for c in order if os.path.isfile(paths(c)["gds"])]
         self.ok = True
 
-    def case(self, name, fn, checks, candidates):
-        d = os.path.join(self.base, name, candidates[0])
-        shutil.rmtree(d, ignore_errors=True)
-        cd = os.path.join(d, "cells")
-        desc, subject, errs = None, None, []
-        for cand in candidates:
-            copy_cell(cand, cd)
+    def _run(self, subject, root, checks):
+        cd = os.path.join(root, "cells")
+        texts = {}
+        for chk, runner, _ in checks:
+            rres = os.path.join(root, "results")
+            ld = os.path.join(root, "log_" + chk); os.makedirs(ld, exist_ok=True)
             try:
-                desc = fn(os.path.join(cd, cand), cand); subject = cand; break
+                runner(subject, cd, ld, rres)
+                texts[chk] = open(os.path.join(rres, f"{chk}__{subject}.txt")).read()
             except Exception as e:
-                errs.append(f"{cand}: {e}")
-                shutil.rmtree(os.path.join(cd, cand), ignore_errors=True)
-        if subject is None:
-            for chk, _, _ in checks:
-                self.ok &= result(f"damage_{name}_{chk}", "none", False, "could not damage any cell: " + "; ".join(errs[:3]))
-            return
-        # baseline: the same checker on an undamaged copy must not already show the evidence
-        bd = os.path.join(d, "baseline"); bcd = os.path.join(bd, "cells")
-        copy_cell(subject, bcd)
-        for chk, runner, expect in checks:
-            texts = {}
-            for tag, root, cdir in (("damaged", d, cd), ("baseline", bd, bcd)):
-                rres = os.path.join(root, "results")
-                ld = os.path.join(root, "log_" + chk); os.makedirs(ld, exist_ok=True)
-                try:
-                    runner(subject, cdir, ld, rres)
-                    texts[tag] = open(os.path.join(rres, f"{chk}__{subject}.txt")).read()
-                except Exception as e:
-                    texts[tag] = f"ERROR {e}"
-            full, base_full = texts["damaged"], texts["baseline"]
-            word, bword = full.split("\n")[0], base_full.split("\n")[0]
-            shows = lambda t: t.startswith("FAIL") and all(re.search(x, t) for x in expect)
-            # the undamaged twin must pass the same check
-            caught = shows(full) and bword.startswith("PASS")
-            why = "caught: " if caught else ("MISSED (undamaged copy does not pass): " if not bword.startswith("PASS") else "MISSED: ")
-            self.ok &= result(f"damage_{name}_{chk}", subject, caught,
-                              why + desc + f" -> {chk}: {word}\n  undamaged copy: {bword}")
+                texts[chk] = f"ERROR {type(e).__name__}: {e}"
+        return texts
+
+    def variants(self, name, subject, variants, null, probe=False, where=None, twin_runners=None):
+        """variants [(suffix, maker, checks, inside)] of one fault on one cell, one twin for all (made by
+        `null`); inside: the copy is inside the limit and must PASS. probe: a maker that cannot damage this
+        cell writes nothing and returns its reason (the caller tries another cell). where: the folder under
+        the fault's (default: the cell's name). The twin runs each check as the first variant that names it
+        does, or as twin_runners says (where a variant's damage is its runner: a tool taken off PATH)."""
+        d = os.path.join(self.base, name, where or subject)
+        shutil.rmtree(d, ignore_errors=True)
+        made = []
+        for suffix, maker, checks, inside in variants:
+            root = os.path.join(d, suffix or "damaged")
+            cd = os.path.join(root, "cells")
+            copy_cell(subject, cd)
+            try:
+                made.append((suffix, maker(os.path.join(cd, subject), subject), checks, inside, root))
+            except Exception as e:
+                if probe:
+                    return str(e)
+                for chk, _, _ in checks:
+                    self.ok &= result(f"damage_{name}_{chk}" + (f"-{suffix}" if suffix else ""), subject, False,
+                                      f"could not damage {subject}: {e}")
+        checks = {}
+        for _, _, cs, _, _ in made:
+            for chk, r, x in cs:
+                checks.setdefault(chk, (chk, (twin_runners or {}).get(chk, r), x))
+        checks = list(checks.values())
+        troot = os.path.join(d, "twin")
+        tcd = os.path.join(troot, "cells")
+        copy_cell(subject, tcd)
+        try:
+            tdesc = null(os.path.join(tcd, subject), subject)
+            twin = self._run(subject, troot, checks)
+        except Exception as e:
+            tdesc, twin = f"twin not made: {e}", {}
+        for suffix, desc, cks, inside, root in made:
+            texts = self._run(subject, root, cks)
+            for chk, _, expect in cks:
+                full, bfull = texts[chk], twin.get(chk, f"ERROR {tdesc}")
+                word, bword = full.split("\n")[0], bfull.split("\n")[0]
+                if inside:
+                    ok = word.startswith("PASS") and bword.startswith("PASS")
+                    why = "held inside the limit: " if ok else "MISSED (a copy inside the limit or its twin fails): "
+                else:
+                    shows = full.startswith("FAIL") and all(re.search(x, full) for x in expect)
+                    ok = shows and bword.startswith("PASS")
+                    why = "caught: " if ok else ("MISSED (the twin does not pass): " if not bword.startswith("PASS")
+                                                 else "MISSED: ")
+                self.ok &= result(f"damage_{name}_{chk}" + (f"-{suffix}" if suffix else ""), subject, ok,
+                                  why + desc + f" -> {chk}: {word}\n  twin ({tdesc}): {bword}")
+        return None
+
+    def case(self, name, fn, checks, candidates, null=gds_null):
+        """one damage on the first of `candidates` it applies to"""
+        errs = []
+        for cand in candidates:
+            err = self.variants(name, cand, [("", fn, checks, False)], null, probe=True)
+            if err is None:
+                return
+            errs.append(f"{cand}: {err}")
+        for chk, _, _ in checks:
+            self.ok &= result(f"damage_{name}_{chk}", "none", False, "could not damage any cell: " +
+                              ("; ".join(errs[:3]) if errs else "no candidate cell"))
+
+    def every(self, name, subjects, variants, null):
+        """the variants of one fault on every cell of `subjects` (the cells it applies to)"""
+        if not subjects:
+            for _, _, checks, _ in variants:
+                for chk, _, _ in checks:
+                    self.ok &= result(f"damage_{name}_{chk}", "none", False, "no cell to damage")
+        for s in subjects:
+            vs = variants(s) if callable(variants) else variants
+            self.variants(name, s, vs, null)
 
 
 DRC_M = r"magic drc\(full\) [1-9]\d* error boxes"
@@ -1350,19 +1717,50 @@ LVS_X = r"^FAIL (netgen: |property|JSON)"
 
 
 def r_dm(s, cd, ld, rr):
-    return drc_magic(s, cd, ld, rr)
+    return drc_magic(s, cd, ld, rr, src=os.path.join(cd, s))
 
 
 def r_dk(s, cd, ld, rr):
-    return drc_klayout(s, os.path.join(os.path.dirname(ld), "log_drc_magic", f"{s}__tapsw.gds"), ld, rr)
+    return drc_klayout(s, os.path.join(os.path.dirname(ld), "log_drc_magic", f"{s}__tapsw.gds"), ld, rr,
+                       cell_gds=paths(s, cd)["gds"])
+
+
+def r_dk_own(s, cd, ld, rr):
+    """the deck after its own Magic run (which writes the sandwich it reads)"""
+    root = os.path.dirname(ld)
+    os.makedirs(os.path.join(root, "log_drc_magic"), exist_ok=True)
+    r_dm(s, cd, os.path.join(root, "log_drc_magic"), os.path.join(root, "results_drc_magic"))
+    return r_dk(s, cd, ld, rr)
 
 
 def r_lvs(s, cd, ld, rr):
-    return lvs(s, cd, ld, rr)
+    return lvs(s, cd, ld, rr, src=os.path.join(cd, s))
+
+
+_EXTRACTED = {}
+
+
+def r_lvs_shared(s, cd, ld, rr):
+    """LVS of a schematic copy: copies of one cell whose GDS is the same bytes share one extraction"""
+    import hashlib
+    key = (s, hashlib.sha1(open(paths(s, cd)["gds"], "rb").read()).hexdigest())
+    lay = _EXTRACTED.get(key)
+    ok = lvs(s, cd, ld, rr, src=os.path.join(cd, s), lay=lay)
+    made = os.path.join(ld, "ext", f"{s}_lvs.spice")
+    if lay is None and os.path.isfile(made):
+        _EXTRACTED[key] = made
+    return ok
 
 
 def r_lef(s, cd, ld, rr):
-    return lef_check(s, cd, None, rr)
+    return lef_check(s, cd, None, rr, src=os.path.join(cd, s))
+
+
+def lef_null(d, cell):
+    """the LEF pin-edit path with no edit"""
+    lef = os.path.join(d, cell + ".lef")
+    edit_pin_rects(lef, first_signal_pin(parse_lef(lef)["pins"]), lambda layer, r: r)
+    return "LEF pin rewritten with no edit"
 
 
 def gd(d, s):
@@ -1428,14 +1826,185 @@ def damage_lvs(D):
         D.case("inputs-swapped", lambda d, s: dmg_swap_labels(gd(d, s), s, "D", "CLK"), [("lvs", r_lvs, [LVS_X])], [ff])
         D.case("node-cut", lambda d, s: dmg_cut(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], [ff])
         D.case("storage-contact", lambda d, s: dmg_storage_contact(gd(d, s), s), [("lvs", r_lvs, [LVS_X])], [ff])
+    if not ffs:   # no flip-flop to damage is a failure, not an empty result
+        for f in ("inputs-swapped", "storage-contact"):
+            D.case(f, None, [("lvs", r_lvs, [LVS_X])], [])
+
+
+def signal_ports(cell):
+    ports, _ = spice_subckt(paths(cell)["spice"], cell)
+    return [x for x in ports or [] if x not in POWER_PINS]
+
+
+def damage_schematic(D):
+    """copies of the schematic: two signal ports swapped on the .subckt line (every cell with two), one
+    device's W and L just past netgen's 1 % either way and just inside it (every cell with a device)"""
+    cells = [c for c in sorted(D.cells) if not missing(paths(c)["gds"], paths(c)["spice"])]
+    sch = lambda edit: lambda d, s: faults.edit_subckt(paths(s)["spice"], os.path.join(d, s + ".spice"), s, edit)
+    null = sch(None)
+    D.every("ports-swapped", [c for c in cells if len(signal_ports(c)) >= 2],
+            lambda c: [("", sch(faults.swap_ports(signal_ports(c)[:2])), [("lvs", r_lvs_shared, [r"port order: layout "])],
+                        False)], null)
+    devices = [c for c in cells if spice_subckt(paths(c)["spice"], c)[1] > 0]
+    lvs_x = [("lvs", r_lvs_shared, [LVS_X])]
+    for prm in ("w", "l"):
+        D.every(f"device-{prm}", devices, [(f"{k}", sch(faults.scale_device(prm, k)), lvs_x, inside)
+                                           for k, inside in ((1.011, False), (0.989, False), (1.009, True), (0.991, True))],
+                null)
+    # the GDS damage path with no edit must extract as the original (Magic's ports kept): every cell
+    for c in [A.tap] + [c for c in cells if c != A.tap]:
+        root = os.path.join(D.base, "rewrite", c)
+        shutil.rmtree(root, ignore_errors=True)
+        cd = os.path.join(root, "cells")
+        copy_cell(c, cd)
+        try:
+            desc = gds_null(os.path.join(cd, c), c)
+            r_lvs(c, cd, os.path.join(root, "log_lvs"), os.path.join(root, "results"))
+            word = open(os.path.join(root, "results", f"lvs__{c}.txt")).readline().strip()
+        except Exception as e:
+            desc, word = "not rewritten", f"ERROR {e}"
+        D.ok &= result("rewrite_lvs", c, word.startswith("PASS"), f"{desc} (the damage path's GDS writer): {word}")
+
+
+def lef_pin_inside(d, cell):
+    """the first signal pin (with li1/met1 geometry) whose rectangle can move one grid step and stay on its
+    net's metal while the pin's shape changes: moved; else its largest met1 rectangle shrunk one grid step"""
+    import klayout.db as db
+    lef = os.path.join(d, cell + ".lef")
+    pins = parse_lef(lef)["pins"]
+    g = T.mfg_grid
+    u = lambda v: int(round(v * 1000))
+    box = lambda r: db.Box(*(u(v) for v in r))
+    for pn in [p for p in pins if p not in POWER_PINS]:
+        for layer in ("met1", "li1"):
+            rs = [r[1:] for r in pins[pn]["rects"] if r[0] == layer]
+            whole = db.Region([box(r) for r in rs]).merged()
+            for k, r in enumerate(rs):
+                for dx, dy in ((g, 0), (-g, 0), (0, g), (0, -g)):
+                    m = (r[0] + dx, r[1] + dy, r[2] + dx, r[3] + dy)
+                    rest = db.Region([box(q) for j, q in enumerate(rs) if j != k])
+                    new = (rest + db.Region(box(m))).merged()
+                    if (db.Region(box(m)) - whole).is_empty() and not (new ^ whole).is_empty():
+                        return faults.edit_lef(lef, faults.edit_rect(pn, lambda rects, k=k, m=m: (
+                            [i for i, q in enumerate(rects) if q[1] == layer][k], m,
+                            f"moved by {dx:.3f},{dy:.3f} um: on its net's metal, the pin shape changed")))
+    pn = first_signal_pin(pins)
+    def shrink(rects):
+        k = max((i for i, q in enumerate(rects) if q[1] == "met1"), key=lambda i: (rects[i][2][2] - rects[i][2][0]) *
+                (rects[i][2][3] - rects[i][2][1]))
+        r = rects[k][2]
+        return k, (r[0], r[1], r[2] - g, r[3]), f"right edge in by {g} um (inside its net's metal)"
+    return faults.edit_lef(lef, faults.edit_rect(pn, shrink))
 
 
 def damage_lef(D):
     off = [("lef", r_lef, [r"pin \S+ (li1|met1): .* not on drawn net"])]
-    D.case("lef-pin-far", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s), off, D.order)
-    D.case("lef-pin-off", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s, T.mfg_grid), off, D.order)
+    D.case("lef-pin-far", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s), off, D.order, lef_null)
+    D.case("lef-pin-off", lambda d, s: dmg_lefpin(os.path.join(d, s + ".lef"), s, T.mfg_grid), off, D.order, lef_null)
     D.case("one-access", lambda d, s: dmg_one_access(os.path.join(d, s + ".lef"), s),
-           [("lef", r_lef, [r"pin \S+: only 1 distinct access point"])], D.order)
+           [("lef", r_lef, [r"pin \S+: only 1 distinct access point"])], D.order, lef_null)
+    # the LEF against the layout and the schematic, on every cell
+    cells = [c for c in [A.tap] + sorted(D.cells) if c in D.cells and not missing(paths(c)["gds"], paths(c)["lef"])]
+    cells = list(dict.fromkeys(cells))
+    lef = lambda edit: lambda d, s: faults.edit_lef(os.path.join(d, s + ".lef"), edit)
+    null = lef(None)
+    pins = lambda c: parse_lef(paths(c)["lef"])["pins"]
+    sig = lambda c: [p for p in pins(c) if p not in POWER_PINS]
+    def missing_pin(c):
+        v = [("extra", lef(faults.add_pin(list(pins(c))[0], "EXTRA")),
+              [("lef", r_lef, [r"pin EXTRA: not a port of the schematic"])], False)]
+        if sig(c):
+            v.insert(0, ("deleted", lef(faults.delete_pin(sig(c)[0])),
+                         [("lef", r_lef, [r"pin %s: port of the schematic missing from the LEF" % sig(c)[0]])], False))
+        return v
+    D.every("lef-pin-missing", cells, missing_pin, null)
+    D.every("lef-power-pin", cells, lambda c: [(pn, lef(faults.delete_port(pn)), [("lef", r_lef, [r"pin %s: no PORT "
+                                                                                                 r"geometry" % pn])], False)
+                                               for pn in pins(c) if pn in POWER_PINS], null)
+    size = [("lef", r_lef, [r"SIZE \S+ BY \S+ ORIGIN .* is not the drawn boundary"])]
+    D.every("lef-size", cells, [("larger", lef(faults.resize(T.site_w)), size, False),
+                                ("smaller", lef(faults.resize(-T.site_w)), size, False)], null)
+    D.every("lef-pin-inside", [c for c in cells if sig(c)],
+            [("", lef_pin_inside, [("lef", r_lef, [r"of drawn net '\S+' not in the LEF pin"])], False)], null)
+
+
+def damage_unread(D):
+    """the cell's GDS truncated (to half, and by its last record only) and its top cell renamed: Magic and the
+    deck must fail, on every cell"""
+    cells = list(dict.fromkeys(c for c in [A.tap] + sorted(D.cells) if c in D.cells and not missing(paths(c)["gds"])))
+    chk = [("drc_magic", r_dm, [r"^FAIL (Magic reported|cell \S+ (not read|read empty|read with))"]),
+           ("drc_klayout", r_dk, [r"^FAIL (cannot read|sandwich does not hold the cell)"])]
+    def null(d, s):
+        return "; ".join([faults.truncate(gd(d, s), lambda n: n), faults.rename_cell(gd(d, s), s)])
+    D.every("gds-unread", cells, [("truncated", lambda d, s: faults.truncate(gd(d, s), lambda n: n // 2), chk, False),
+                                  ("endlib", lambda d, s: faults.truncate(gd(d, s), lambda n: n - 4), chk, False),
+                                  ("renamed", lambda d, s: faults.rename_cell(gd(d, s), s, s + "_renamed"), chk, False)],
+            null)
+
+
+def path_without(tool):
+    """a PATH on which `tool` is not found and every other program still is"""
+    where = [d for d in os.environ.get("PATH", "").split(os.pathsep) if d and os.path.isfile(os.path.join(d, tool))]
+    shim = tempfile.mkdtemp(prefix=f"no-{tool}-", dir=os.path.abspath(os.path.join(A.build, "damage")))
+    for d in where:
+        for f in os.listdir(d):
+            if f != tool and not os.path.exists(os.path.join(shim, f)):
+                os.symlink(os.path.join(d, f), os.path.join(shim, f))
+    return os.pathsep.join([shim] + [d for d in os.environ.get("PATH", "").split(os.pathsep) if d not in where])
+
+
+def without(tool, runner):
+    """the runner with `tool` missing from PATH"""
+    def run_(s, cd, ld, rr):
+        old = os.environ["PATH"]
+        os.environ["PATH"] = path_without(tool)
+        try:
+            return runner(s, cd, ld, rr)
+        finally:
+            os.environ["PATH"] = old
+    return run_
+
+
+def damage_inputs(D):
+    """every input of the cell checks removed, and garbled: the file deleted or truncated, the tool missing
+    from PATH; on the first cell, each with its twin (a plain copy)"""
+    s = D.order[0] if D.order else None
+    plain = {"drc_magic": r_dm, "drc_klayout": r_dk_own, "lvs": r_lvs, "lef": r_lef}
+    rm = lambda ext: lambda d, c: (os.remove(os.path.join(d, c + ext)), f"{c}{ext} deleted")[1]
+    cut = lambda ext: lambda d, c: faults.truncate(os.path.join(d, c + ext), lambda n: n // 2)
+    gone = lambda tool: lambda d, c: f"{tool} removed from PATH"
+    cases = {
+        "input-missing": [
+            ("drc_magic-gds", rm(".gds"), "drc_magic", r_dm, r"^FAIL missing input"),
+            ("drc_magic-schematic", rm(".spice"), "drc_magic", r_dm, r"^FAIL missing input"),
+            ("drc_magic-tool", gone("magic"), "drc_magic", without("magic", r_dm), r"^FAIL magic not found on PATH"),
+            ("drc_klayout-gds", rm(".gds"), "drc_klayout", r_dk_own, r"^FAIL missing input"),
+            ("drc_klayout-tool", gone("klayout"), "drc_klayout", without("klayout", r_dk_own), r"^FAIL klayout not found"),
+            ("lvs-schematic", rm(".spice"), "lvs", r_lvs, r"^FAIL missing input"),
+            ("lvs-verilog", rm(".v"), "lvs", r_lvs, r"^FAIL missing input"),
+            ("lvs-tool", gone("netgen"), "lvs", without("netgen", r_lvs), r"^FAIL netgen not found"),
+            ("lvs-extractor", gone("magic"), "lvs", without("magic", r_lvs), r"^FAIL magic not found"),
+            ("lef-lef", rm(".lef"), "lef", r_lef, r"^FAIL missing input"),
+            ("lef-verilog-tool", gone("yosys"), "lef", without("yosys", r_lef), r"^FAIL cannot read: .*yosys not found")],
+        "input-garbled": [
+            ("drc_magic-gds", cut(".gds"), "drc_magic", r_dm, r"^FAIL Magic reported"),
+            ("drc_magic-schematic", cut(".spice"), "drc_magic", r_dm, r"^FAIL cannot read"),
+            ("drc_magic-lef", cut(".lef"), "drc_magic", r_dm, r"^FAIL cannot read"),
+            ("drc_klayout-gds", cut(".gds"), "drc_klayout", r_dk_own, r"^FAIL cannot read"),
+            ("lvs-schematic", cut(".spice"), "lvs", r_lvs, r"^FAIL cannot read"),
+            ("lvs-verilog", cut(".v"), "lvs", r_lvs, r"^FAIL cannot read"),
+            ("lvs-gds", cut(".gds"), "lvs", r_lvs, r"^FAIL Magic reported"),
+            ("lef-lef", cut(".lef"), "lef", r_lef, r"^FAIL cannot read"),
+            ("lef-gds", cut(".gds"), "lef", r_lef, r"^FAIL cannot read")]}
+    for fault, vs in cases.items():
+        if s is None:
+            D.ok &= result(f"damage_{fault}_cell-checks", "none", False, "no cell to damage")
+            continue
+        # results damage_<fault>_<check>-<input>__<cell>, one twin per check
+        for chk in dict.fromkeys(c for _, _, c, _, _ in vs):
+            D.variants(fault, s, [(v.split("-", 1)[1], maker, [(c, runner, [ev])], False)
+                                  for v, maker, c, runner, ev in vs if c == chk], no_edit, where=os.path.join(chk, s),
+                       twin_runners=plain)
 
 
 def r_orient(chk):
@@ -1585,7 +2154,8 @@ def damage_xor(D):
           f"orientation R0: difference {ds[1]:.4f} ")])], D.order)
 
 
-DAMAGE_AREAS = {"drc": damage_drc, "lvs": damage_lvs, "lef": damage_lef, "array": damage_array, "xor": damage_xor}
+DAMAGE_AREAS = {"drc": damage_drc, "lvs": damage_lvs, "lef": damage_lef, "array": damage_array, "xor": damage_xor,
+                "schematic": damage_schematic, "unread": damage_unread, "inputs": damage_inputs}
 
 
 def damage(cells, areas=None):
@@ -1618,7 +2188,7 @@ def main():
     if A.cmd == "drc_magic":
         for c in A.cells: drc_magic(c)
     elif A.cmd == "drc_klayout":
-        for c in A.cells: drc_klayout(c, os.path.join(logdir(c), f"{c}__tapsw.gds"), logdir(c))
+        for c in A.cells: drc_klayout(c, os.path.join(logdir(c), f"{c}__tapsw.gds"), logdir(c), cell_gds=paths(c)["gds"])
     elif A.cmd == "lvs":
         for c in A.cells: lvs(c)
     elif A.cmd == "pex":
@@ -1628,7 +2198,7 @@ def main():
     elif A.cmd == "cell":      # checks 1a, 2, 3, 4 (+5 unless --no-xor) for each cell, one process
         for c in A.cells:
             drc_magic(c)
-            drc_klayout(c, os.path.join(logdir(c), f"{c}__tapsw.gds"), logdir(c))
+            drc_klayout(c, os.path.join(logdir(c), f"{c}__tapsw.gds"), logdir(c), cell_gds=paths(c)["gds"])
             lvs(c)
             lef_check(c)
         if not A.no_xor:

@@ -1,18 +1,20 @@
 # signoff/ — per-cell sign-off suite
 
-`so.py` holds every checker; `signoff.mk` wires them into make (included by the top Makefile).
+`so.py` holds every checker and the damage harness; `faults.py` the makers of damaged copies of GDS records,
+schematics and LEF; `signoff.mk` wires them into make (included by the top Makefile), one damage stamp per area.
 
 | result file | check | pass condition |
 |---|---|---|
-| `drc_magic__<cell>` | 1a Magic `drc(full)`, `drc euclidean on`, `select top cell`, boxes of `drc listall why` (subcells included) on tap\|cell\|tap built in Magic from the GDS files (`gds readonly true`, `getcell ... child 0 0 parent x 0`) | 0 boxes |
+| `drc_magic__<cell>` | 1a Magic `drc(full)`, `drc euclidean on`, `select top cell`, boxes of `drc listall why` (subcells included) on tap\|cell\|tap built in Magic from the GDS files (`gds readonly true`, `getcell ... child 0 0 parent x 0`); before the sandwich is built, the cell as Magic read it: present under its own name, its bounding box, the devices its extraction (`extract no all; extract all`) finds | Magic exit status 0, no `Error` line in its log (a GDS it cannot read whole prints them and goes on), the cell read with a non-empty bounding box and the schematic's device count, TOTAL the sum of the rule lines and 0 boxes |
 | `drc_magic__array` | 1b every ordered pair of cells (self included) abutted in every orientation pair a row holds: N\|N N\|FN FN\|N FN\|FN in N rows and FS\|FS FS\|S S\|FS S\|S in FS rows (Euler circuit of the complete digraph over (cell, mirrored about Y) nodes, laid out once in N rows and once in FS rows; the plan is checked to hold all of them); segments of <= 14 um between tap cells, consecutive segments share their boundary node; each cell row between helper rows of taps every 20 sites (rows H C H ... H, helpers in the other orientation); split into arrays of <= 150 cell rows, checked 2 at a time, one verdict over all; built from the `.mag` files (`getcell C [v\|h\|180] child 0 0 parent` at the slot's corner: x+w for FN/S, (r+1)*H for FS/S); placement list (array, row, orientation, x, cell) in `build/signoff/array/placement.txt`, each array's GDS in `build/signoff/array/<N0\|FS0...>/array.gds` | 0 boxes, all abutments in the plan, the Magic and the GDS array hold the same instances and transformations |
-| `drc_klayout__<cell>`, `drc_klayout__array` | 2 kit deck `sky130A_mr.drc` feol beol offgrid floating_met thr=2 on the sandwich GDS / on each array built from the cell GDS (klayout.db, R0 M0 M90 R180 for N FS FN S, origin as in Magic) | 0 `<item>` and > 0 `<category>` |
-| `lvs__<cell>` | 3 Magic `extract all; ext2spice lvs` from the cell GDS in `build/signoff/<cell>/ext`, netgen `-json` vs `cells/<cell>/<cell>.spice` | "Circuits match uniquely.", no "Property errors", JSON badnets/badelements empty, no properties, equal pins. Cells without devices (tap, fill): netgen refuses them ("Not checked"), so ports and device count are compared directly |
+| `drc_klayout__<cell>`, `drc_klayout__array` | 2 kit deck `sky130A_mr.drc` feol beol offgrid floating_met thr=2 on the sandwich GDS / on each array built from the cell GDS (klayout.db, R0 M0 M90 R180 for N FS FN S, origin as in Magic); for a cell, the sandwich must first hold the cell exactly as its own GDS draws it (XOR on every layer), so a GDS that KLayout cannot read or whose top cell is missing fails | exit status 0, 0 `<item>` and > 0 `<category>` |
+| `lvs__<cell>` | 3 Magic `extract all; ext2spice lvs` from the cell GDS in `build/signoff/<cell>/ext`, netgen `-json` vs `cells/<cell>/<cell>.spice`; the port order of the extracted netlist, of the schematic's `.subckt` line and of the Verilog model's port list (yosys `read_verilog -DUSE_POWER_PINS`, power pins in their place) | Magic and netgen exit status 0, no Magic `Error` line, "Circuits match uniquely.", no "Property errors" (netgen's sky130A setup: 1 % on W, summed over parallel fingers, and on L), JSON badnets/badelements empty, no properties, equal pins, and the three port lists equal in order (every netlist that instantiates a cell connects by position). Cells without devices (tap, fill): netgen refuses them ("Not checked"), so ports and device count are compared directly |
 | (file) `build/cells/<cell>/<cell>_pex.spice` | 3 R+C netlist: `extresist tolerance 10; extresist all; ext2spice cthresh 0; ext2spice extresist on`; coupling capacitors sorted by node pair and renumbered (Magic writes them in a hash order that changes between runs and moved the Liberty's last digits) | — |
-| `lef__<cell>` | 4 every signal pin has >= 2 distinct access points (x = site centres `T.xs`, y = met1 tracks `T.ys`; a point reached both ways counts once): either a 0.26x0.26 met1 landing inside the pin's met1, or a 0.17 mcon inside the pin's li1 with a 0.23x0.29 (either orientation) met1 pad; landing/pad >= 0.14 um from other pins' met1 and OBS met1. Every li1/met1 LEF pin rect lies inside the GDS drawing (67/20, 68/20) of the net labelled with the pin's name (grown through mcon). nwell/pwell pin rects are not compared | 0 problems |
+| `lef__<cell>` | 4 the cell LEF (a truncated or garbled file is not read: MACRO and LIBRARY must close, a RECT is four numbers) against its layout and schematic: its pins are the schematic's ports, power and well pins included; USE POWER/GROUND for VPWR VPB / VGND VNB and SIGNAL else; DIRECTION INOUT for power and well pins, the Verilog model's direction for signal pins; every pin with PORT geometry; every pin's li1/met1/met2 geometry equal (XOR empty) to the drawn geometry of its net (traced from its label through mcon and via1), a well in a pin equal to the drawn nwell or, for the pwell, the cell outside it, each drawn well in exactly one pin; SIZE equal to the drawn boundary (235/4) at ORIGIN 0 0. Every signal pin has >= 2 distinct access points (x = site centres `T.xs`, y = met1 tracks `T.ys`; a point reached both ways counts once): either a 0.26x0.26 met1 landing inside the pin's met1, or a 0.17 mcon inside the pin's li1 with a 0.23x0.29 (either orientation) met1 pad; landing/pad >= 0.14 um from other pins' met1 and OBS met1 | 0 problems |
 | `xor__<cell>` | 5 `kitxor.py`: merged 65/20 66/20 67/20 68/20 of the cell in R0, MY, MX, R180, each moved so the union bbox of those layers sits at the origin (a copy shifted by any amount lines up), against every kit `sky130_fd_sc_hd` cell normalised the same way (kit loaded once). Equal: full XOR on every kit cell with the same normalised per-layer bboxes and polygon counts (which equal layouts always share). Nearest: difference = XOR area / union area summed over the layers, exact over all kit cells (kit cells taken in order of the lower bound the per-layer areas give, stopping when the bound reaches the best; at least the first kit cell in full for every cell; measured 3 to 308 kit cells per library cell; R90 and its mirrors are no standard-cell placement and are not compared). The result names the nearest kit cell, orientation, difference and per-layer differences. Built library: nearest 0.472 (tap vs tapvgnd_1) to 0.733; a kit cell with li1 moved 5 nm: 0.009-0.010, every layer grown 5 nm: 0.036-0.040. 21 cells 8 s CPU | no kit cell equal in any orientation, nearest difference >= 0.10 (`XOR_NEAR`) |
 | `lef_committed__library`, `damage_lef-stale_uptodate__library` | `uptodate.sh` (the comparison of every committed view: LEF here, Liberty and Verilog in `char/char.mk`): `lef/glimmet_sc7t.lef` byte for byte against the LEF merged from the build (`build/check/glimmet_sc7t.lef`); damage: a copy with its first RECT coordinate moved by one manufacturing grid step (`mfg_grid` of tech/template.tcl) must FAIL at that line, the undamaged copy must PASS (`make lef-check`) | equal; damaged copy caught |
-| `damage_<fault>_<check>__<cell>` | 6 damaged copies made fresh under `build/damage/<fault>/` with klayout.db on the GDS/LEF (geometry picked automatically); the checker must FAIL with the case's evidence (rule name, netgen mismatch, "not on drawn net", "equal to kit", "near kit cell") **and** the same checker must PASS on an undamaged copy of the same cell | caught |
+| `damage_<fault>_<check>[-<variant>]__<cell>` | 6 damaged copies made fresh under `build/damage/<fault>/<cell>/<variant>/` with klayout.db on the GDS, or by `faults.py` on copies of the schematic and LEF (the first line of such a copy says it is a deliberate test copy); the checker must FAIL with the case's evidence (a variant inside the limit must PASS) **and** the same checker must PASS on the twin: the copy written by the same code with no edit (`gds_null`, `lef_null`, `faults.edit_subckt`/`edit_lef` with no edit) | caught |
+| `rewrite_lvs__<cell>` | the damage path's GDS writer with no edit, on every cell: KLayout writes a cell layer by layer, Magic reads a label as a port only when its pin rectangle follows the text and numbers the ports in stream order; `faults.write_gds` puts each text back before its pin rectangle in the original order | LVS passes |
 
 Damage cases, by the fault ids of `spec/faults.tsv` (subject: the first cell of inv_1, buf_1, buf_2, inv_2, then the rest sorted,
 that the damage applies to). Grid steps are `mfg_grid` of tech/template.tcl (0.005 um), rules its rule table.
@@ -43,6 +45,23 @@ that the damage applies to). Grid steps are `mfg_grid` of tech/template.tcl (0.0
   one grid step left all round so that the alignment stays, sized in grid steps to the last difference under `XOR_NEAR`: near inv_1,
   0.0991; a copy cut one step wider, 0.1002, must PASS in the same run; no fault row of its own).
 * Committed views: `lef-stale` (`damage_lef-stale_uptodate__library`, above); `lib-stale` in `char/`.
+* A layout that was not read, on every cell (`damage_gds-unread_drc_magic-<v>`, `..._drc_klayout-<v>`): the GDS cut to half
+  its bytes (`truncated`), cut by its last record only (`endlib`: Magic reads the whole cell, prints "Unexpected EOF" and goes
+  on), and its top cell renamed record by record (`renamed`); twin: the same cut and rename with no edit.
+* The cell LEF against layout and schematic, on every cell: `lef-pin-missing` (the first signal pin deleted, `deleted`; a copy
+  of the first pin added as `EXTRA`, `extra`), `lef-power-pin` (the PORT of each power and well pin of the LEF in turn,
+  variant = the pin), `lef-size` (SIZE one site `larger` and one site `smaller`), `lef-pin-inside` (every cell with a signal
+  pin: one rectangle of the first signal pin that can move one grid step and stay on its net's metal while the pin's shape
+  changes is moved, else its largest met1 rectangle shrunk one grid step); twin: the LEF rewritten with no edit.
+* Copies of the schematic, against the unchanged layout (one extraction per cell): `ports-swapped` (every cell with two
+  signal ports: the first two swapped on the `.subckt` line), `device-w` / `device-l` (every cell with a device: the device
+  with the most parallel fingers, each finger's W or L times 1.011 and 0.989, which must FAIL, and 1.009 and 0.991, variants
+  inside the limit that must PASS); twin: the schematic written with no edit.
+* Inputs of the cell checks, on the first cell (`input-missing`, `input-garbled`, variant `<check>-<input>`): GDS, schematic,
+  Verilog model or LEF deleted, or cut to half its bytes; magic, klayout, netgen or yosys taken off PATH (a PATH of links to
+  every other program); twin: a plain copy with the tools on PATH.
+* Tool runs end by themselves; a watchdog (`WATCHDOG_S`) only fails: a run it stops, or a tool missing from PATH, has an
+  exit status no check passes with. A fault with no cell to damage writes a FAIL (`__none`), never no result.
 
 Commands:
 ```
