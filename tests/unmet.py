@@ -10,7 +10,8 @@ One line per row that does not hold, then a count:
   DRC, LVS, LEF access, XOR, the post-extraction characterisation checks), the abutment array and the committed
   LEF and Liberty checks pass, it is in the library LEF and in both Liberty files, and the routed block uses it.
 - faults.tsv: a fault is held when damage results damage_<fault>_<check>__<subject>.txt exist and all pass (each
-  says the damaged copy failed its check and the undamaged twin passed), with every check the fault names.
+  says the damaged copy failed its check and the undamaged twin passed), with every check the fault names; a
+  fault of every gate (input-missing, input-garbled) needs a result for every check the suite's results name.
 - figures.tsv: measured values come only from figure files (rows "quantity subject corner value unit") that the
   suite's stages write (build/figures) or that committed reports carry (reports/figures); a kit target
   "F*kit:CELL" is F times the same quantity measured on that kit cell.
@@ -163,6 +164,15 @@ FAULT_CHECKS.update({f: ENTRY_TYPES for f in ("lib-plus", "lib-minus", "lib-insi
 FAULT_CHECKS["lib-edge"] = ["delay-swap", "transition-swap", "setup-hold-swap", "timing-sense"]
 
 
+# faults made on every gate: every check that can fail the suite (each name <check> of a result
+# <check>__<subject> that is not a damage result or a stage) needs one damage_<fault>_<check>[-<input>]
+EVERY_GATE = ("input-missing", "input-garbled")
+
+
+def gates(res):
+    return sorted({n.split("__")[0] for n in res if not n.startswith("damage_") and not n.startswith("stage__")})
+
+
 def fault_state(fid, res):
     mine = {n: v for n, v in res.items() if n.startswith(f"damage_{fid}_")}
     if not mine:
@@ -171,7 +181,11 @@ def fault_state(fid, res):
     if bad:
         return f"missed {len(bad)} of {len(mine)}: " + " ".join(bad[:4])
     checks = {n[len(f"damage_{fid}_"):].split("__")[0] for n in mine}
-    need = [c for c in FAULT_CHECKS.get(fid, []) if not any(k == c or k.startswith(c) or k.endswith(c) for k in checks)]
+    if fid in EVERY_GATE:
+        need = [g for g in gates(res) if not any(k == g or k.startswith(g + "-") for k in checks)]
+    else:
+        need = [c for c in FAULT_CHECKS.get(fid, [])
+                if not any(k == c or k.startswith(c) or k.endswith(c) for k in checks)]
     if need:
         return f"caught by {','.join(sorted(checks))}; not made for " + ",".join(need)
     return None

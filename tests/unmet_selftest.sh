@@ -33,6 +33,10 @@ check fault-half  "rm results/damage_space-li1_drc_klayout__$C.txt"             
 check fault-miss  "echo 'FAIL missed' > results/damage_space-li1_drc_magic__$C.txt" "^UNMET faults.tsv space-li1 .*missed 1 of 2" 1
 check sdc-off     "sed -i 's/-period 5.0/-period 5.1/' flow/block.sdc"           "^UNMET block.tsv clock_period target 5.0 ns now 5.1" 1
 check corner-off  "rm flow/corners.tcl"                                           "^UNMET block.tsv corner:tt_025C_1v80" 1
+check gate-held   "printf 'input-missing\tevery gate\tx\trequired\n' >> spec/faults.tsv; for g in \$(ls results | grep -v '^damage_' | sed 's/__.*//' | sort -u); do echo PASS > results/damage_input-missing_\${g}-x__$C.txt; done" \
+                  "^UNMET: 0 rows"                                                                                           0
+check gate-half   "printf 'input-missing\tevery gate\tx\trequired\n' >> spec/faults.tsv; echo PASS > results/damage_input-missing_lvs-x__$C.txt" \
+                  "^UNMET faults.tsv input-missing .*caught by lvs-x; not made for build,char_arc,.*,drc_klayout,drc_magic,lef,lef_committed,xor$" 1
 check cpu-over    "sed -i 's/\t42.0\t/\t110.5\t/' figures/cells.tsv"            "^UNMET figures.tsv suite-cpu .* now 110.5" 1
 # bad input stops with file:line
 d=$W/bad-figure; cp -r $F "$d"; printf 'area\tx\t-\tabc\tum2\n' >> "$d/figures/cells.tsv"
