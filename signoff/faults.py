@@ -147,6 +147,22 @@ def rename_cell(path, old, new=None):
     return f"structure {old} renamed {new}" if new else f"structure {old} rewritten under its own name"
 
 
+def empty_cell(path, name, empty=True):
+    """every element of structure `name` removed, record by record (empty=False: rewritten whole, the twin)"""
+    with open(path, "rb") as f:
+        pre, structs, post = _structures(records(f.read()))
+    out, n = [r for _, r in pre], 0
+    for head, els, tail in structs:
+        mine = _field(head, STRNAME, "c") and b"".join(_field(head, STRNAME, "c")).rstrip(b"\0").decode() == name
+        n += bool(mine)
+        out += [r for _, r in head] + ([] if mine and empty else [r for e in els for _, r in e]) + [r for _, r in tail]
+    if not n:
+        raise RuntimeError(f"no structure {name}")
+    with open(path, "wb") as f:
+        f.write(b"".join(out + [r for _, r in post]))
+    return f"structure {name} emptied of its elements" if empty else f"structure {name} rewritten whole"
+
+
 def truncate(path, keep):
     """cut a file to `keep` bytes (keep given as a function of its size); keep = size is the twin"""
     with open(path, "rb") as f:
@@ -239,6 +255,24 @@ def scale_device(param, factor):
     return ed
 
 
+def edit_verilog_ports(path, cell, swap=None):
+    """the Verilog model with two ports of its module port list swapped (swap=None: rewritten with no edit);
+    the copy starts with a comment that says it is a test copy"""
+    text = open(path).read()
+    m = re.search(r"(module\s+%s\s*\()(.*?)(\)\s*;)" % re.escape(cell), text, re.S)
+    if not m:
+        raise RuntimeError(f"no module {cell} in {path}")
+    head = m.group(2)
+    desc = "no edit"
+    if swap:
+        a, b = swap
+        head = re.sub(r"\b(%s|%s)\b" % (re.escape(a), re.escape(b)), lambda x: b if x.group(1) == a else a, head)
+        desc = f"ports {a} and {b} swapped in the module port list"
+    with open(path, "w") as f:
+        f.write(f"// {BANNER}: {desc}\n" + text[:m.start(2)] + head + text[m.end(2):])
+    return desc
+
+
 # ----------------------------------------------------------------------------- LEF copies
 def edit_lef(path, edit=None):
     """rewrite a LEF file line by line: edit(lines) returns the new lines and a description; None rewrites
@@ -277,6 +311,20 @@ def add_pin(like, name):
     return ed
 
 
+def set_pin(pin, key, value):
+    """the pin's DIRECTION or USE statement set to `value`"""
+    def ed(lines):
+        a, b = _pin_span(lines, pin)
+        lines = list(lines)
+        for i in range(a, b):
+            w = lines[i].split()
+            if w[:1] == [key]:
+                lines[i] = lines[i].replace(w[1], value, 1)
+                return lines, f"PIN {pin} {key} {w[1]} -> {value}"
+        raise RuntimeError(f"PIN {pin} has no {key}")
+    return ed
+
+
 def delete_port(pin):
     """the PORT ... END of a pin deleted (the pin is left with no geometry)"""
     def ed(lines):
@@ -298,6 +346,20 @@ def resize(dx):
                 lines[i] = f"{m.group(1)}{w + dx:.3f}{m.group(3)}"
                 return lines, f"SIZE {w:.3f} -> {w + dx:.3f}"
         raise RuntimeError("no SIZE")
+    return ed
+
+
+def move_origin(dx):
+    """ORIGIN of the macro moved dx um in x"""
+    def ed(lines):
+        for i, l in enumerate(lines):
+            m = re.match(r"(\s*ORIGIN\s+)(-?[\d.]+)(\s+-?[\d.]+\s*;.*)", l)
+            if m:
+                x = float(m.group(2))
+                lines = list(lines)
+                lines[i] = f"{m.group(1)}{x + dx:.3f}{m.group(3)}"
+                return lines, f"ORIGIN x {x:.3f} -> {x + dx:.3f}"
+        raise RuntimeError("no ORIGIN")
     return ed
 
 

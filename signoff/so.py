@@ -135,7 +135,8 @@ close $fo
 """
 
 # The cell as Magic read it, before the sandwich is built: its name among the cells read, its bounding box
-# and the devices its extraction finds (the schematic's count); a GDS that was not read shows here.
+# in um (it must cover the LEF's SIZE) and the devices its extraction finds (the schematic's count); a GDS
+# that was not read shows here.
 MAGIC_CELL_READ = r"""
 set fo [open "%(report)s" w]
 if {[lsearch -exact [cellname list allcells] %(cell)s] < 0} {
@@ -143,13 +144,16 @@ if {[lsearch -exact [cellname list allcells] %(cell)s] < 0} {
 } else {
     load %(cell)s
     select top cell
-    puts $fo "CELL %(cell)s [box values]"
+    set sc [cif scale out]
+    puts $fo "CELL %(cell)s [lmap v [box values] {format %%.3f [expr {$v * $sc}]}]"
     extract no all
     extract all
     set n 0
-    set fe [open %(cell)s.ext]
-    foreach l [split [read $fe] \n] { if {[string match "device *" $l]} { incr n } }
-    close $fe
+    if {[file exists %(cell)s.ext]} {
+        set fe [open %(cell)s.ext]
+        foreach l [split [read $fe] \n] { if {[string match "device *" $l]} { incr n } }
+        close $fe
+    }
     puts $fo "DEVICES $n"
 }
 close $fo
@@ -168,7 +172,7 @@ def drc_magic(cell, celldir=None, out=None, results=None, check="drc_magic", src
         return result(check, cell, False, f"missing input {' '.join(miss)}", results)
     ld = os.path.abspath(out) if out else logdir(cell)
     try:
-        cw, tw = (parse_lef(f)["size"][0] for f in (p["lef"], pt["lef"]))
+        (cw, ch), (tw, _) = (parse_lef(f)["size"] for f in (p["lef"], pt["lef"]))
         ports, ndev = spice_subckt(p["spice"], cell)
         if ports is None:
             raise ValueError(f"no .subckt {cell} in {p['spice']}")
@@ -190,7 +194,7 @@ def drc_magic(cell, celldir=None, out=None, results=None, check="drc_magic", src
     s += f"select top cell\ngds write {ld}/{top}.gds\n"
     s += MAGIC_DRC_COUNT % {"report": rpt} + "quit -noprompt\n"
     rc, dt = magic(s, ld, "drc_magic")
-    return drc_magic_verdict(check, cell, rpt, dt, results, rc, os.path.join(ld, "drc_magic.log"), ndev)
+    return drc_magic_verdict(check, cell, rpt, dt, results, rc, os.path.join(ld, "drc_magic.log"), ndev, (cw, ch))
 
 
 def magic_read_errors(log):
@@ -201,7 +205,7 @@ def magic_read_errors(log):
         return [f"no log {log}"]
 
 
-def drc_magic_verdict(check, subject, rpt, dt, results, rc, log, ndev):
+def drc_magic_verdict(check, subject, rpt, dt, results, rc, log, ndev, size):
     bad = tool_failed(rc, "magic", log)
     if bad:
         return result(check, subject, False, bad, results)
@@ -217,9 +221,10 @@ def drc_magic_verdict(check, subject, rpt, dt, results, rc, log, ndev):
     w = cl.group(1).split()
     if w[0] != subject or len(w) != 5:
         return result(check, subject, False, f"cell {subject} not read: {cl.group(1)}", results)
-    x0, y0, x1, y1 = map(int, w[1:])
-    if x1 <= x0 or y1 <= y0:
-        return result(check, subject, False, f"cell {subject} read empty (bounding box {' '.join(w[1:])})", results)
+    x0, y0, x1, y1 = map(float, w[1:])
+    if x0 > 0 or y0 > 0 or x1 < size[0] or y1 < size[1]:
+        return result(check, subject, False, f"cell {subject} read empty or in part: its bounding box {' '.join(w[1:])} "
+                      f"does not cover its {size[0]:.3f} x {size[1]:.3f} um", results)
     dm = re.search(r"^DEVICES (\d+)$", txt, re.M)
     if not dm or int(dm.group(1)) != ndev:
         return result(check, subject, False, f"cell {subject} read with {dm.group(1) if dm else 'no'} devices, "
@@ -1842,9 +1847,13 @@ def damage_schematic(D):
     cells = [c for c in sorted(D.cells) if not missing(paths(c)["gds"], paths(c)["spice"])]
     sch = lambda edit: lambda d, s: faults.edit_subckt(paths(s)["spice"], os.path.join(d, s + ".spice"), s, edit)
     null = sch(None)
+    ver = lambda swap: lambda d, s: faults.edit_verilog_ports(os.path.join(d, s + ".v"), s, swap)
     D.every("ports-swapped", [c for c in cells if len(signal_ports(c)) >= 2],
             lambda c: [("", sch(faults.swap_ports(signal_ports(c)[:2])), [("lvs", r_lvs_shared, [r"port order: layout "])],
-                        False)], null)
+                        False),
+                       ("verilog", ver(signal_ports(c)[:2]), [("lvs", r_lvs_shared, [r"port order: Verilog model "])],
+                        False)],
+            lambda d, s: null(d, s) + "; " + ver(None)(d, s))
     devices = [c for c in cells if spice_subckt(paths(c)["spice"], c)[1] > 0]
     lvs_x = [("lvs", r_lvs_shared, [LVS_X])]
     for prm in ("w", "l"):
@@ -1914,32 +1923,63 @@ def damage_lef(D):
         v = [("extra", lef(faults.add_pin(list(pins(c))[0], "EXTRA")),
               [("lef", r_lef, [r"pin EXTRA: not a port of the schematic"])], False)]
         if sig(c):
-            v.insert(0, ("deleted", lef(faults.delete_pin(sig(c)[0])),
-                         [("lef", r_lef, [r"pin %s: port of the schematic missing from the LEF" % sig(c)[0]])], False))
+            p0 = sig(c)[0]
+            flip = {"INPUT": "OUTPUT"}.get(pins(c)[p0]["dir"], "INPUT")
+            v[:0] = [("deleted", lef(faults.delete_pin(p0)),
+                      [("lef", r_lef, [r"pin %s: port of the schematic missing from the LEF" % p0])], False),
+                     ("direction", lef(faults.set_pin(p0, "DIRECTION", flip)),
+                      [("lef", r_lef, [r"pin %s: DIRECTION %s, expected " % (p0, flip)])], False)]
         return v
     D.every("lef-pin-missing", cells, missing_pin, null)
-    D.every("lef-power-pin", cells, lambda c: [(pn, lef(faults.delete_port(pn)), [("lef", r_lef, [r"pin %s: no PORT "
-                                                                                                 r"geometry" % pn])], False)
-                                               for pn in pins(c) if pn in POWER_PINS], null)
+    other = {"POWER": "GROUND", "GROUND": "POWER"}
+    D.every("lef-power-pin", cells, lambda c: [
+        v for pn in pins(c) if pn in POWER_PINS for v in (
+            (pn, lef(faults.delete_port(pn)), [("lef", r_lef, [r"pin %s: no PORT geometry" % pn])], False),
+            (f"{pn}-use", lef(faults.set_pin(pn, "USE", other[POWER_USE[pn]])),
+             [("lef", r_lef, [r"pin %s: USE %s, expected %s" % (pn, other[POWER_USE[pn]], POWER_USE[pn])])], False))],
+        null)
     size = [("lef", r_lef, [r"SIZE \S+ BY \S+ ORIGIN .* is not the drawn boundary"])]
     D.every("lef-size", cells, [("larger", lef(faults.resize(T.site_w)), size, False),
-                                ("smaller", lef(faults.resize(-T.site_w)), size, False)], null)
+                                ("smaller", lef(faults.resize(-T.site_w)), size, False),
+                                ("origin", lef(faults.move_origin(T.mfg_grid)), size, False)], null)
     D.every("lef-pin-inside", [c for c in cells if sig(c)],
             [("", lef_pin_inside, [("lef", r_lef, [r"of drawn net '\S+' not in the LEF pin"])], False)], null)
 
 
 def damage_unread(D):
-    """the cell's GDS truncated (to half, and by its last record only) and its top cell renamed: Magic and the
-    deck must fail, on every cell"""
+    """the cell's GDS truncated (to half, and by its last record only), its top cell renamed, and its top cell
+    emptied (a GDS that reads without error and holds nothing): Magic and the deck must fail, on every cell"""
     cells = list(dict.fromkeys(c for c in [A.tap] + sorted(D.cells) if c in D.cells and not missing(paths(c)["gds"])))
     chk = [("drc_magic", r_dm, [r"^FAIL (Magic reported|cell \S+ (not read|read empty|read with))"]),
            ("drc_klayout", r_dk, [r"^FAIL (cannot read|sandwich does not hold the cell)"])]
     def null(d, s):
-        return "; ".join([faults.truncate(gd(d, s), lambda n: n), faults.rename_cell(gd(d, s), s)])
-    D.every("gds-unread", cells, [("truncated", lambda d, s: faults.truncate(gd(d, s), lambda n: n // 2), chk, False),
-                                  ("endlib", lambda d, s: faults.truncate(gd(d, s), lambda n: n - 4), chk, False),
-                                  ("renamed", lambda d, s: faults.rename_cell(gd(d, s), s, s + "_renamed"), chk, False)],
-            null)
+        return "; ".join([faults.truncate(gd(d, s), lambda n: n), faults.rename_cell(gd(d, s), s),
+                          faults.empty_cell(gd(d, s), s, False)])
+    unread = [("truncated", lambda d, s: faults.truncate(gd(d, s), lambda n: n // 2), chk, False),
+              ("endlib", lambda d, s: faults.truncate(gd(d, s), lambda n: n - 4), chk, False),
+              ("renamed", lambda d, s: faults.rename_cell(gd(d, s), s, s + "_renamed"), chk, False),
+              ("emptied", lambda d, s: faults.empty_cell(gd(d, s), s), chk, False)]
+    # the device-count term of Magic's verdict alone: a cell read whole but for one gate's poly
+    lost = ("device-lost", lambda d, s: dmg_gate_poly(gd(d, s), s),
+            [("drc_magic", r_dm, [r"^FAIL cell \S+ read with \d+ devices, its schematic has \d+"])], False)
+    D.every("gds-unread", cells, lambda c: unread + ([lost] if spice_subckt(paths(c)["spice"], c)[1] else []),
+            lambda d, s: gds_null(d, s) + "; " + null(d, s))
+
+
+def dmg_gate_poly(gds, cell):
+    """the poly of one gate (the first poly shape over diffusion) removed: the cell reads whole, one device
+    fewer"""
+    import klayout.db as db
+    ly, c = load_flat(gds, cell)
+    lp = ly.layer(66, 20)
+    diff = db.Region(c.shapes(ly.layer(65, 20)))
+    for sh in list(c.shapes(lp).each()):
+        if not db.Region(sh.polygon).interacting(diff).is_empty():
+            b = sh.bbox()
+            c.shapes(lp).erase(sh)
+            faults.write_gds(ly, gds)
+            return f"poly {b.left * ly.dbu:.3f},{b.bottom * ly.dbu:.3f};{b.right * ly.dbu:.3f},{b.top * ly.dbu:.3f} over diffusion removed"
+    raise RuntimeError("no poly over diffusion")
 
 
 def path_without(tool):
