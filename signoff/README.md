@@ -47,14 +47,17 @@ that the damage applies to). Grid steps are `mfg_grid` of tech/template.tcl (0.0
 * Committed views: `lef-stale` (`damage_lef-stale_uptodate__library`, above); `lib-stale` in `char/`.
 * A layout that was not read, on every cell (`damage_gds-unread_drc_magic-<v>`, `..._drc_klayout-<v>`): the GDS cut to half
   its bytes (`truncated`), cut by its last record only (`endlib`: Magic reads the whole cell, prints "Unexpected EOF" and goes
-  on), and its top cell renamed record by record (`renamed`); twin: the same cut and rename with no edit.
-* The cell LEF against layout and schematic, on every cell: `lef-pin-missing` (the first signal pin deleted, `deleted`; a copy
-  of the first pin added as `EXTRA`, `extra`), `lef-power-pin` (the PORT of each power and well pin of the LEF in turn,
-  variant = the pin), `lef-size` (SIZE one site `larger` and one site `smaller`), `lef-pin-inside` (every cell with a signal
+  on), its top cell renamed record by record (`renamed`), its top cell emptied of its elements (`emptied`: Magic's bounding
+  box must cover the LEF SIZE) and, for Magic's device count alone, the poly of one gate removed (`device-lost`, cells with a
+  device); twin: the same cut, rename, emptying and GDS rewrite with no edit.
+* The cell LEF against layout and schematic, on every cell: `lef-pin-missing` (the first signal pin deleted, `deleted`, or
+  its DIRECTION flipped, `direction`; a copy of the first pin added as `EXTRA`, `extra`), `lef-power-pin` (the PORT of each
+  power and well pin of the LEF in turn, variant = the pin; its USE POWER/GROUND swapped, `<pin>-use`), `lef-size` (SIZE one
+  site `larger` and one site `smaller`, ORIGIN one grid step off, `origin`), `lef-pin-inside` (every cell with a signal
   pin: one rectangle of the first signal pin that can move one grid step and stay on its net's metal while the pin's shape
   changes is moved, else its largest met1 rectangle shrunk one grid step); twin: the LEF rewritten with no edit.
 * Copies of the schematic, against the unchanged layout (one extraction per cell): `ports-swapped` (every cell with two
-  signal ports: the first two swapped on the `.subckt` line), `device-w` / `device-l` (every cell with a device: the device
+  signal ports: the first two swapped on the `.subckt` line, and in a copy of the Verilog model's port list, `verilog`), `device-w` / `device-l` (every cell with a device: the device
   with the most parallel fingers, each finger's W or L times 1.011 and 0.989, which must FAIL, and 1.009 and 0.991, variants
   inside the limit that must PASS); twin: the schematic written with no edit.
 * Inputs of the cell checks, on the first cell (`input-missing`, `input-garbled`, variant `<check>-<input>`): GDS, schematic,
