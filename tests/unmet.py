@@ -11,7 +11,8 @@ One line per row that does not hold, then a count:
   LEF and Liberty checks pass, it is in the library LEF and in both Liberty files, and the routed block uses it.
 - faults.tsv: a fault is held when damage results damage_<fault>_<check>__<subject>.txt exist and all pass (each
   says the damaged copy failed its check and the undamaged twin passed), with every check the fault names; a
-  fault of every gate (input-missing, input-garbled) needs a result for every check the suite's results name.
+  fault of every gate (input-missing, input-garbled) needs a result for every check the suite's results name, a
+  fault made on every cell (EVERY_CELL) one for every cell of the library LEF it applies to.
 - figures.tsv: measured values come only from figure files (rows "quantity subject corner value unit") that the
   suite's stages write (build/figures) or that committed reports carry (reports/figures); a kit target
   "F*kit:CELL" is F times the same quantity measured on that kit cell.
@@ -93,10 +94,15 @@ LIBRARY_CHECKS = ["drc_magic__array", "drc_klayout__array", "lef_committed__libr
 
 
 def lef_macros(path):
+    """{macro: [its signal pins]} of the library LEF"""
     try:
-        return set(re.findall(r"^MACRO (\S+)", open(path).read(), re.M))
+        text = open(path).read()
     except OSError:
-        return set()
+        return {}
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)$(.*?)^END \1$", text, re.M | re.S):
+        out[m.group(1)] = re.findall(r"^\s*PIN (\S+)\s*$(?:(?!^\s*END \S).)*?^\s*USE SIGNAL\b", m.group(2), re.M | re.S)
+    return out
 
 
 def lib_cells(path):
@@ -173,7 +179,24 @@ def gates(res):
     return sorted({n.split("__")[0] for n in res if not n.startswith("damage_") and not n.startswith("stage__")})
 
 
-def fault_state(fid, res):
+# faults made on every library cell they apply to (spec/faults.tsv: "on every cell"): which cells those are
+EVERY_CELL = {"gds-unread": "every cell", "lef-pin-missing": "every cell", "lef-power-pin": "every cell",
+              "lef-size": "every cell", "lef-pin-inside": "with a signal pin", "ports-swapped": "with two signal pins",
+              "device-w": "with a device", "device-l": "with a device"}
+
+
+def applies(fid, lef, F):
+    """the library cells fault fid is made on, and the cells whose device count is not measured"""
+    kind = EVERY_CELL[fid]
+    if kind == "every cell":
+        return sorted(lef), []
+    if kind in ("with a signal pin", "with two signal pins"):
+        return sorted(c for c, pins in lef.items() if len(pins) >= (1 if kind == "with a signal pin" else 2)), []
+    n = {c: F.get("transistors", c) for c in lef}
+    return sorted(c for c, v in n.items() if v), sorted(c for c, v in n.items() if v is None)
+
+
+def fault_state(fid, res, lef=None, F=None):
     mine = {n: v for n, v in res.items() if n.startswith(f"damage_{fid}_")}
     if not mine:
         return "not made"
@@ -188,6 +211,15 @@ def fault_state(fid, res):
                 if not any(k == c or k.startswith(c) or k.endswith(c) for k in checks)]
     if need:
         return f"caught by {','.join(sorted(checks))}; not made for " + ",".join(need)
+    if fid in EVERY_CELL and lef is not None:
+        cells, unknown = applies(fid, lef, F)
+        subjects = {n.split("__", 1)[1] for n in mine}
+        absent = [c for c in cells if c not in subjects]
+        if unknown:
+            return f"not judged: no device count (figure transistors) of {' '.join(unknown[:4])}"
+        if absent:
+            return f"made on {len(cells) - len(absent)} of {len(cells)} cells ({EVERY_CELL[fid]}); not on " + \
+                " ".join(absent[:4])
     return None
 
 
@@ -456,14 +488,14 @@ def main():
         if st:
             n_cells += 1
             unmet("cells.tsv", c[0], "built and signed off", st)
+    libcells = sorted(lef) if lef else sorted(os.listdir(a.cells_dir))
+    F = Figures(figs, libcells)
     n_faults = 0
     for n, c in fault_rows:
-        st = fault_state(c[0], res)
+        st = fault_state(c[0], res, lef, F)
         if st:
             n_faults += 1
             unmet("faults.tsv", c[0], f"made and caught by {c[1]}", st)
-    libcells = sorted(lef) if lef else sorted(os.listdir(a.cells_dir))
-    F = Figures(figs, libcells)
     ctx = {"cells_unmet": n_cells, "cells_total": len(cells_rows), "faults_unmet": n_faults,
            "faults_total": len(fault_rows), "used": used, "lef": lef,
            "ff_lib": os.path.join(a.libdir, "glimmet_sc7t__ff_n40C_1v95.lib")}

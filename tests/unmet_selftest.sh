@@ -37,6 +37,12 @@ check gate-held   "printf 'input-missing\tevery gate\tx\trequired\n' >> spec/fau
                   "^UNMET: 0 rows"                                                                                           0
 check gate-half   "printf 'input-missing\tevery gate\tx\trequired\n' >> spec/faults.tsv; echo PASS > results/damage_input-missing_lvs-x__$C.txt" \
                   "^UNMET faults.tsv input-missing .*caught by lvs-x; not made for build,char_arc,.*,drc_klayout,drc_magic,lef,lef_committed,xor$" 1
+check cell-held   "printf 'lef-size\tLEF check\tx\trequired\n' >> spec/faults.tsv; echo PASS > results/damage_lef-size_lef-larger__$C.txt" \
+                  "^UNMET: 0 rows"                                                                                           0
+check cell-half   "printf 'lef-size\tLEF check\tx\trequired\n' >> spec/faults.tsv; echo PASS > results/damage_lef-size_lef-larger__$C.txt; sed -i 's/^END LIBRARY/MACRO glimmet_tc__inv_2\nEND glimmet_tc__inv_2\nEND LIBRARY/' lef/glimmet_sc7t.lef" \
+                  "^UNMET faults.tsv lef-size .*now made on 1 of 2 cells \(every cell\); not on glimmet_tc__inv_2$"          1
+check cell-unjudged "printf 'device-w\tLVS\tx\trequired\n' >> spec/faults.tsv; echo PASS > results/damage_device-w_lvs-1.011__$C.txt" \
+                  "^UNMET faults.tsv device-w .*now not judged: no device count \(figure transistors\) of $C$"             1
 check cpu-over    "sed -i 's/\t42.0\t/\t110.5\t/' figures/cells.tsv"            "^UNMET figures.tsv suite-cpu .* now 110.5" 1
 # bad input stops with file:line
 d=$W/bad-figure; cp -r $F "$d"; printf 'area\tx\t-\tabc\tum2\n' >> "$d/figures/cells.tsv"
