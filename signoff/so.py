@@ -163,7 +163,7 @@ close $fo
 def drc_magic(cell, celldir=None, out=None, results=None, check="drc_magic", src=None):
     """Tap sandwich tap|cell|tap built in Magic from the GDS files; full DRC; sandwich GDS written. The
     verdict needs Magic's exit status 0, no read error in its log, and the cell read whole: present under its
-    own name, with a non-empty bounding box and the schematic's device count."""
+    own name, with a bounding box that covers its LEF SIZE and the schematic's device count."""
     p, pt = paths(cell, celldir, src), paths(A.tap)   # the tap always comes from the real library
     if celldir and os.path.isfile(os.path.join(celldir, A.tap, A.tap + ".gds")):
         pt = paths(A.tap, celldir)
@@ -984,15 +984,19 @@ def array(cells, celldir=None, flip=True, ld=None, results=None, mirror=True):
 
     def check(job):
         name, pd, s = job
-        _, dm = magic(s, pd, "drc_magic")
+        rc, dm = magic(s, pd, "drc_magic")
+        log = os.path.join(pd, "drc_magic.log")
+        merr = tool_failed(rc, "magic", log) or "".join(magic_read_errors(log)[:1])
         t = time.time()
         drc_klayout("array", f"{pd}/array_cells.gds", pd, os.path.join(pd, "results"))
-        return name, dm, time.time() - t
+        return name, dm, time.time() - t, merr
 
     from concurrent.futures import ThreadPoolExecutor
     t0 = time.time()
     with ThreadPoolExecutor(ARRAY_JOBS) as ex:
-        times = {n: (dm, dk) for n, dm, dk in ex.map(check, jobs)}
+        runs = list(ex.map(check, jobs))
+    times = {n: (dm, dk) for n, dm, dk, _ in runs}
+    merrs = {n: e for n, _, _, e in runs if e}
     wall = time.time() - t0
     # both views must hold the same placement (getcell h / v / 180 against M90 / M0 / R180)
     differ = [n for n, pd, _ in jobs if os.path.isfile(f"{pd}/array.gds") and
@@ -1009,9 +1013,9 @@ def array(cells, celldir=None, flip=True, ld=None, results=None, mirror=True):
             if m:
                 mag[m.group(2)] = mag.get(m.group(2), 0) + int(m.group(1))
                 part += int(m.group(1))
-        # the report's own TOTAL is read, and must be the sum of its rule lines
-        if not tm or int(tm.group(1)) != part:
-            mbad.append(name)
+        # Magic ran clean, and the report's own TOTAL is read and is the sum of its rule lines
+        if name in merrs or not tm or int(tm.group(1)) != part:
+            mbad.append(f"{name} ({merrs.get(name) or 'no TOTAL, or not the sum of its rule lines'})")
         else:
             totals += int(tm.group(1))
         lyr = f"{pd}/drc_klayout.lyrdb"
@@ -1045,7 +1049,7 @@ def array(cells, celldir=None, flip=True, ld=None, results=None, mirror=True):
     rd = results or A.results
     os.makedirs(rd, exist_ok=True)
     for chk, (clean, head, lines, bad) in heads.items():
-        f = fails + ([f"no report, or a TOTAL that is not the sum of its rule lines, from array(s) {' '.join(bad)}"] if bad else [])
+        f = fails + ([f"no report from array(s) {' '.join(bad)}"] if bad else [])
         good = clean and not f
         text = ("PASS " if good else "FAIL ") + head + info + "".join(f"; FAIL: {x}" for x in f)
         open(os.path.join(rd, f"{chk}__array.txt"), "w").write(text + "".join("\n  " + l for l in lines) + "\n")
@@ -1708,9 +1712,7 @@ class Damage:
     def every(self, name, subjects, variants, null):
         """the variants of one fault on every cell of `subjects` (the cells it applies to)"""
         if not subjects:
-            for _, _, checks, _ in variants:
-                for chk, _, _ in checks:
-                    self.ok &= result(f"damage_{name}_{chk}", "none", False, "no cell to damage")
+            self.ok &= result(f"damage_{name}_all", "none", False, "no cell to damage")
         for s in subjects:
             vs = variants(s) if callable(variants) else variants
             self.variants(name, s, vs, null)
