@@ -335,36 +335,33 @@ def delete_port(pin):
     return ed
 
 
-def resize(dx):
-    """SIZE of the macro made dx um wider"""
+def _first_number(keyword, dx):
+    """the first number after `keyword` (SIZE: the width, ORIGIN: x) moved by dx um"""
     def ed(lines):
         for i, l in enumerate(lines):
-            m = re.match(r"(\s*SIZE\s+)([\d.]+)(\s+BY\s+[\d.]+\s*;.*)", l)
+            m = re.match(r"(\s*%s\s+)(-?[\d.]+)(\s.*;.*)" % keyword, l)
             if m:
-                w = float(m.group(2))
+                v = float(m.group(2))
                 lines = list(lines)
-                lines[i] = f"{m.group(1)}{w + dx:.3f}{m.group(3)}"
-                return lines, f"SIZE {w:.3f} -> {w + dx:.3f}"
-        raise RuntimeError("no SIZE")
+                lines[i] = f"{m.group(1)}{v + dx:.3f}{m.group(3)}"
+                return lines, f"{keyword} {v:.3f} -> {v + dx:.3f}"
+        raise RuntimeError(f"no {keyword}")
     return ed
+
+
+def resize(dx):
+    """SIZE of the macro made dx um wider"""
+    return _first_number("SIZE", dx)
 
 
 def move_origin(dx):
     """ORIGIN of the macro moved dx um in x"""
-    def ed(lines):
-        for i, l in enumerate(lines):
-            m = re.match(r"(\s*ORIGIN\s+)(-?[\d.]+)(\s+-?[\d.]+\s*;.*)", l)
-            if m:
-                x = float(m.group(2))
-                lines = list(lines)
-                lines[i] = f"{m.group(1)}{x + dx:.3f}{m.group(3)}"
-                return lines, f"ORIGIN x {x:.3f} -> {x + dx:.3f}"
-        raise RuntimeError("no ORIGIN")
-    return ed
+    return _first_number("ORIGIN", dx)
 
 
 def edit_rect(pin, choose):
-    """one RECT of a pin changed: choose(layer, rects) -> (index among the pin's rects, new rect, why)"""
+    """one RECT of a pin changed: choose(rects) -> (index among the pin's rects, new rect, why); rects are
+    (line, layer, (x1, y1, x2, y2))"""
     def ed(lines):
         a, b = _pin_span(lines, pin)
         layer, rects = None, []
