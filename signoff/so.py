@@ -6,13 +6,16 @@ and keeps its logs in <build>/signoff/<subject>/.
 
   so.py drc_magic   CELL     Magic DRC drc(full) of tap|CELL|tap (built from the GDS), writes the sandwich GDS
   so.py drc_klayout CELL     kit KLayout deck on the sandwich GDS (feol beol offgrid floating_met, thr=2)
-  so.py lvs         CELL     Magic extraction (own dir) + netgen vs cells/CELL/CELL.spice
+  so.py lvs         CELL     Magic extraction (own dir) + netgen vs cells/CELL/CELL.spice, port order against the
+                             .subckt line and the Verilog model
   so.py pex         CELL     R+C netlist <celldir>/CELL/CELL_pex.spice from the cell GDS
-  so.py lef         CELL     LEF pin access points on the met1 grid + LEF pins lie on the drawn pin geometry
+  so.py lef         CELL     the cell LEF against layout and schematic (pins, USE, DIRECTION, geometry, SIZE) + pin
+                             access points on the met1 grid
   so.py xor  CELL...         XOR 65/20 66/20 67/20 68/20 vs every kit sky130_fd_sc_hd cell in R0 MY MX R180, aligned
   so.py array                abutment arrays of all cells, every ordered pair in N|N N|FN FN|N FN|FN and the
                              same in FS rows, in Magic (DRC full) + KLayout deck on the same placement from GDS
-  so.py damage               damaged copies under <build>/damage/: the checkers must catch them
+  so.py damage [--areas A,..] damaged copies under <build>/damage/: the checkers must catch them (areas: the keys of
+                             DAMAGE_AREAS; faults.py makes the copies)
 
 Common options (env or flags): --build (BUILD, default build), --celldir (default BUILD/cells),
 --srcdir (default cells), --tap (default glimmet_sc7t__tapvpwrvgnd_1), --results (default BUILD/results).
