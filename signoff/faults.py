@@ -114,9 +114,12 @@ def reorder_labels(data, pairs):
 
 def write_gds(ly, path):
     """write a KLayout layout over the GDS file it was read from, with Magic's label order kept"""
+    import klayout.db as db
     with open(path, "rb") as f:
         pairs = label_pairs(f.read())
-    ly.write(path)
+    opt = db.SaveLayoutOptions()
+    opt.gds2_libname = BANNER.replace(" ", "_")   # what a GDS header can say of it
+    ly.write(path, opt)
     with open(path, "rb") as f:
         data = reorder_labels(f.read(), pairs)
     with open(path, "wb") as f:
