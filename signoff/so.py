@@ -1862,11 +1862,11 @@ def damage_schematic(D):
     devices = [c for c in cells if spice_subckt(paths(c)["spice"], c)[1] > 0]
     lvs_x = [("lvs", r_lvs_shared, [LVS_X])]
     for prm in ("w", "l"):
-        D.every(f"device-{prm}", devices, [(f"{k}", sch(faults.scale_device(prm, k)), lvs_x, inside)
+        D.every(f"device-{prm}", devices, [(str(k), sch(faults.scale_device(prm, k)), lvs_x, inside)
                                            for k, inside in ((1.011, False), (0.989, False), (1.009, True), (0.991, True))],
                 null)
     # the GDS damage path with no edit must extract as the original (Magic's ports kept): every cell
-    for c in [A.tap] + [c for c in cells if c != A.tap]:
+    for c in cells:
         root = os.path.join(D.base, "rewrite", c)
         shutil.rmtree(root, ignore_errors=True)
         cd = os.path.join(root, "cells")
@@ -1918,8 +1918,7 @@ def damage_lef(D):
     D.case("one-access", lambda d, s: dmg_one_access(os.path.join(d, s + ".lef"), s),
            [("lef", r_lef, [r"pin \S+: only 1 distinct access point"])], D.order, lef_null)
     # the LEF against the layout and the schematic, on every cell
-    cells = [c for c in [A.tap] + sorted(D.cells) if c in D.cells and not missing(paths(c)["gds"], paths(c)["lef"])]
-    cells = list(dict.fromkeys(cells))
+    cells = [c for c in sorted(D.cells) if not missing(paths(c)["gds"], paths(c)["lef"])]
     lef = lambda edit: lambda d, s: faults.edit_lef(os.path.join(d, s + ".lef"), edit)
     null = lef(None)
     pins = lambda c: parse_lef(paths(c)["lef"])["pins"]
@@ -1954,7 +1953,7 @@ def damage_lef(D):
 def damage_unread(D):
     """the cell's GDS truncated (to half, and by its last record only), its top cell renamed, and its top cell
     emptied (a GDS that reads without error and holds nothing): Magic and the deck must fail, on every cell"""
-    cells = list(dict.fromkeys(c for c in [A.tap] + sorted(D.cells) if c in D.cells and not missing(paths(c)["gds"])))
+    cells = [c for c in sorted(D.cells) if not missing(paths(c)["gds"])]
     chk = [("drc_magic", r_dm, [r"^FAIL (Magic reported|cell \S+ (not read|read empty|read with))"]),
            ("drc_klayout", r_dk, [r"^FAIL (cannot read|sandwich does not hold the cell)"])]
     def null(d, s):
