@@ -13,7 +13,8 @@ import struct
 
 # GDS record types used here
 BOUNDARY, PATH, SREF, AREF, TEXT, NODE, BOX = 0x08, 0x09, 0x0A, 0x0B, 0x0C, 0x15, 0x2D
-BGNSTR, STRNAME, ENDSTR, LAYER, DATATYPE, XY, ENDEL, SNAME, TEXTTYPE = 0x05, 0x06, 0x07, 0x0D, 0x0E, 0x10, 0x11, 0x12, 0x16
+BGNSTR, STRNAME, ENDSTR, LAYER, DATATYPE, XY, ENDEL, SNAME, TEXTTYPE, BOXTYPE = \
+    0x05, 0x06, 0x07, 0x0D, 0x0E, 0x10, 0x11, 0x12, 0x16, 0x2E
 ELEMENTS = {BOUNDARY, PATH, SREF, AREF, TEXT, NODE, BOX}
 BANNER = "deliberate test copy"
 
@@ -68,6 +69,16 @@ def _field(el, t, fmt):
     return None
 
 
+def _layer(el):
+    """(layer, datatype) of a BOUNDARY or BOX element"""
+    return _field(el, LAYER, "h")[0], (_field(el, DATATYPE, "h") or _field(el, BOXTYPE, "h"))[0]
+
+
+def _name(record):
+    """the string of a STRNAME or SNAME record"""
+    return record[4:].rstrip(b"\0").decode()
+
+
 def _text_key(el):
     """(layer, texttype, x, y) of a TEXT element: its place, whatever its string says"""
     return _field(el, LAYER, "h")[0], _field(el, TEXTTYPE, "h")[0], *_field(el, XY, "i")[:2]
@@ -87,7 +98,7 @@ def label_pairs(data):
     for _, els, _ in _structures(records(data))[1]:
         for a, b in zip(els, els[1:]):
             if a[0][0] == TEXT and b[0][0] in (BOUNDARY, BOX):
-                pairs.append((_text_key(a), (_field(b, LAYER, "h")[0], _field(b, DATATYPE, "h")[0])))
+                pairs.append((_text_key(a), _layer(b)))
     return pairs
 
 
@@ -105,8 +116,7 @@ def reorder_labels(data, pairs):
         for tx in texts:
             key = _text_key(tx)
             at = next((k for k, e in enumerate(rest) if e[0][0] in (BOUNDARY, BOX)
-                       and (_field(e, LAYER, "h")[0], _field(e, DATATYPE, "h")[0]) == pin[key]
-                       and _contains(e, key[2], key[3])), None)
+                       and _layer(e) == pin[key] and _contains(e, key[2], key[3])), None)
             moved += [tx] + ([rest.pop(at)] if at is not None else [])
         out += [r for _, r in head] + [r for e in rest + moved for _, r in e] + [r for _, r in tail]
     return b"".join(out + [r for _, r in post])
@@ -140,7 +150,7 @@ def rename_cell(path, old, new=None):
         recs = records(f.read())
     out, n = [], 0
     for t, r in recs:
-        if t in (STRNAME, SNAME) and r[4:].rstrip(b"\0").decode() == old:
+        if t in (STRNAME, SNAME) and _name(r) == old:
             r = _name_record(t, new or old); n += 1
         out.append(r)
     if not n:
@@ -156,7 +166,7 @@ def empty_cell(path, name, empty=True):
         pre, structs, post = _structures(records(f.read()))
     out, n = [r for _, r in pre], 0
     for head, els, tail in structs:
-        mine = _field(head, STRNAME, "c") and b"".join(_field(head, STRNAME, "c")).rstrip(b"\0").decode() == name
+        mine = any(t == STRNAME and _name(r) == name for t, r in head)
         n += bool(mine)
         out += [r for _, r in head] + ([] if mine and empty else [r for e in els for _, r in e]) + [r for _, r in tail]
     if not n:

@@ -585,8 +585,8 @@ def parse_lef(path):
 
 GDS_DRAW = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20)}
 GDS_LABEL = {"li1": [(67, 5), (67, 16)], "met1": [(68, 5), (68, 16)]}
-# the wells' pins (the LEF's nwell and pwell layers) and the cell boundary, as the synthesiser draws them
-GDS_WELLS = {"nwell": (64, 20), "pwell": (122, 16), "boundary": (235, 4)}
+# the drawn nwell and cell boundary: a LEF pin's nwell equals the nwell, its pwell the cell outside it
+GDS_WELLS = {"nwell": (64, 20), "boundary": (235, 4)}
 MCON = (67, 44)
 VIA1 = (68, 44)
 
@@ -673,9 +673,9 @@ def lef_pins_problems(L, ports, vports):
 
 def lef_check(cell, celldir=None, lef=None, results=None, check="lef", src=None):
     """The cell LEF against its layout and schematic: its pins are the schematic's ports (USE, DIRECTION from
-    the Verilog model), every pin's geometry equals its net's drawn geometry on li1/met1/met2 (and the drawn
-    nwell / pwell pin for VPB / VNB), SIZE equals the drawn boundary at ORIGIN 0 0; and every signal pin has
-    two distinct on-grid met1 access points."""
+    the Verilog model), every pin's geometry equals its net's drawn geometry on li1/met1/met2, a well in a pin
+    equals the drawn nwell or the cell outside it (each drawn well in one pin), SIZE equals the drawn boundary
+    at ORIGIN 0 0; and every signal pin has two distinct on-grid met1 access points."""
     import klayout.db as db
     p = paths(cell, celldir, src)
     lef = lef or p["lef"]
