@@ -2,6 +2,8 @@
 #   make bench-check : reduced run for the suite (tt): tau fit of every Glimmet flip-flop (fit quality bounded),
 #                      SEU of every hardened cell at 3x the plain C2MOS critical charge + its negative control.
 #                      Writes $(BUILD)/results/bench_*.txt.
+#   make bench-clkq  : CLK->Q at slew 0.1225 ns, load 7.67 fF of every flip-flop and the kit's on the schematic, the C-only
+#                      extraction, Magic's own R+C netlist and the library's R+C netlist (benches/clkq.py)
 #   make bench       : full sweeps at tt and ss (Glimmet + kit dfxtp_1/dfrtp_1 extracted from the kit GDS),
 #                      SEU charge sweeps; writes reports/metastability.md, reports/seu.md, PNG plots in $(BUILD)/bench/plots.
 # Laid-out flip-flops use $(BUILD)/cells/<cell>/<cell>_pex.spice (made by make pex); the others their schematic
@@ -17,21 +19,21 @@ BENCH_PY := OMP_NUM_THREADS=1 PDK_ROOT=$(PDK_ROOT) python3
 BENCH_FFS ?= $(sort $(notdir $(wildcard cells/*__dfxtp_* staging/*__dfxtp_*)))
 BENCH_HARD ?= $(sort $(foreach h,$(shell grep -l '^separate' $(addsuffix /*.hints,$(wildcard cells/*__dfxtp_* staging/*__dfxtp_*)) /dev/null 2>/dev/null),$(notdir $(patsubst %/,%,$(dir $(h))))))
 BENCH_REF ?= glimmet_sc7t__dfxtp_c2mos_1
-BENCH_KIT ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1
+BENCH_KIT ?= $(SO_KIT)
 BENCH_SRC := benches/common.py benches/ngshared.py $(MODELS)
 BENCH_CELLSRC = $(wildcard cells/$(1)/$(1).spice staging/$(1)/$(1).spice cells/$(1)/$(1).hints staging/$(1)/$(1).hints) \
                 $(if $(wildcard cells/$(1)/$(1).spice),$(BUILD)/cells/$(1)/$(1)_pex.spice)
 
-.PHONY: bench bench-check bench-kit
+.PHONY: bench bench-check bench-kit bench-clkq
 .SECONDEXPANSION:
 
-# ---- kit flip-flops extracted from the kit GDS (Magic, same parasitic settings as the library) ----
-$(BENCH_DIR)/kit/.extracted: benches/kit_extract.tcl
-	@mkdir -p $(@D)
-	cd $(@D) && BENCH_KIT_CELLS="$(BENCH_KIT)" magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/benches/kit_extract.tcl > extract.log 2>&1
-	@for c in $(BENCH_KIT); do test -s $(@D)/$${c}_pex.spice || { echo "kit extraction of $$c failed (see $(@D)/extract.log)"; exit 1; }; done
-	@touch $@
-bench-kit: $(BENCH_DIR)/kit/.extracted
+# ---- kit flip-flops extracted from the kit GDS by the library's recipe (signoff/signoff.mk, $(SO_KITDIR)) ----
+bench-kit: $(call SO_PEXVIEWS,$(BENCH_KIT),$(SO_KITDIR))
+
+# ---- CLK->Q at the Liberty table point (3,3) on each netlist of every flip-flop (reports/characterisation.md) ----
+bench-clkq: pex $(MODELS)
+	@mkdir -p $(BENCH_DIR)
+	$(BENCH_PY) benches/clkq.py --corner tt --build $(BUILD) --out $(BENCH_DIR)/clkq_tt.json
 
 # ---- reduced run (suite) ----
 $(BENCH_DIR)/check/meta_%_tt.json: benches/meta.py $(BENCH_SRC) $$(call BENCH_CELLSRC,$$*)
@@ -65,7 +67,7 @@ bench-check:
 	  --qref $(notdir $(BENCH_QREF_CHECK)) --figures $(BUILD)/figures/bench.tsv
 
 # ---- full sweeps and reports ----
-$(BENCH_DIR)/full/meta_%.json: benches/meta.py $(BENCH_SRC) $(BENCH_DIR)/kit/.extracted $$(call BENCH_CELLSRC,$$(firstword $$(subst __CORNER_, ,$$*)))
+$(BENCH_DIR)/full/meta_%.json: benches/meta.py $(BENCH_SRC) $(call SO_PEXVIEWS,$(BENCH_KIT),$(SO_KITDIR)) $$(call BENCH_CELLSRC,$$(firstword $$(subst __CORNER_, ,$$*)))
 	@mkdir -p $(@D)
 	$(BENCH_PY) benches/meta.py --cell $(firstword $(subst __CORNER_, ,$*)) --corner $(lastword $(subst __CORNER_, ,$*)) --build $(BUILD) --out $@.tmp && mv $@.tmp $@
 

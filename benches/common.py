@@ -64,7 +64,7 @@ def library_ffs(build):
 def kit_ffs(build):
     out = []
     for c in KIT_FFS:
-        p = os.path.join(build, "bench", "kit", c + "_pex.spice")
+        p = os.path.join(build, "kit", c, c + "_pex.spice")
         if os.path.exists(p):
             out.append(FF(c, p, "kit GDS, extracted R+C"))
     return out

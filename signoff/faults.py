@@ -11,6 +11,8 @@ rewritten cell extracts like the original.
 import re
 import struct
 
+import pex
+
 # GDS record types used here
 BOUNDARY, PATH, SREF, AREF, TEXT, NODE, BOX = 0x08, 0x09, 0x0A, 0x0B, 0x0C, 0x15, 0x2D
 BGNSTR, STRNAME, ENDSTR, LAYER, DATATYPE, XY, ENDEL, SNAME, TEXTTYPE, BOXTYPE = \
@@ -184,6 +186,110 @@ def truncate(path, keep):
     with open(path, "wb") as f:
         f.write(data[:k])
     return f"{path.rsplit('/', 1)[-1]} cut from {len(data)} to {k} bytes"
+
+
+# ----------------------------------------------------------------------------- R+C netlist copies
+def edit_rc(path, cell, edit=None):
+    """rewrite an R+C netlist with its element lines edited: edit(netlist, lines) gets the read netlist
+    (pex.read_netlist) and its lines, edits the lines in place and returns a description; None rewrites it
+    through the same writer"""
+    nl = pex.read_netlist(path, cell)
+    lines = open(path).read().split("\n")
+    desc = edit(nl, lines) if edit else "no edit"
+    with open(path, "w") as f:
+        f.write("\n".join([f"* {BANNER}: {desc}"] + lines))
+    return desc
+
+
+def _caps(lines):
+    """[(line index, a, b, fF)] of the capacitor lines"""
+    out = []
+    for i, l in enumerate(lines):
+        w = l.split()
+        if len(w) == 4 and w[0][0] in "Cc":
+            out.append((i, w[1], w[2], pex.cap_value(w[3])))
+    return out
+
+
+def double_coupling(sub):
+    """every capacitor between two nets, neither of them the substrate `sub`, counted twice"""
+    def ed(nl, lines):
+        n = 0
+        for i, a, b, v in _caps(lines):
+            if sub not in (pex.net_of(a), pex.net_of(b)):
+                w = lines[i].split()
+                lines[i] = f"{w[0]} {a} {b} {v:.6g}f\n{w[0]}d {a} {b} {v:.6g}f"
+                n += 1
+        if not n:
+            raise RuntimeError("no coupling capacitor")
+        return f"{n} coupling capacitors counted twice"
+    return ed
+
+
+def one_net(nl):
+    """(net, partner): the partner is the net with the most capacitance, the net the one of at most 0.45 of
+    the partner's total with the most capacitance to it; a change of 2.1 % of the net's total on the
+    capacitors between them moves the partner's total by under 1 %"""
+    tot = pex.net_caps(nl)
+    if not tot:
+        raise RuntimeError("no capacitor")
+    big = max(sorted(tot), key=tot.get)
+    pair = {}
+    for a, b, v in nl["caps"]:
+        na, nb = pex.net_of(a), pex.net_of(b)
+        if big in (na, nb) and na != nb:
+            n = nb if na == big else na
+            pair[n] = pair.get(n, 0.0) + v
+    cands = sorted(n for n, v in pair.items() if v > 0 and tot[n] <= 0.45 * tot[big])
+    if not cands:
+        raise RuntimeError(f"no net of under 0.45 of {big}'s capacitance joined to it")
+    return max(cands, key=pair.get), big
+
+
+def scale_net(frac):
+    """the capacitance of one net (one_net) changed by `frac` of its total, on its capacitors to its partner
+    only, so that every other net keeps its own and the partner's moves by under 1 %"""
+    def ed(nl, lines):
+        net, big = one_net(nl)
+        tot = pex.net_caps(nl)[net]
+        caps = [(i, a, b, v) for i, a, b, v in _caps(lines) if {pex.net_of(a), pex.net_of(b)} == {net, big}]
+        g = 1 + frac * tot / sum(v for _, _, _, v in caps)
+        for i, a, b, v in caps:
+            lines[i] = f"{lines[i].split()[0]} {a} {b} {v * g:.9g}f"
+        return f"net {net} capacitance {100 * frac:+.1f} % ({tot:.4f} fF, on its capacitors to {big})"
+    return ed
+
+
+def _net_resistor(nl, lines):
+    """(line index, words) of the first resistor of the net with the most resistors"""
+    cnt = pex.net_resistors(nl)
+    if not cnt:
+        raise RuntimeError("no resistor")
+    net = max(sorted(cnt), key=cnt.get)
+    for i, l in enumerate(lines):
+        w = l.split()
+        if len(w) == 4 and w[0][0] in "Rr" and pex.net_of(w[1]) == net:
+            return i, w, net, cnt[net]
+    raise RuntimeError(f"no resistor line of net {net}")
+
+
+def drop_resistor(nl, lines):
+    i, w, net, n = _net_resistor(nl, lines)
+    lines[i] = "* " + lines[i]
+    return f"resistor {w[0]} of net {net} ({n} resistors) removed"
+
+
+def split_resistor(nl, lines):
+    i, w, net, n = _net_resistor(nl, lines)
+    mid = f"{net}.n{len(lines)}"
+    lines[i] = f"{w[0]} {w[1]} {mid} {float(w[3]) / 2:g}\n{w[0]}s {mid} {w[2]} {float(w[3]) / 2:g}"
+    return f"resistor {w[0]} of net {net} ({n} resistors) split in two"
+
+
+def garble_cap(nl, lines):
+    i, a, b, v = _caps(lines)[0]
+    lines[i] = f"{lines[i].split()[0]} {a} {b} {v:g}q"
+    return f"capacitor value of line {i + 1} garbled"
 
 
 # ----------------------------------------------------------------------------- schematic copies

@@ -8,7 +8,10 @@ and keeps its logs in <build>/signoff/<subject>/.
   so.py drc_klayout CELL     kit KLayout deck on the sandwich GDS (feol beol offgrid floating_met, thr=2)
   so.py lvs         CELL     Magic extraction (own dir) + netgen vs cells/CELL/CELL.spice, port order against the
                              .subckt line and the Verilog model
-  so.py pex         CELL     R+C netlist <celldir>/CELL/CELL_pex.spice from the cell GDS
+  so.py pex         CELL     R+C netlist <celldir>/CELL/CELL_pex.spice from the cell GDS (--gds: from that library),
+                             each capacitance once (pex.py), beside the C-only and Magic's own R+C netlists
+  so.py pexcap      CELL     capacitance conservation of the R+C netlist: every net's total against the C-only
+                             extraction (within 2 %), its resistor count against Magic's network
   so.py lef         CELL     the cell LEF against layout and schematic (pins, USE, DIRECTION, geometry, SIZE) + pin
                              access points on the met1 grid
   so.py xor  CELL...         XOR 65/20 66/20 67/20 68/20 vs every kit sky130_fd_sc_hd cell in R0 MY MX R180, aligned
@@ -26,6 +29,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from template import T  # noqa: E402
 import faults  # noqa: E402
+import pex as pexnet  # noqa: E402
 import kitxor  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -35,6 +39,7 @@ DECK = f"{PDK}/libs.tech/klayout/drc/sky130A_mr.drc"
 NETGEN_SETUP = f"{PDK}/libs.tech/netgen/sky130A_setup.tcl"
 KIT_GDS = f"{PDK}/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 POWER_PINS = {"VPWR", "VGND", "VPB", "VNB"}
+SUBSTRATE_PIN = "VNB"   # the NMOS body, on the substrate: capacitance to it is a net's ground capacitance
 A = None  # parsed args
 
 
@@ -349,32 +354,68 @@ def canonical_caps(text):
     return "\n".join(lines)
 
 
-def pex(cell, celldir=None):
-    """R+C netlist <celldir>/<cell>/<cell>_pex.spice from the cell GDS: extresist tolerance 10 and
-    ext2spice extresist on, coupling capacitors put in a fixed order (canonical_caps)"""
+PEX_VIEWS = {"pex": "_pex.spice", "c": "_pex_c.spice", "magic": "_pex_magic.spice"}
+
+
+def pex_paths(cell, celldir=None):
+    """a cell's R+C netlist (the view the characterisation and the benches read), its C-only extraction and
+    Magic's own R+C netlist, all from one Magic run"""
+    d = os.path.join(celldir or A.celldir, cell)
+    return {k: os.path.join(d, cell + x) for k, x in PEX_VIEWS.items()}
+
+
+def pex(cell, celldir=None, gds=None):
+    """R+C netlist <celldir>/<cell>/<cell>_pex.spice from the cell GDS (or the cell of `gds`, a library): one
+    Magic extraction written twice, C only (cthresh 0) and with extresist tolerance 10 (resistor networks),
+    then assembled by pex.assemble so that every capacitor of the C-only extraction is counted once"""
     p = paths(cell, celldir)
-    if missing(p["gds"]):
-        sys.exit(f"pex: missing {p['gds']}")
+    gds = gds or p["gds"]
+    if missing(gds):
+        sys.exit(f"pex: missing {gds}")
     ed = os.path.join(logdir(cell), "pex")
     shutil.rmtree(ed, ignore_errors=True)
     os.makedirs(ed)
-    s = (f"drc off\ngds read {os.path.abspath(p['gds'])}\nload {cell}\nselect top cell\n"
-         "extract all\nselect top cell\nextresist tolerance 10\nextresist all\n"
-         f"ext2spice lvs\next2spice cthresh 0\next2spice extresist on\next2spice -o {cell}_pex.spice\nquit -noprompt\n")
+    s = (f"drc off\ngds read {os.path.abspath(gds)}\nload {cell}\nselect top cell\n"
+         f"extract all\next2spice lvs\next2spice cthresh 0\next2spice -o {cell}_c.spice\n"
+         "select top cell\nextresist tolerance 10\nextresist all\n"
+         f"ext2spice extresist on\next2spice -o {cell}_rc.spice\nquit -noprompt\n")
     rc, _ = magic(s, ed, "pex")
     log = os.path.join(ed, "pex.log")
     bad = tool_failed(rc, "magic", log) or "".join(magic_read_errors(log)[:1])
     if bad:
         sys.exit(f"pex: {bad}")
-    px = os.path.join(ed, f"{cell}_pex.spice")
-    if not os.path.isfile(px):
-        sys.exit(f"pex: Magic wrote no {px} (see {ed}/pex.log)")
-    with open(px) as f:
-        text = canonical_caps(f.read())
-    out = os.path.join(p["dir"], f"{cell}_pex.spice")
-    with open(out + ".tmp", "w") as f:
-        f.write(text)
-    os.replace(out + ".tmp", out)
+    made = {k: os.path.join(ed, f"{cell}_{k}") for k in ("c.spice", "rc.spice", "res.ext")}
+    made["res.ext"] = os.path.join(ed, f"{cell}.res.ext")
+    gone = missing(*made.values())
+    if gone:
+        sys.exit(f"pex: Magic wrote no {' '.join(gone)} (see {log})")
+    out = pex_paths(cell, celldir)
+    os.makedirs(os.path.dirname(out["pex"]), exist_ok=True)
+
+    def write(k, text):
+        with open(out[k] + ".tmp", "w") as f:
+            f.write(text)
+        os.replace(out[k] + ".tmp", out[k])
+    write("c", canonical_caps(open(made["c.spice"]).read()))
+    write("magic", canonical_caps(open(made["rc.spice"]).read()))
+    try:
+        write("pex", pexnet.assemble(out["magic"], out["c"], made["res.ext"], cell))
+    except ValueError as e:
+        sys.exit(f"pex: {e}")
+
+
+def pexcap(cell, celldir=None, results=None, check="pexcap"):
+    """capacitance conservation: the R+C netlist against the C-only extraction (every net's total within
+    pex.CAP_TOL) and against Magic's R+C netlist (every net's resistor count)"""
+    p = pex_paths(cell, celldir)
+    gone = missing(*p.values())
+    if gone:
+        return result(check, cell, False, "missing input " + " ".join(gone), results)
+    try:
+        ok, why, rows = pexnet.conservation(p["pex"], p["c"], p["magic"], cell)
+    except (OSError, ValueError) as e:
+        return result(check, cell, False, f"cannot read: {e}", results)
+    return result(check, cell, ok, why + "\n" + "\n".join(rows), results)
 
 
 def extract_lvs(cell, gds, ed):
@@ -1096,15 +1137,15 @@ def pick_subject(cells, prefs):
 
 
 def copy_cell(cell, dst):
-    """fresh copy of the cell's build outputs (gds, lef, mag) and its sources (schematic, Verilog model)
-    into dst/<cell>/, where the damage runners read all of them"""
+    """fresh copy of the cell's build outputs (gds, lef, mag, the R+C netlists) and its sources (schematic,
+    Verilog model) into dst/<cell>/, where the damage runners read all of them"""
     src = paths(cell)
     d = os.path.join(dst, cell)
     shutil.rmtree(d, ignore_errors=True)
     os.makedirs(d)
-    for k in ("gds", "lef", "mag", "spice", "v"):
-        if os.path.isfile(src[k]):
-            shutil.copy(src[k], d)
+    for f in [src[k] for k in ("gds", "lef", "mag", "spice", "v")] + list(pex_paths(cell).values()):
+        if os.path.isfile(f):
+            shutil.copy(f, d)
     return d
 
 
@@ -1651,7 +1692,7 @@ class Damage:
 
     def variants(self, name, subject, variants, null, probe=False, where=None, twin_runners=None):
         """variants [(suffix, maker, checks, inside)] of one fault on one cell, one twin for all (made by
-        `null`); inside: the copy is inside the limit and must PASS. probe: a maker that cannot damage this
+        `null`); inside: the copy is inside the limit and must PASS (with the evidence, if any). probe: a maker that cannot damage this
         cell writes nothing and returns its reason (the caller tries another cell). where: the folder under
         the fault's (default: the cell's name). The twin runs each check as the first variant that names it
         does, or as twin_runners says (where a variant's damage is its runner: a tool taken off PATH)."""
@@ -1689,7 +1730,7 @@ class Damage:
                 full, bfull = texts[chk], twin.get(chk, f"ERROR {tdesc}")
                 word, bword = full.split("\n")[0], bfull.split("\n")[0]
                 if inside:
-                    ok = word.startswith("PASS") and bword.startswith("PASS")
+                    ok = word.startswith("PASS") and all(re.search(x, full) for x in expect) and bword.startswith("PASS")
                     why = "held inside the limit: " if ok else "MISSED (a copy inside the limit or its twin fails): "
                 else:
                     shows = full.startswith("FAIL") and all(re.search(x, full) for x in expect)
@@ -1860,9 +1901,9 @@ def damage_schematic(D):
                         False)],
             lambda d, s: null(d, s) + "; " + ver(None)(d, s))
     devices = [c for c in cells if spice_subckt(paths(c)["spice"], c)[1] > 0]
-    lvs_x = [("lvs", r_lvs_shared, [LVS_X])]
+    lvs_x = lambda inside: [("lvs", r_lvs_shared, [] if inside else [LVS_X])]
     for prm in ("w", "l"):
-        D.every(f"device-{prm}", devices, [(str(k), sch(faults.scale_device(prm, k)), lvs_x, inside)
+        D.every(f"device-{prm}", devices, [(str(k), sch(faults.scale_device(prm, k)), lvs_x(inside), inside)
                                            for k, inside in ((1.011, False), (0.989, False), (1.009, True), (0.991, True))],
                 null)
     # the GDS damage path with no edit must extract as the original (Magic's ports kept): every cell
@@ -2013,7 +2054,7 @@ def damage_inputs(D):
     """every input of the cell checks removed, and garbled: the file deleted or truncated, the tool missing
     from PATH; on the first cell, each with its twin (a plain copy)"""
     s = D.order[0] if D.order else None
-    plain = {"drc_magic": r_dm, "drc_klayout": r_dk_own, "lvs": r_lvs, "lef": r_lef}
+    plain = {"drc_magic": r_dm, "drc_klayout": r_dk_own, "lvs": r_lvs, "lef": r_lef, "pexcap": r_pexcap}
     rm = lambda ext: lambda d, c: (os.remove(os.path.join(d, c + ext)), f"{c}{ext} deleted")[1]
     cut = lambda ext: lambda d, c: faults.truncate(os.path.join(d, c + ext), lambda n: n // 2)
     gone = lambda tool: lambda d, c: f"{tool} removed from PATH"
@@ -2029,7 +2070,10 @@ def damage_inputs(D):
             ("lvs-tool", gone("netgen"), "lvs", without("netgen", r_lvs), r"^FAIL netgen not found"),
             ("lvs-extractor", gone("magic"), "lvs", without("magic", r_lvs), r"^FAIL magic not found"),
             ("lef-lef", rm(".lef"), "lef", r_lef, r"^FAIL missing input"),
-            ("lef-verilog-tool", gone("yosys"), "lef", without("yosys", r_lef), r"^FAIL cannot read: .*yosys not found")],
+            ("lef-verilog-tool", gone("yosys"), "lef", without("yosys", r_lef), r"^FAIL cannot read: .*yosys not found"),
+            ("pexcap-pex", rm(PEX_VIEWS["pex"]), "pexcap", r_pexcap, r"^FAIL missing input"),
+            ("pexcap-c", rm(PEX_VIEWS["c"]), "pexcap", r_pexcap, r"^FAIL missing input"),
+            ("pexcap-magic", rm(PEX_VIEWS["magic"]), "pexcap", r_pexcap, r"^FAIL missing input")],
         "input-garbled": [
             ("drc_magic-gds", cut(".gds"), "drc_magic", r_dm, r"^FAIL Magic reported"),
             ("drc_magic-schematic", cut(".spice"), "drc_magic", r_dm, r"^FAIL cannot read"),
@@ -2039,7 +2083,11 @@ def damage_inputs(D):
             ("lvs-verilog", cut(".v"), "lvs", r_lvs, r"^FAIL cannot read"),
             ("lvs-gds", cut(".gds"), "lvs", r_lvs, r"^FAIL Magic reported"),
             ("lef-lef", cut(".lef"), "lef", r_lef, r"^FAIL cannot read"),
-            ("lef-gds", cut(".gds"), "lef", r_lef, r"^FAIL cannot read")]}
+            ("lef-gds", cut(".gds"), "lef", r_lef, r"^FAIL cannot read"),
+            ("pexcap-pex", cut(PEX_VIEWS["pex"]), "pexcap", r_pexcap, r"^FAIL cannot read: "),
+            ("pexcap-c", cut(PEX_VIEWS["c"]), "pexcap", r_pexcap, r"^FAIL cannot read: "),
+            ("pexcap-magic", cut(PEX_VIEWS["magic"]), "pexcap", r_pexcap, r"^FAIL cannot read: "),
+            ("pexcap-value", rc_edit(faults.garble_cap), "pexcap", r_pexcap, r"^FAIL cannot read: .*capacitor value")]}
     for fault, vs in cases.items():
         if s is None:
             D.ok &= result(f"damage_{fault}_cell-checks", "none", False, "no cell to damage")
@@ -2049,6 +2097,52 @@ def damage_inputs(D):
             D.variants(fault, s, [(v.split("-", 1)[1], maker, [(c, runner, [ev])], False)
                                   for v, maker, c, runner, ev in vs if c == chk], no_edit, where=os.path.join(chk, s),
                        twin_runners=plain)
+
+
+def r_pexcap(s, cd, ld, rr):
+    return pexcap(s, cd, rr)
+
+
+def rc_edit(edit):
+    """a maker: the cell's R+C netlist copy edited (faults.edit_rc)"""
+    return lambda d, s: faults.edit_rc(os.path.join(d, s + PEX_VIEWS["pex"]), s, edit)
+
+
+def damage_pex(D):
+    """the capacitance-conservation check on every cell: the netlist with every coupling capacitor counted
+    twice (spec/faults.tsv c-double) and Magic's own R+C netlist (where a network keeps a labelled net's
+    name, the double count of Magic issue 550) must fail; one net's total 2.1 % over or under (its partner
+    net moving by under 1 %) must fail at that net alone and 1.9 % must pass; one resistor fewer or more
+    on a net must fail. The twin: the netlist rewritten by the same path with no edit."""
+    for c in sorted(D.cells):
+        p = pex_paths(c)
+        if missing(p["pex"], p["magic"]):
+            D.ok &= result("damage_c-double_pexcap", c, False, "missing input " + " ".join(missing(*p.values())))
+            continue
+        nl, mg = pexnet.read_netlist(p["pex"], c), pexnet.read_netlist(p["magic"], c)
+        sub = SUBSTRATE_PIN if SUBSTRATE_PIN in nl["ports"] else None
+        chk = lambda x: [("pexcap", r_pexcap, [x])]
+        vs = [("doubled", rc_edit(faults.double_coupling(sub)), chk(r"^FAIL \d+ problem\(s\): net \S+ capacitance"), False)]
+        if pexnet.kept_names(mg):
+            vs.append(("magic", lambda d, s: (shutil.copy(os.path.join(d, s + PEX_VIEWS["magic"]),
+                                                          os.path.join(d, s + PEX_VIEWS["pex"])),
+                                              "Magic's own R+C netlist")[1],
+                       chk(r"^FAIL \d+ problem\(s\): net \S+ capacitance"), False))
+        try:
+            net, _ = faults.one_net(nl)
+        except RuntimeError:
+            net = None
+        if net:
+            e = re.escape(net)
+            vs += [("over", rc_edit(faults.scale_net(0.021)), chk(rf"^FAIL 1 problem\(s\): net {e} capacitance \S+ fF, C-only \S+ fF \(\+2\.[01]\d %"), False),
+                   ("under", rc_edit(faults.scale_net(-0.021)), chk(rf"^FAIL 1 problem\(s\): net {e} capacitance \S+ fF, C-only \S+ fF \(-2\.[01]\d %"), False),
+                   ("inside-over", rc_edit(faults.scale_net(0.019)), chk(rf"^PASS .*largest difference {e} \+1\.[89]\d %"), True),
+                   ("inside-under", rc_edit(faults.scale_net(-0.019)), chk(rf"^PASS .*largest difference {e} -1\.[89]\d %"), True)]
+        D.variants("c-double", c, vs, rc_edit(None))
+        if nl["res"]:
+            rx = r"^FAIL 1 problem\(s\): net \S+ has \d+ resistors, Magic's extresist network \d+"
+            D.variants("r-network", c, [("fewer", rc_edit(faults.drop_resistor), chk(rx), False),
+                                        ("more", rc_edit(faults.split_resistor), chk(rx), False)], rc_edit(None))
 
 
 def r_orient(chk):
@@ -2198,7 +2292,7 @@ def damage_xor(D):
           f"orientation R0: difference {ds[1]:.4f} ")])], D.order)
 
 
-DAMAGE_AREAS = {"drc": damage_drc, "lvs": damage_lvs, "lef": damage_lef, "array": damage_array, "xor": damage_xor,
+DAMAGE_AREAS = {"pex": damage_pex, "drc": damage_drc, "lvs": damage_lvs, "lef": damage_lef, "array": damage_array, "xor": damage_xor,
                 "schematic": damage_schematic, "unread": damage_unread, "inputs": damage_inputs}
 
 
@@ -2223,6 +2317,7 @@ def main():
                     default=[f"glimmet_sc7t__fill_{n}" for n in (1, 2, 4, 8)], help="fill cells for the array's tap rows")
     ap.add_argument("--results", default=None)
     ap.add_argument("--no-xor", action="store_true")
+    ap.add_argument("--gds", default=None, help="pex: the library GDS that holds the cells (default: each cell's own)")
     ap.add_argument("--areas", type=lambda v: v.split(","), default=None,
                     help="damage: only these areas (" + ",".join(DAMAGE_AREAS) + ")")
     A = ap.parse_intermixed_args()
@@ -2236,7 +2331,9 @@ def main():
     elif A.cmd == "lvs":
         for c in A.cells: lvs(c)
     elif A.cmd == "pex":
-        for c in A.cells: pex(c)
+        for c in A.cells: pex(c, gds=A.gds)
+    elif A.cmd == "pexcap":
+        for c in A.cells: pexcap(c)
     elif A.cmd == "lef":
         for c in A.cells: lef_check(c)
     elif A.cmd == "cell":      # checks 1a, 2, 3, 4 (+5 unless --no-xor) for each cell, one process

@@ -28,7 +28,7 @@ iverilog, Python 3 with the `klayout` module); `make deps` installs the Python m
 | `tech/template.tcl` | the template: row, site, rails, tracks, device rows and every rule value (with its SKY130 rule name) |
 | `synth/` | the synthesiser: `netlist.tcl` (schematic reader), `place.tcl` (fingers, gate columns, whole-cell diffusion sharing), `route.tcl` (grid, spacing model, net-by-net router), `negotiate.tcl` (PathFinder router for large cells), `paint.tcl` (Magic drawing), `cell.tcl` (devices, rails, taps), `build.tcl` (pins, retries, outputs), `glimmet.tcl` (entry) |
 | `cells/<cell>/` | per cell: hand-written schematic `<cell>.spice` (the LVS reference), Verilog model `<cell>.v` (its port list in the order of the `.subckt` line, power pins in their place under `USE_POWER_PINS`: LVS checks the order), optional `<cell>.hints` (`class`, `width`, `storage`, `separate`, `seed`) |
-| `signoff/` | per-cell checks (Magic and KLayout DRC, LVS, LEF access, XOR against the kit, damaged copies); see `signoff/README.md` |
+| `signoff/` | per-cell checks (Magic and KLayout DRC, LVS, LEF access, XOR against the kit, damaged copies) and the R+C netlists (`pex.py`: each capacitance once, checked per net against a C-only extraction); see `signoff/README.md` |
 | `flow/` | OpenROAD platform for the library and the routed test block |
 | `char/` | characterisation (ngspice) and Liberty |
 | `reports/` | short Markdown reports written by the build |

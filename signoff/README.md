@@ -9,7 +9,8 @@ schematics and LEF; `signoff.mk` wires them into make (included by the top Makef
 | `drc_magic__array` | 1b every ordered pair of cells (self included) abutted in every orientation pair a row holds: N\|N N\|FN FN\|N FN\|FN in N rows and FS\|FS FS\|S S\|FS S\|S in FS rows (Euler circuit of the complete digraph over (cell, mirrored about Y) nodes, laid out once in N rows and once in FS rows; the plan is checked to hold all of them); segments of <= 14 um between tap cells, consecutive segments share their boundary node; each cell row between helper rows of taps every 20 sites (rows H C H ... H, helpers in the other orientation); split into arrays of <= 150 cell rows, checked 2 at a time, one verdict over all; built from the `.mag` files (`getcell C [v\|h\|180] child 0 0 parent` at the slot's corner: x+w for FN/S, (r+1)*H for FS/S); placement list (array, row, orientation, x, cell) in `build/signoff/array/placement.txt`, each array's GDS in `build/signoff/array/<N0\|FS0...>/array.gds` | 0 boxes, all abutments in the plan, the Magic and the GDS array hold the same instances and transformations |
 | `drc_klayout__<cell>`, `drc_klayout__array` | 2 kit deck `sky130A_mr.drc` feol beol offgrid floating_met thr=2 on the sandwich GDS / on each array built from the cell GDS (klayout.db, R0 M0 M90 R180 for N FS FN S, origin as in Magic); for a cell, the sandwich must first hold the cell exactly as its own GDS draws it (XOR on every layer), so a GDS that KLayout cannot read or whose top cell is missing fails | exit status 0, 0 `<item>` and > 0 `<category>` |
 | `lvs__<cell>` | 3 Magic `extract all; ext2spice lvs` from the cell GDS in `build/signoff/<cell>/ext`, netgen `-json` vs `cells/<cell>/<cell>.spice`; the port order of the extracted netlist, of the schematic's `.subckt` line and of the Verilog model's port list (yosys `read_verilog -DUSE_POWER_PINS`, power pins in their place) | Magic and netgen exit status 0, no Magic `Error` line, "Circuits match uniquely.", no "Property errors" (netgen's sky130A setup: 1 % on W, summed over parallel fingers, and on L), JSON badnets/badelements empty, no properties, equal pins, and the three port lists equal in order (every netlist that instantiates a cell connects by position). Cells without devices (tap, fill): netgen refuses them ("Not checked"), so ports and device count are compared directly |
-| (file) `build/cells/<cell>/<cell>_pex.spice` | 3 R+C netlist: `extresist tolerance 10; extresist all; ext2spice cthresh 0; ext2spice extresist on`; coupling capacitors sorted by node pair and renumbered (Magic writes them in a hash order that changes between runs and moved the Liberty's last digits) | — |
+| (files) `build/cells/<cell>/<cell>_pex.spice`, `_pex_c.spice`, `_pex_magic.spice` | 3 R+C netlist (`pex.py`): one Magic run from the cell GDS writes the C-only netlist (`ext2spice lvs; ext2spice cthresh 0`) and, after `extresist tolerance 10; extresist all`, Magic's R+C netlist (`ext2spice extresist on`); both with capacitors sorted by node pair and renumbered (Magic writes them in a hash order that changes between runs). Magic 8.3.629's R+C netlist counts the coupling of every labelled net twice and drops the substrate capacitance of unlabelled ones (Magic issue 550; reports/characterisation.md has the numbers), so `_pex.spice` keeps Magic's devices and resistor networks and takes every capacitor of the C-only netlist once: a capacitor to VNB spread over the net's network nodes by the capacitance `extresist` gave each (`rnode` records of the `.res.ext`), a coupling capacitor between the two nets' anchor nodes (the node of the net's own name, else the one with the most). The kit's flip-flops (`SO_KIT`) go through the same recipe into `build/kit/<cell>/` | — |
+| `pexcap__<cell>`, `pexcap__<kit cell>` | capacitance conservation (`pex.conservation`): per net (network nodes `<net>.t<k>`/`.n<k>` belong to `<net>`), the total capacitance of `_pex.spice` against `_pex_c.spice`, and its resistor count against `_pex_magic.spice` | every net within 2 % (`pex.CAP_TOL`, spec/faults.tsv `c-double`), every net's resistor count equal, every net of either netlist in the C-only one with capacitance > 0; a missing file, a value that does not read or a missing `.ends` fails |
 | `lef__<cell>` | 4 the cell LEF (a truncated or garbled file is not read: MACRO and LIBRARY must close, a RECT is four numbers) against its layout and schematic: its pins are the schematic's ports, power and well pins included; USE POWER/GROUND for VPWR VPB / VGND VNB and SIGNAL else; DIRECTION INOUT for power and well pins, the Verilog model's direction for signal pins; every pin with PORT geometry; every pin's li1/met1/met2 geometry equal (XOR empty) to the drawn geometry of its net (traced from its label through mcon and via1), a well in a pin equal to the drawn nwell or, for the pwell, the cell outside it, each drawn well in exactly one pin; SIZE equal to the drawn boundary (235/4) at ORIGIN 0 0. Every signal pin has >= 2 distinct access points (x = site centres `T.xs`, y = met1 tracks `T.ys`; a point reached both ways counts once): either a 0.26x0.26 met1 landing inside the pin's met1, or a 0.17 mcon inside the pin's li1 with a 0.23x0.29 (either orientation) met1 pad; landing/pad >= 0.14 um from other pins' met1 and OBS met1 | 0 problems |
 | `xor__<cell>` | 5 `kitxor.py`: merged 65/20 66/20 67/20 68/20 of the cell in R0, MY, MX, R180, each moved so the union bbox of those layers sits at the origin (a copy shifted by any amount lines up), against every kit `sky130_fd_sc_hd` cell normalised the same way (kit loaded once). Equal: full XOR on every kit cell with the same normalised per-layer bboxes and polygon counts (which equal layouts always share). Nearest: difference = XOR area / union area summed over the layers, exact over all kit cells (kit cells taken in order of the lower bound the per-layer areas give, stopping when the bound reaches the best; at least the first kit cell in full for every cell; measured 3 to 308 kit cells per library cell; R90 and its mirrors are no standard-cell placement and are not compared). The result names the nearest kit cell, orientation, difference and per-layer differences. Built library: nearest 0.472 (tap vs tapvgnd_1) to 0.733; a kit cell with li1 moved 5 nm: 0.009-0.010, every layer grown 5 nm: 0.036-0.040. 21 cells 8 s CPU | no kit cell equal in any orientation, nearest difference >= 0.10 (`XOR_NEAR`) |
 | `lef_committed__library`, `damage_lef-stale_uptodate__library` | `uptodate.sh` (the comparison of every committed view: LEF here, Liberty and Verilog in `char/char.mk`): `lef/glimmet_sc7t.lef` byte for byte against the LEF merged from the build (`build/check/glimmet_sc7t.lef`); damage: a copy with its first RECT coordinate moved by one manufacturing grid step (`mfg_grid` of tech/template.tcl) must FAIL at that line, the undamaged copy must PASS (`make lef-check`) | equal; damaged copy caught |
@@ -63,6 +64,14 @@ that the damage applies to). Grid steps are `mfg_grid` of tech/template.tcl (0.0
 * Inputs of the cell checks, on the first cell (`input-missing`, `input-garbled`, variant `<check>-<input>`): GDS, schematic,
   Verilog model or LEF deleted, or cut to half its bytes; magic, klayout, netgen or yosys taken off PATH (a PATH of links to
   every other program); twin: a plain copy with the tools on PATH.
+* The R+C netlist's capacitance, on every cell (`c-double`, check `pexcap`): every coupling capacitor (not to VNB) counted
+  twice (`doubled`); Magic's own R+C netlist (`magic`, every cell where a resistor network keeps a labelled net's name);
+  one net's total 2.1 % `over` and `under` (the net of at most 0.45 of the largest net's capacitance with the most
+  capacitance to it, changed on its capacitors to that net, which moves by under 1 %), which must fail at that net alone,
+  and 1.9 % (`inside-over`, `inside-under`), which must pass (not on fill_8 and the tap: no such net). The network
+  (`r-network`, cells with resistors): the first resistor of the net with the most removed (`fewer`) or split in two
+  (`more`). Twin: the netlist rewritten by `faults.edit_rc` with no edit. Inputs (`input-missing`, `input-garbled`): each
+  of the three netlists deleted or cut to half, one capacitor value garbled.
 * Tool runs end by themselves; a watchdog (`WATCHDOG_S`) only fails: a run it stops, or a tool missing from PATH, has an
   exit status no check passes with. A fault with no cell to damage writes a FAIL (`__none`), never no result.
 
