@@ -92,14 +92,15 @@ def read_netlist(path, cell):
 
 
 def read_rnodes(path):
-    """{node: capacitance in aF} of the rnode records of a Magic .res.ext file"""
+    """{node: capacitance in aF} of the rnode records of a Magic .res.ext file, to 3 significant digits: Magic
+    sums them in a hash order that changes between runs, and their 6th digit with it"""
     out = {}
     for i, l in enumerate(open(path), 1):
         if l.startswith("rnode "):
             m = re.fullmatch(r'rnode "([^"]+)" \S+ (\S+) .*', l.strip())
             if not m:
                 raise ValueError(f"{path}:{i}: unparsed rnode record")
-            out[m.group(1)] = float(m.group(2))
+            out[m.group(1)] = float(f"{float(m.group(2)):.3g}")
     return out
 
 
