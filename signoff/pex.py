@@ -218,3 +218,14 @@ def conservation(pex_path, c_only, magic_rc, cell):
     return True, (f"{len(cc)} nets within {100 * CAP_TOL:g} % of the C-only extraction's capacitance (largest "
                   f"difference {worst[1]} {100 * worst[0]:+.2f} %), {sum(rm.values())} resistors on "
                   f"{len(rm)} nets as extresist made them"), rows
+
+
+if __name__ == "__main__":
+    # any R+C netlist against a C-only one: python3 signoff/pex.py RC.spice C.spice MAGIC_RC.spice CELL
+    import sys
+    if len(sys.argv) != 5:
+        sys.exit("usage: pex.py RC.spice C_ONLY.spice MAGIC_RC.spice CELL")
+    ok, why, rows = conservation(*sys.argv[1:])
+    print(("PASS " if ok else "FAIL ") + why)
+    print("\n".join(rows))
+    sys.exit(0 if ok else 1)
