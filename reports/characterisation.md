@@ -4,6 +4,86 @@ Tools: tclsh 8.6 drives ngspice-45 in batch mode (`-b`), using the kit models `l
 or `ss` (1.60 V, 100 C). Every table point of a cell is a separate copy of the DUT in ONE deck, and each copy has its own supply source
 (for energy and leakage). Only the vectors that `.meas` reads are saved (`.save`); saving every node was the main cost. `OMP_NUM_THREADS=1` is set.
 
+## Parasitics: each capacitance counted once
+
+Every number of the Liberty files, of reports/metastability.md and reports/seu.md stands on the R+C netlist
+`build/cells/<cell>/<cell>_pex.spice`. Up to commit bfc0e4f that netlist was Magic's own (`extresist tolerance 10;
+extresist all; ext2spice extresist on`), and with Magic 8.3.629 it gets the capacitance of a net wrong in two ways
+(open Magic issue 550): `extresist` moves each coupling capacitor to the substrate on both of its nets and leaves the
+net's own substrate capacitance off its network nodes; `ext2spice` then keeps the original net node, with its
+substrate capacitance and its coupling capacitors, wherever a network node keeps the net's name. So a labelled net
+(every net of our cells) carries its coupling twice, and an unlabelled one (the kit's internal nets, `a_N_M#`) loses
+its substrate capacitance and has its coupling turned into ground capacitance.
+
+**Recipe now** (`signoff/pex.py`, `so.py pex`): one Magic run writes the C-only netlist (`ext2spice lvs; ext2spice
+cthresh 0`) and Magic's R+C netlist of the same extraction; the library's netlist keeps Magic's devices and resistor
+networks and takes every capacitor of the C-only netlist once: a capacitor to VNB spread over the net's network
+nodes in proportion to the capacitance `extresist` gave each (its `rnode` records, to 3 digits), a coupling
+capacitor kept as a coupling capacitor between the two nets' anchor nodes (the node of the net's own name, else the
+one with the most). The kit's dfxtp_1 and dfrtp_1 go through the same code (`build/kit/`). Removing the internal
+labels (one idea of the issue) would not do: it gives our nets the kit's behaviour, which the kit's own rows below
+show to be wrong both ways.
+
+Which recipe counts each capacitance once (commit eae9931, netlists of `make -j8 pex`; per net R+C total over the
+C-only total, `python3 signoff/pex.py RC.spice C.spice MAGIC.spice CELL`; signal nets = all but VPWR VGND VPB VNB,
+internal nets over 0.1 fF):
+
+| cell | signal nets C-only fF | Magic's R+C fF | ports, Magic's R+C / C-only | labelled internal nets | unlabelled internal nets | library's R+C fF (largest net difference) |
+|---|---|---|---|---|---|---|
+| dfxtp_c2mos_1 | 14.96 | 27.81 (1.86x) | 1.75-1.87 | 1.82-1.92 | - | 14.96 (0.00 %) |
+| dfxtp_dicec2mos_1 | 35.68 | 66.99 (1.88x) | 1.83-1.92 | 1.82-1.93 | - | 35.68 (0.00 %) |
+| dfxtp_dicehazucha_1 | 36.45 | 68.85 (1.89x) | 1.85-1.96 | 1.83-1.99 | - | 36.45 (0.00 %) |
+| dfxtp_pdffse_1 | 34.47 | 65.09 (1.89x) | 1.60-1.98 | 1.82-1.99 | - | 34.47 (0.00 %) |
+| dfxtp_quatroc2mos_1 | 32.00 | 59.94 (1.87x) | 1.80-1.99 | 1.84-1.99 | - | 32.00 (0.00 %) |
+| dfxtp_quatrohazucha_1 | 44.17 | 83.39 (1.89x) | 1.85-1.99 | 1.78-1.99 | - | 44.17 (0.00 %) |
+| dfxtp_satgse_1 | 36.45 | 68.59 (1.88x) | 1.83-1.99 | 1.85-1.99 | - | 36.45 (0.00 %) |
+| inv_1 | 0.80 | 1.30 (1.62x) | 1.54-1.69 | - | - | 0.80 (0.01 %) |
+| kit dfxtp_1 | 11.70 | 11.11 (0.95x) | 1.22-1.54 | - | 0.85-0.97 | 11.70 (0.01 %) |
+| kit dfrtp_1 | 15.59 | 15.52 (1.00x) | 1.20-1.55 | - | 0.85-1.00 | 15.59 (0.01 %) |
+
+The issue reported 2.2-2.3x for our signal nets; summed as above (each net's total, a capacitor between two signal
+nets counted on both) it is 1.86-1.89x. The check `pexcap__<cell>` (signoff/README.md) holds every net of every cell
+and of the two kit cells within 2 % of the C-only extraction with Magic's resistor count, and fails Magic's own
+netlist on every cell where a network keeps a labelled net's name (`damage_c-double_pexcap-magic__<cell>`).
+
+**Before / after** at the Liberty point (tt, CLK slew 0.1225 ns, load 7.67 fF; ps, rise / fall of Q). *Bench*:
+`make bench-clkq` at commit eae9931 (benches/clkq.py: ideal CLK ramp and D, Q into 7.67 fF, one ngspice run per
+netlist, no code shared with char/), on the hand-written schematic, the C-only extraction, Magic's R+C netlist
+(before: byte-identical to the `_pex.spice` of bfc0e4f for all 21 cells, `cmp`) and the library's R+C netlist
+(after). *Liberty*: table point (3,3) of `lib/glimmet_sc7t__tt_025C_1v80.lib` at bfc0e4f (before) and at eae9931
+(after, `make -j8 lib`), read by `char/compare_kit.py 0.1224745 0.0076681`. The kit's cells have no Liberty of ours
+(the characteriser does not take RESET_B yet).
+
+| flip-flop | schematic | C only | before: Magic's R+C (bench) | after: library's R+C (bench) | Liberty before | Liberty after | worst edge after / before |
+|---|---|---|---|---|---|---|---|
+| dfxtp_c2mos_1 | 271 / 328 | 433 / 483 | 590 / 620 | 473 / 529 | 590 / 618 | 474 / 527 | 0.85 |
+| dfxtp_dicec2mos_1 | 314 / 379 | 538 / 744 | 745 / 1099 | 572 / 812 | 744 / 1097 | 573 / 811 | 0.74 |
+| dfxtp_dicehazucha_1 | 300 / 287 | 581 / 500 | 874 / 689 | 647 / 535 | 872 / 685 | 646 / 531 | 0.74 |
+| dfxtp_pdffse_1 | 471 / 463 | 840 / 832 | 1194 / 1178 | 931 / 909 | 1183 / 1171 | 926 / 906 | 0.78 |
+| dfxtp_quatroc2mos_1 | 371 / 404 | 590 / 680 | 820 / 922 | 653 / 739 | 820 / 920 | 654 / 738 | 0.80 |
+| dfxtp_quatrohazucha_1 | 381 / 379 | 687 / 693 | 949 / 951 | 730 / 740 | 947 / 949 | 728 / 738 | 0.78 |
+| dfxtp_satgse_1 | 336 / 341 | 544 / 601 | 787 / 831 | 617 / 639 | 787 / 829 | 618 / 638 | 0.77 |
+| kit dfxtp_1 | 261 / 218 | 370 / 362 | 380 / 352 | 392 / 389 | - | - | 1.03 |
+| kit dfrtp_1 | 261 / 261 | 406 / 436 | 410 / 429 | 430 / 469 | - | - | 1.09 |
+
+The kit's cells get slower (their internal nets regain the substrate capacitance that Magic dropped), ours faster.
+**The double count was 34-48 % of the gap to the kit's dfxtp_1** (worst edge, bench, both through the same recipe):
+C2MOS 239 -> 137 ps, DICE-C2MOS 719 -> 420, DICE-Hazucha 493 -> 255, PDFF-SE 814 -> 540, Quatro-C2MOS 541 -> 348,
+Quatro-Hazucha 571 -> 348, SATG-SE 451 -> 247. The bench and the Liberty agree within 1 % on every flip-flop and both
+edges (after: at most 0.6 %).
+
+Other figures, before / after:
+- inv_1, Liberty (3,3), tt: cell_rise 190.5 / 186.2 ps, cell_fall 101.4 / 99.6 ps, pin A 1.87 / 1.67 fF.
+- Flip-flop CLK pin capacitance, Liberty tt: C2MOS 2.21 / 1.86 fF, DICE-C2MOS 3.40 / 2.45, PDFF-SE 5.56 / 3.65 (the kit's
+  dfxtp_1: 1.79).
+- tau (benches/meta.py full run, tt, worst data edge): C2MOS 119.8 / 85.2 ps, DICE-C2MOS 104.0 / 75.5 ps. Before:
+  `python3 benches/meta.py --cell C --corner tt --build build/before` at eae9931 with `build/before/cells/C/C_pex.spice`
+  a link to Magic's R+C netlist (`_pex_magic.spice`) and `build/before/models` to `build/models`; after: the
+  `make bench` run named in reports/metastability.md (commit ebf8d9d, same simulation sources). The kit's dfxtp_1 through
+  the new recipe: 75.9 ps (49.2 in the previous report, on Magic's netlist and an older bench).
+- Reference critical charge of C2MOS (reports/seu.md, tt, extracted): 11.52 / 9.91 fC; DICE-C2MOS and PDFF-SE hold at
+  3x the new value (29.74 fC) and their negative controls flip.
+
 ## Tables
 - NLDM `del_1_7_7`: 7 input slews (20-80 %), geometric from 0.01 ns to 1.5 ns, x 7 loads, geometric from 0.5 fF to Cmax.
   Cmax = 0.28 pF/um x (nfet width on the output net in the schematic). For inv_1 at w 0.65 that gives 0.182 pF, the same as the kit's inv_1 max_capacitance.
@@ -189,7 +269,8 @@ maximum step, about 40 % of a fragment) and the bisections are what to cut next.
 | flip-flop fragments, `CHAR_JOBS=1`, `make -j8 lib` beside a block route and a bench (load 18-25) | C2MOS 731-761 s, hardened 1330-2680 s per cell-corner |
 | the same in the clean-clone suite (`.ci/run`, 17 cells, nothing else running but a niced bench) | C2MOS 425 / 433 s, DICE-C2MOS 727 / 736 s, PDFF-SE 728 / 736 s (tt / ss); both libraries regenerated byte-identical to the committed ones |
 
-Why the extracted flip-flops are 2.3-3x slower than their schematics (DICE-C2MOS, CLK->Q rise with 5 fF at tt, one
+(Magic's R+C netlists of that time counted the coupling of labelled nets twice and dropped the substrate capacitance of the kit's
+unlabelled nets; see 'Parasitics: each capacitance counted once' for the numbers now.) Why the extracted flip-flops are 2.3-3x slower than their schematics (DICE-C2MOS, CLK->Q rise with 5 fF at tt, one
 deck, four netlists): schematic 0.26 ns; with the extracted junction areas only (no wire C) 0.30 ns; with the extracted
 capacitances 0.52 ns; with R and C 0.74 ns. The kit's dfxtp_1, extracted the same way: 0.21 -> 0.32 ns. The
 resistance is almost all contacts, as Magic's sky130A tech models them (585 ohm per p-diffusion licon, 185 per
@@ -210,20 +291,22 @@ wiring of 12-14 gates on clkn/clkb (6.7 / 4.3 fF) driven by 0.42 / 0.535 um cloc
 | the whole suite on 2 cores (`taskset -c 6,7 bash .ci/run`, clean clone of aeffddb, 17 cells, 3 flip-flops) | **1813 s (30.2 min), 202 passed, 0 failed**: cells 1.8 min, sign-off 2.1, char-check 6.5, block 11.5 (8.2 of it the damage test, since cut to about 1 min), bench-check 8.3 |
 | the same, clean clone of 576bf13 (20 cells, 6 flip-flops) | **2564 s (42.7 min), 247 passed, 0 failed**: cells 5.6 min, sign-off 2.9, char-check 12.3, block 4.5, bench-check about 18 |
 
-### Flip-flops beside the kit's at one table point (session 5; slew 0.1225 ns, load 7.67 fF; `char/compare_kit.py`, kit tables interpolated)
-CLK->Q arc of Q, CLK pin capacitance, cell leakage. Our numbers are from the R+C extractions of the current layouts.
+### Flip-flops beside the kit's Liberty at one table point (slew 0.1225 ns, load 7.67 fF; `char/compare_kit.py`, kit tables interpolated)
+CLK->Q arc of Q, CLK pin capacitance, cell leakage. Ours: the Liberty of commit eae9931 (`make -j8 lib`), on the R+C
+netlists that count each capacitance once; the kit's: its own Liberty files.
 
 
 tt_025C_1v80:
 
 | cell (lib) | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | A / CLK cap fF | leakage nW |
 |---|---|---|---|---|---|---|
-| glimmet_sc7t__dfxtp_c2mos_1 | 0.5899 | 0.6180 | 0.1291 | 0.1431 | 2.21 | 0.0504 |
-| glimmet_sc7t__dfxtp_dicec2mos_1 | 0.7429 | 1.0971 | 0.1200 | 0.1074 | 3.40 | 0.0838 |
-| glimmet_sc7t__dfxtp_dicehazucha_1 | 0.8728 | 0.6853 | 0.1429 | 0.1346 | 2.49 | 0.1091 |
-| glimmet_sc7t__dfxtp_pdffse_1 | 1.1786 | 1.1713 | 0.1754 | 0.1316 | 5.56 | 0.0968 |
-| glimmet_sc7t__dfxtp_quatroc2mos_1 | 0.8197 | 0.9200 | 0.2107 | 0.1628 | 3.19 | 0.0807 |
-| glimmet_sc7t__dfxtp_satgse_1 | 0.7866 | 0.8293 | 0.2218 | 0.1734 | 2.74 | 0.1009 |
+| glimmet_sc7t__dfxtp_c2mos_1 | 0.4740 | 0.5270 | 0.1224 | 0.1291 | 1.86 | 0.0488 |
+| glimmet_sc7t__dfxtp_dicec2mos_1 | 0.5727 | 0.8107 | 0.1118 | 0.0914 | 2.45 | 0.0851 |
+| glimmet_sc7t__dfxtp_dicehazucha_1 | 0.6464 | 0.5314 | 0.1288 | 0.1099 | 1.99 | 0.1102 |
+| glimmet_sc7t__dfxtp_pdffse_1 | 0.9258 | 0.9061 | 0.1555 | 0.1063 | 3.65 | 0.0952 |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 | 0.6542 | 0.7382 | 0.1894 | 0.1339 | 2.40 | 0.0806 |
+| glimmet_sc7t__dfxtp_satgse_1 | 0.6178 | 0.6377 | 0.1964 | 0.1385 | 2.15 | 0.1017 |
+| glimmet_sc7t__dfxtp_quatrohazucha_1 | 0.7281 | 0.7381 | 0.1585 | 0.1478 | 1.99 | 0.1172 |
 | sky130_fd_sc_hd__dfxtp_1 (kit) | 0.3609 | 0.3401 | 0.0847 | 0.0478 | 1.79 | 0.0084 |
 | sky130_fd_sc_hd__dfrtp_1 (kit) | 0.3768 | 0.4088 | 0.0848 | 0.0629 | 1.79 | 0.0117 |
 
@@ -231,18 +314,19 @@ ss_100C_1v60:
 
 | cell (lib) | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | A / CLK cap fF | leakage nW |
 |---|---|---|---|---|---|---|
-| glimmet_sc7t__dfxtp_c2mos_1 | 0.9333 | 0.9555 | 0.1877 | 0.2082 | 2.16 | 0.0481 |
-| glimmet_sc7t__dfxtp_dicec2mos_1 | 1.1820 | 1.7786 | 0.1691 | 0.1597 | 3.34 | 0.0873 |
-| glimmet_sc7t__dfxtp_dicehazucha_1 | 1.3588 | 1.0750 | 0.2076 | 0.2064 | 2.43 | 0.1163 |
-| glimmet_sc7t__dfxtp_pdffse_1 | 1.8102 | 1.8265 | 0.2521 | 0.1899 | 5.51 | 0.1158 |
-| glimmet_sc7t__dfxtp_quatroc2mos_1 | 1.2932 | 1.4284 | 0.3237 | 0.2387 | 3.14 | 0.0901 |
-| glimmet_sc7t__dfxtp_satgse_1 | 1.2424 | 1.3437 | 0.3435 | 0.2547 | 2.68 | 0.1185 |
+| glimmet_sc7t__dfxtp_c2mos_1 | 0.7441 | 0.8093 | 0.1783 | 0.1892 | 1.81 | 0.0484 |
+| glimmet_sc7t__dfxtp_dicec2mos_1 | 0.9031 | 1.3117 | 0.1572 | 0.1350 | 2.40 | 0.0884 |
+| glimmet_sc7t__dfxtp_dicehazucha_1 | 1.0046 | 0.8272 | 0.1865 | 0.1697 | 1.94 | 0.1160 |
+| glimmet_sc7t__dfxtp_pdffse_1 | 1.4153 | 1.4038 | 0.2237 | 0.1542 | 3.60 | 0.1126 |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 | 1.0281 | 1.1387 | 0.2935 | 0.1963 | 2.35 | 0.0883 |
+| glimmet_sc7t__dfxtp_satgse_1 | 0.9722 | 1.0215 | 0.3114 | 0.2036 | 2.10 | 0.1188 |
+| glimmet_sc7t__dfxtp_quatrohazucha_1 | 1.1568 | 1.1491 | 0.2491 | 0.2164 | 1.93 | 0.1324 |
 | sky130_fd_sc_hd__dfxtp_1 (kit) | 0.7012 | 0.6344 | 0.1379 | 0.0888 | 1.66 | 14.6520 |
 | sky130_fd_sc_hd__dfrtp_1 (kit) | 0.7163 | 0.8060 | 0.1410 | 0.1210 | 1.69 | 18.8462 |
 
 The kit's ss leakage (dfxtp_1 14.7 nW, inv_1 4.03 nW) is not what the kit's ngspice models give: its own inv_1
 schematic at ss, 1.60 V, 100 C, operating point, draws 0.0071 nW with the same models (ours 0.0027 nW); at ss our
-leakage is of that scale too. Our flip-flops are 1.6-3.4x slower than dfxtp_1 (see the session 4 note above on
+leakage is of that scale too. Our flip-flops are 1.3-2.7x slower than dfxtp_1's Liberty at tt (see the session 4 note above on
 contact resistance and clock-net wiring capacitance).
 
 Clean clone of 7069ee2 (21 cells, all 7 flip-flops), `.ci/run` on the 8-core machine: **1048 s, 263 passed, 0 failed**
