@@ -53,10 +53,10 @@ Capacitance: all extracted capacitance on the node (R+C extraction, fF), and its
 
 | cell | pair separation um | node C fF | C spread per latch |
 |---|---|---|---|
-| glimmet_sc7t__dfxtp_c2mos_1 |  | m_nb 3.01; m_n 4.55; s_nb 3.42; s_n 2.15 | m 34 %; s 37 % |
-| glimmet_sc7t__dfxtp_dicec2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_a 5.51; m_ab 2.39; m_b 7.83; m_bb 1.78; s_n0 7.33; s_n1 5.53; s_n2 4.73; s_n3 4.20 | m 77 %; s 43 % |
-| glimmet_sc7t__dfxtp_dicehazucha_1 | m_n0-m_n2 1.84; m_n1-m_n3 1.84; s_n0-s_n2 2.07; s_n1-s_n3 4.14 | m_n0 3.76; m_n1 6.62; m_n2 2.98; m_n3 7.80; s_n0 6.56; s_n1 2.85; s_n2 4.80; s_n3 2.16 | m 62 %; s 67 % |
-| glimmet_sc7t__dfxtp_pdffse_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 4.55; m_t2 3.84; s_n0 10.51; s_n1 9.39; s_n2 3.50; s_n3 3.52 | m 15 %; s 67 % |
-| glimmet_sc7t__dfxtp_quatroc2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 6.04; m_t2 4.33; s_n0 7.40; s_n1 7.57; s_n2 3.99; s_n3 3.26 | m 28 %; s 57 % |
-| glimmet_sc7t__dfxtp_quatrohazucha_1 | m_n0-m_n2 2.07; m_n1-m_n3 2.99; s_n0-s_n2 2.76; s_n1-s_n3 2.07 | m_n0 10.85; m_n1 7.95; m_n2 3.18; m_n3 2.76; s_n0 6.16; s_n1 9.29; s_n2 3.62; s_n3 3.64 | m 75 %; s 61 % |
-| glimmet_sc7t__dfxtp_satgse_1 | s_n0-s_n2 2.07; s_n1-s_n3 2.76 | m_t1 4.36; m_t2 5.33; s_n0 9.73; s_n1 6.89; s_n2 3.89; s_n3 3.26 | m 18 %; s 67 % |
+| glimmet_sc7t__dfxtp_c2mos_1 |  | m_nb 1.61; m_n 2.37; s_nb 1.87; s_n 1.14 | m 32 %; s 39 % |
+| glimmet_sc7t__dfxtp_dicec2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_a 2.92; m_ab 1.25; m_b 4.08; m_bb 0.98; s_n0 3.81; s_n1 2.94; s_n2 2.50; s_n3 2.28 | m 76 %; s 40 % |
+| glimmet_sc7t__dfxtp_dicehazucha_1 | m_n0-m_n2 1.84; m_n1-m_n3 1.84; s_n0-s_n2 2.07; s_n1-s_n3 4.14 | m_n0 2.03; m_n1 3.47; m_n2 1.59; m_n3 4.19; s_n0 3.48; s_n1 1.53; s_n2 2.53; s_n3 1.18 | m 62 %; s 66 % |
+| glimmet_sc7t__dfxtp_pdffse_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 2.43; m_t2 2.04; s_n0 5.52; s_n1 5.11; s_n2 1.86; s_n3 1.87 | m 16 %; s 66 % |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 | s_n0-s_n2 2.76; s_n1-s_n3 3.22 | m_t1 3.13; m_t2 2.27; s_n0 4.00; s_n1 4.04; s_n2 2.12; s_n3 1.72 | m 27 %; s 57 % |
+| glimmet_sc7t__dfxtp_quatrohazucha_1 | m_n0-m_n2 2.07; m_n1-m_n3 2.99; s_n0-s_n2 2.76; s_n1-s_n3 2.07 | m_n0 5.75; m_n1 4.26; m_n2 1.65; m_n3 1.45; s_n0 3.22; s_n1 4.89; s_n2 1.90; s_n3 2.04 | m 75 %; s 61 % |
+| glimmet_sc7t__dfxtp_satgse_1 | s_n0-s_n2 2.07; s_n1-s_n3 2.76 | m_t1 2.34; m_t2 2.88; s_n0 5.12; s_n1 3.65; s_n2 2.05; s_n3 1.76 | m 19 %; s 66 % |
