@@ -73,7 +73,7 @@ def read_netlist(path, cell):
                 break
             if k == "X" and len(t) >= 3:
                 out["devices"].append(l)
-                out["nodes"].update(w for w in t[1:] if "=" not in w)   # the model name joins; harmless
+                out["nodes"].update([w for w in t if "=" not in w][1:-1])   # name, terminals, model
             elif k == "R" and len(t) == 4:
                 out["res"].append((t[1], t[2], float(t[3])))
                 out["nodes"].update(t[1:3])

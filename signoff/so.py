@@ -384,8 +384,7 @@ def pex(cell, celldir=None, gds=None):
     bad = tool_failed(rc, "magic", log) or "".join(magic_read_errors(log)[:1])
     if bad:
         sys.exit(f"pex: {bad}")
-    made = {k: os.path.join(ed, f"{cell}_{k}") for k in ("c.spice", "rc.spice", "res.ext")}
-    made["res.ext"] = os.path.join(ed, f"{cell}.res.ext")
+    made = {"c": f"{ed}/{cell}_c.spice", "rc": f"{ed}/{cell}_rc.spice", "res": f"{ed}/{cell}.res.ext"}
     gone = missing(*made.values())
     if gone:
         sys.exit(f"pex: Magic wrote no {' '.join(gone)} (see {log})")
@@ -396,10 +395,10 @@ def pex(cell, celldir=None, gds=None):
         with open(out[k] + ".tmp", "w") as f:
             f.write(text)
         os.replace(out[k] + ".tmp", out[k])
-    write("c", canonical_caps(open(made["c.spice"]).read()))
-    write("magic", canonical_caps(open(made["rc.spice"]).read()))
+    write("c", canonical_caps(open(made["c"]).read()))
+    write("magic", canonical_caps(open(made["rc"]).read()))
     try:
-        write("pex", pexnet.assemble(out["magic"], out["c"], made["res.ext"], cell))
+        write("pex", pexnet.assemble(out["magic"], out["c"], made["res"], cell))
     except ValueError as e:
         sys.exit(f"pex: {e}")
 
@@ -1692,8 +1691,8 @@ class Damage:
 
     def variants(self, name, subject, variants, null, probe=False, where=None, twin_runners=None):
         """variants [(suffix, maker, checks, inside)] of one fault on one cell, one twin for all (made by
-        `null`); inside: the copy is inside the limit and must PASS (with the evidence, if any). probe: a maker that cannot damage this
-        cell writes nothing and returns its reason (the caller tries another cell). where: the folder under
+        `null`); inside: the copy is inside the limit and must PASS (with the evidence, if any). probe: a maker
+        that cannot damage this cell writes nothing and returns its reason (the caller tries another cell). where: the folder under
         the fault's (default: the cell's name). The twin runs each check as the first variant that names it
         does, or as twin_runners says (where a variant's damage is its runner: a tool taken off PATH)."""
         d = os.path.join(self.base, name, where or subject)
@@ -2108,6 +2107,12 @@ def rc_edit(edit):
     return lambda d, s: faults.edit_rc(os.path.join(d, s + PEX_VIEWS["pex"]), s, edit)
 
 
+def magic_rc(d, s):
+    """a maker: Magic's own R+C netlist in the place of the cell's"""
+    shutil.copy(os.path.join(d, s + PEX_VIEWS["magic"]), os.path.join(d, s + PEX_VIEWS["pex"]))
+    return "Magic's own R+C netlist"
+
+
 def damage_pex(D):
     """the capacitance-conservation check on every cell: the netlist with every coupling capacitor counted
     twice (spec/faults.tsv c-double) and Magic's own R+C netlist (where a network keeps a labelled net's
@@ -2124,10 +2129,7 @@ def damage_pex(D):
         chk = lambda x: [("pexcap", r_pexcap, [x])]
         vs = [("doubled", rc_edit(faults.double_coupling(sub)), chk(r"^FAIL \d+ problem\(s\): net \S+ capacitance"), False)]
         if pexnet.kept_names(mg):
-            vs.append(("magic", lambda d, s: (shutil.copy(os.path.join(d, s + PEX_VIEWS["magic"]),
-                                                          os.path.join(d, s + PEX_VIEWS["pex"])),
-                                              "Magic's own R+C netlist")[1],
-                       chk(r"^FAIL \d+ problem\(s\): net \S+ capacitance"), False))
+            vs.append(("magic", magic_rc, chk(r"^FAIL \d+ problem\(s\): net \S+ capacitance"), False))
         try:
             net, _ = faults.one_net(nl)
         except RuntimeError:
