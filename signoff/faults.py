@@ -227,9 +227,9 @@ def double_coupling(sub):
 
 
 def one_net(nl):
-    """(net, partner): the partner is the net with the most capacitance, the net the one of at most 0.45 of
-    the partner's total with the most capacitance to it; a change of 2.1 % of the net's total on the
-    capacitors between them moves the partner's total by under 1 %"""
+    """(net, partner): the partner is the net with the most capacitance; the net, of those joined to it with
+    at most 0.45 of its total, the one with the most capacitance to it. A change of 2.1 % of the net's total
+    on the capacitors between the two moves the partner's total by under 1 %"""
     tot = pex.net_caps(nl)
     if not tot:
         raise RuntimeError("no capacitor")
@@ -261,7 +261,7 @@ def scale_net(frac):
 
 
 def _net_resistor(nl, lines):
-    """(line index, words) of the first resistor of the net with the most resistors"""
+    """(line index, words, net, its resistor count) of the first resistor of the net with the most resistors"""
     cnt = pex.net_resistors(nl)
     if not cnt:
         raise RuntimeError("no resistor")
