@@ -20,8 +20,8 @@ cthresh 0`) and Magic's R+C netlist of the same extraction; the library's netlis
 networks and takes every capacitor of the C-only netlist once: a capacitor to VNB spread over the net's network
 nodes in proportion to the capacitance `extresist` gave each (its `rnode` records, to 3 digits), a coupling
 capacitor kept as a coupling capacitor between the two nets' anchor nodes (the node of the net's own name, else the
-one with the most). The kit's dfxtp_1 and dfrtp_1 go through the same code (`build/kit/`). Removing the internal
-labels (one idea of the issue) would not do: it gives our nets the kit's behaviour, which the kit's own rows below
+one with the most). The kit's dfxtp_1 and dfrtp_1 go through the same code (`build/kit/`). An extraction from a
+copy without internal labels would not do: it gives our nets the kit's behaviour, which the kit's own rows below
 show to be wrong both ways.
 
 Which recipe counts each capacitance once (commit eae9931, netlists of `make -j8 pex`; per net R+C total over the
@@ -41,8 +41,8 @@ internal nets over 0.1 fF):
 | kit dfxtp_1 | 11.70 | 11.11 (0.95x) | 1.22-1.54 | - | 0.85-0.97 | 11.70 (0.01 %) |
 | kit dfrtp_1 | 15.59 | 15.52 (1.00x) | 1.20-1.55 | - | 0.85-1.00 | 15.59 (0.01 %) |
 
-The issue reported 2.2-2.3x for our signal nets; summed as above (each net's total, a capacitor between two signal
-nets counted on both) it is 1.86-1.89x. The check `pexcap__<cell>` (signoff/README.md) holds every net of every cell
+Summed as above (each net's total, a capacitor between two signal nets counted on both), Magic's netlists carried
+1.86-1.89x the C-only capacitance of our flip-flops' signal nets. The check `pexcap__<cell>` (signoff/README.md) holds every net of every cell
 and of the two kit cells within 2 % of the C-only extraction with Magic's resistor count, and fails Magic's own
 netlist on every cell where a network keeps a labelled net's name (`damage_c-double_pexcap-magic__<cell>`).
 
