@@ -9,7 +9,8 @@ at most --jobs at a time.
 Views: schematic (cells/ or the kit's spice library), c (C-only extraction), magic (Magic's own extresist R+C
 netlist), pex (the library's R+C netlist: each capacitance once, signoff/pex.py).
 
-usage: clkq.py --corner tt --build build --views schematic c magic pex --out F.json [--md F.md] [--jobs N]
+usage: clkq.py --corner tt --build build --out F.json [--views schematic c magic pex] [--cells C ...] [--jobs N]
+(prints the table in Markdown; exits 1 if any run gave no measurement)
 """
 import argparse
 import concurrent.futures
@@ -28,7 +29,7 @@ PDK_SPICE = os.path.join(common.PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spic
 
 
 def netlist(cell, view, build):
-    """(netlist path, ports) of a flip-flop's view, or (None, why)"""
+    """(netlist path, None) of a flip-flop's view, or (None, why it is missing)"""
     kit = cell.startswith("sky130_fd_sc_hd__")
     if view == "schematic":
         p = PDK_SPICE if kit else common.schematic(cell)
