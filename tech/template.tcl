@@ -9,6 +9,7 @@ namespace eval glimmet::tpl {
     dict set rules poly_width        0.15  ;# poly.1a  (also the gate length L)
     dict set rules poly_space        0.21  ;# poly.2
     dict set rules poly_endcap       0.13  ;# poly.8   poly extension beyond diff
+    dict set rules poly_diff_space   0.075 ;# poly.4   poly on field to diff
     dict set rules diff_space        0.27  ;# difftap.3
     dict set rules ndiff_nwell       0.34  ;# difftap.9  ndiff to nwell space
     dict set rules pdiff_nwell_encl  0.18  ;# difftap.8  nwell enclosure of pdiff
@@ -80,6 +81,25 @@ namespace eval glimmet::tpl {
     variable gate_pad_rows_all {6 7}
     variable pad_fan   0.02
     variable pad_run_max 5
+    # Split columns (an NMOS and a PMOS of different gate nets at one x). The
+    # channel holds one gate contact per column position. Two contacts of
+    # different nets cannot stack: their licons lie between licon.14 (0.19
+    # above the ndiff) and licon.9 (0.11 below the row's psdm band, 1.365), a
+    # window of 0.35 even at 0.42 NMOS fingers, and two pads one above the
+    # other take 0.17 + 0.05 + 0.21 + 0.05 + 0.17 = 0.65. Side by side they need
+    # 0.48 (two 0.27 pads and poly.2), and each pad 0.21 from the neighbours'
+    # gates, which the 0.46 column pitch does not leave even with one more
+    # half-site (reports/split_columns.md). So a split column has no contact of its own: its NMOS
+    # gate is strapped in poly along the low band to the neighbour that
+    # carries that net's contact, its PMOS gate along the high band to the
+    # neighbour on the other side. Low band: poly.4 (0.075) above the widest
+    # ndiff, one poly width tall; high band: poly.2 (0.21) above it, and
+    # poly.4 below the widest pdiff (2.085 - 0.595 - 0.075 = 1.415).
+    variable strap_n_lo [expr {$ndiff_bot + $wn_max + [dict get $rules poly_diff_space]}]
+    variable strap_n_hi [expr {$strap_n_lo + [dict get $rules poly_width]}]
+    variable strap_p_lo [expr {$strap_n_hi + [dict get $rules poly_space]}]
+    variable strap_p_hi [expr {$strap_p_lo + [dict get $rules poly_width]}]
+    if {$strap_p_hi > $pdiff_top - $wp_max - [dict get $rules poly_diff_space] + 1e-9} { error "template: the split-column straps do not fit the channel" }
     # A diffusion break: last contact to next first contact >= 3 half-sites
     # (0.125 + 0.27 + 0.125 = 0.52 > 0.46).
     variable break_halfcols 3
