@@ -4,6 +4,7 @@
 #   make signoff                 every cell, the abutment array, the XOR against the kit, the damaged copies
 #   make pex                     the R+C netlists the characterisation and the benches read (and the kit's
 #                                flip-flops', $(SO_KITDIR)), each checked by pexcap
+#   make split-probe             reports/split_columns.md: a split gate column drawn three ways, through the DRC
 # Logs: $(BUILD)/signoff/<subject>/. Prototype on kit copies (nothing committed):
 #   tests/cases/make_proto.sh build && make -f signoff/signoff.mk signoff -j8 BUILD=build/proto-run \
 #       SO_CELLDIR=build/proto/cells SO_SRCDIR=build/proto/src SO_TAP=proto__tapvpwrvgnd_1
@@ -26,7 +27,7 @@ SO_PEXSRC  := signoff/so.py signoff/pex.py
 SO_PEXVIEWS = $(foreach c,$(1),$(2)/$(c)/$(c)_pex.spice $(2)/$(c)/$(c)_pex_c.spice $(2)/$(c)/$(c)_pex_magic.spice)
 SO_VIEWS    = $(foreach c,$(1),$(SO_CELLDIR)/$(c)/$(c).gds $(SO_CELLDIR)/$(c)/$(c).lef)
 
-.PHONY: signoff signoff-cell pex
+.PHONY: signoff signoff-cell pex split-probe
 .SECONDEXPANSION:
 
 # A cell's views come from its build (one Magic run writes .mag, .gds, .lef and .info).
@@ -46,6 +47,12 @@ $(foreach c,$(SO_KIT),$(SO_R)/pexcap__$(c).txt): $(SO_R)/pexcap__%.txt: $$(call 
 	@mkdir -p $(@D)
 	@$(SO_PY) pexcap --celldir $(SO_KITDIR) $*
 pex: $(call SO_PEXVIEWS,$(SO_CELLS),$(SO_CELLDIR)) $(call SO_PEXVIEWS,$(SO_KIT),$(SO_KITDIR))
+
+# A split gate column drawn three ways through the sign-off DRC (not part of the suite; the report names its run).
+split-probe: reports/split_columns.md
+reports/split_columns.md: tests/cases/split_column/probe.tcl signoff/split_probe.py tech/template.tcl synth/paint.tcl \
+    synth/cell.tcl $(call SO_VIEWS,$(SO_TAP)) signoff/so.py
+	PDK_ROOT=$(PDK_ROOT) python3 signoff/split_probe.py $(BUILD) $@
 
 # Magic DRC in a tap sandwich, the KLayout deck on it, LVS and LEF access: one process per cell.
 SO_CELL_CHECKS := drc_magic drc_klayout lvs lef
