@@ -123,7 +123,7 @@ proc kit_devices {cell} {
 set ffrows {}
 foreach k {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1} {
     set n [kit_devices $k]
-    lappend ffrows [format "| %s (kit) | %.2f | %d | %.3f | - | - | - | - |" $k $kit($k) $n [expr {$kit($k) / max(1, $n)}]]
+    lappend ffrows [format "| %s (kit) | %.2f | %d | %.3f | - | - | - |" $k $kit($k) $n [expr {$kit($k) / max(1, $n)}]]
     fig area $k [format %.4f $kit($k)] um2
     fig transistors $k $n -
 }
@@ -134,19 +134,18 @@ foreach c $cells {
     set fh [open $f]; set info [read $fh]; close $fh
     set area [expr {[dict get $info sites] * $site_area}]
     set n [dict get $info devices]
-    lappend ffrows [format "| %s | %.2f | %d | %.3f | %s / %s | %s / %s | %d | %s%s |" $c $area $n [expr {$area / $n}] \
+    lappend ffrows [format "| %s | %.2f | %d | %.3f | %s / %s | %s / %s | %s%s |" $c $area $n [expr {$area / $n}] \
         [dict get $info row_breaks n] [dict get $info row_bound n] [dict get $info row_breaks p] [dict get $info row_bound p] \
-        [dict get $info split_columns] [expr {[dict get $info met2] ? "li1+met1+met2" : "li1+met1"}] \
+        [expr {[dict get $info met2] ? "li1+met1+met2" : "li1+met1"}] \
         [expr {[dict exists $info gap_sites] && [dict get $info gap_sites] ? ", [dict get $info gap_sites] routing sites" : ""}]]
 }
 set fh [open $out a]
 puts $fh "\n## Flip-flops beside the kit's\n"
 puts $fh "Area and area per transistor (schematic devices; kit: its CDL). Routing: the layers the cell uses inside, and the sites of"
 puts $fh "routing space the router asked for in the placement. Kit cells are 2.72 um tall (9 tracks), ours 2.38 um (7 tracks)."
-puts $fh "Breaks per diffusion row (NMOS, PMOS) against that row's lower bound. Split columns: an NMOS and a PMOS of different"
-puts $fh "gate nets at one x, their gates strapped in poly to the neighbours that carry their contacts (tech/template.tcl).\n"
-puts $fh "| cell | area um2 | transistors | um2 / transistor | NMOS breaks / bound | PMOS breaks / bound | split columns | routing |"
-puts $fh "|---|---|---|---|---|---|---|---|"
+puts $fh "Breaks per diffusion row (NMOS, PMOS) against that row's lower bound (Euler paths of the row's diffusion graph).\n"
+puts $fh "| cell | area um2 | transistors | um2 / transistor | NMOS breaks / bound | PMOS breaks / bound | routing |"
+puts $fh "|---|---|---|---|---|---|---|"
 foreach r $ffrows { puts $fh $r }
 close $fh
 if {[llength $hard]} {

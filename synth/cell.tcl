@@ -170,7 +170,7 @@ proc glimmet::cell::draw_devices {pl ports} {
     # a node that is only the shared diffusion between two series devices
     # needs no contact: leaving it out keeps li1 free for routing
     set uses [dict create]
-    foreach c $cols { foreach net [::glimmet::place::gates $c] { dict incr uses $net 2 } }
+    foreach c $cols { dict incr uses [dict get $c gate] 2 }
     foreach ct [dict get $pl contacts] { dict incr uses [lindex $ct 3] }
     foreach ct [dict get $pl contacts] {
         lassign $ct side i0 i1 net
@@ -240,39 +240,20 @@ proc glimmet::cell::draw_devices {pl ports} {
     }
     # gates: poly line and transistor per column; consecutive columns on the
     # same gate net are strapped with poly in the channel and share one gate
-    # contact, which leaves the channel free for li1 between the others. A
-    # split column's gates end in the low (NMOS) and high (PMOS) strap bands
-    # and run along them to the neighbours that carry their contacts.
+    # contact, which leaves the channel free for li1 between the others
     set yc $::glimmet::tpl::gate_y
     set ggroups {}
-    set prev ""
     foreach c $cols {
-        if {[dict exists $c pgate]} { set prev ""; continue }
-        if {$prev eq [dict get $c gate]} {
+        if {[llength $ggroups] && [dict get [lindex $ggroups end 0] gate] eq [dict get $c gate]} {
             lset ggroups end [concat [lindex $ggroups end] [list $c]]
         } else { lappend ggroups [list $c] }
-        set prev [dict get $c gate]
     }
     foreach c $cols {
         set x [expr {[dict get $c g] * $gx}]
-        if {[dict exists $c pgate]} {
-            set lines [list n [expr {$bot(n) - [::glimmet::tpl::rule poly_endcap]}] $::glimmet::tpl::strap_n_hi \
-                            p $::glimmet::tpl::strap_p_lo [expr {$top(p) + [::glimmet::tpl::rule poly_endcap]}]]
-            foreach {side y0 y1} $lines {
-                rect poly [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1
-                set band [expr {$side eq "n" ? [list $::glimmet::tpl::strap_n_lo $::glimmet::tpl::strap_n_hi] : [list $::glimmet::tpl::strap_p_lo $::glimmet::tpl::strap_p_hi]}]
-                set xa [expr {[dict get $c a$side] * $gx}]
-                rect poly [expr {min($x, $xa) - 0.075}] [lindex $band 0] [expr {max($x, $xa) + 0.075}] [lindex $band 1]
-                # the neighbour's poly reaches the band whatever it holds
-                # (a one-sided column's gate ends at the contact row)
-                rect poly [expr {$xa - 0.075}] [expr {min([lindex $band 0], $yc - 0.075)}] [expr {$xa + 0.075}] [expr {max([lindex $band 1], $yc + 0.075)}]
-            }
-        } else {
-            set y0 [expr {$yc - 0.075}]; set y1 [expr {$yc + 0.075}]
-            if {[dict get $c n] ne ""} { set y0 [expr {$bot(n) - [::glimmet::tpl::rule poly_endcap]}] }
-            if {[dict get $c p] ne ""} { set y1 [expr {$top(p) + [::glimmet::tpl::rule poly_endcap]}] }
-            rect poly [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1
-        }
+        set y0 [expr {$yc - 0.075}]; set y1 [expr {$yc + 0.075}]
+        if {[dict get $c n] ne ""} { set y0 [expr {$bot(n) - [::glimmet::tpl::rule poly_endcap]}] }
+        if {[dict get $c p] ne ""} { set y1 [expr {$top(p) + [::glimmet::tpl::rule poly_endcap]}] }
+        rect poly [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1
         foreach side {n p} {
             set d [dict get $c $side]
             if {$d eq ""} continue

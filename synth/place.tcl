@@ -1,12 +1,6 @@
 # Placement: fold devices into fingers, pair NMOS and PMOS fingers that share a
 # gate net into gate columns, then order and flip the columns across the whole
 # cell (not stage by stage) so that diffusion is shared wherever the nets allow.
-# A large cell may also put an NMOS-only and a PMOS-only column of different
-# gate nets into one split column: it has no gate contact of its own (the
-# channel has room for one contact per column position, tech/template.tcl),
-# its two gates are strapped in poly to the neighbouring columns that carry
-# their nets' contacts, the NMOS gate in the low band on one side, the PMOS
-# gate in the high band on the other.
 # Positions are in half-sites (i); gates and contacts alternate, a shared
 # contact sits between two gates 2 half-sites apart, a diffusion break costs 3.
 
@@ -16,7 +10,6 @@ namespace eval glimmet::place {
     variable exact_max 9      ;# exact branch and bound up to this many columns
     variable restarts 100     ;# randomised greedy beyond, then annealing
     variable anneal_moves 20000
-    variable anneal_t0 3.0    ;# starting temperature of the first annealing
     variable tracks 5         ;# signal nets a vertical cut may carry before the placer pays for it
     variable separate {}      ;# storage-node pairs to keep apart (from the cell's hints)
     variable sep_target 12    ;# half-sites (2.76 um) wanted between such a pair's diffusions
@@ -24,8 +17,6 @@ namespace eval glimmet::place {
     variable max_gaps 12      ;# sites of routing space the router may ask for in a large cell
     variable default_seed 11  ;# random seed of a large cell's greedy restarts and annealing (hint: seed)
     variable seed             ;# the seed of the cell being placed (run)
-    variable split_moves 30000 ;# moves of the second annealing, which may split columns
-    variable split_t0 0.5     ;# its starting temperature: it refines the first one's order
 }
 
 # Width of a column order (list of {col on op}).
@@ -33,42 +24,9 @@ proc glimmet::place::width_of {cols seq} {
     set state {-1 0 {} {}}
     foreach item $seq {
         lassign $item c on op
-        lassign [step $state [coldict $cols $item] $on $op] state
+        lassign [step $state [lindex $cols $c] $on $op] state
     }
     return [lindex $state 0]
-}
-
-# The column of an order's item {c on op ?c2?}: column c, or the split column
-# of NMOS-only column c and PMOS-only column c2 (gate: the NMOS gate, pgate:
-# the PMOS gate).
-proc glimmet::place::coldict {cols item} {
-    set col [lindex $cols [lindex $item 0]]
-    if {[llength $item] < 4} { return $col }
-    set cp [lindex $cols [lindex $item 3]]
-    return [dict create gate [dict get $col gate] pgate [dict get $cp gate] n [dict get $col n] p [dict get $cp p]]
-}
-
-# The gate nets of a column.
-proc glimmet::place::gates {col} {
-    if {[dict exists $col pgate]} { return [list [dict get $col gate] [dict get $col pgate]] }
-    return [list [dict get $col gate]]
-}
-
-# The net whose gate contact a column carries ("" for a split column).
-proc glimmet::place::padnet {col} {
-    return [expr {[dict exists $col pgate] ? "" : [dict get $col gate]}]
-}
-
-# A split column is drawn only between two columns that carry the contacts of
-# its two gate nets, one on each side: the sides {ln lp} of its NMOS and PMOS
-# straps (-1 left, 1 right), or {} when its neighbours do not allow it.
-proc glimmet::place::anchors {col left right} {
-    set a [dict get $col gate]; set b [dict get $col pgate]
-    set l [expr {$left eq "" ? "" : [padnet $left]}]
-    set r [expr {$right eq "" ? "" : [padnet $right]}]
-    if {$l eq $a && $r eq $b} { return {-1 1} }
-    if {$l eq $b && $r eq $a} { return {1 -1} }
-    return {}
 }
 
 # Cost of an order: width, plus the routing demand it leaves: the most
@@ -79,10 +37,10 @@ proc glimmet::place::cost_of {cols seq} {
     array set lo {}; array set hi {}; array set xs {}
     foreach item $seq {
         lassign $item c on op
-        set col [coldict $cols $item]
+        set col [lindex $cols $c]
         lassign [step $state $col $on $op] state
         set g [lindex $state 0]
-        set pts [lmap net [gates $col] {list $net $g}]
+        set pts [list [list [dict get $col gate] $g]]
         foreach side {n p} o [list $on $op] {
             set d [dict get $col $side]
             if {$d eq ""} continue
@@ -125,106 +83,36 @@ proc glimmet::place::cost_of {cols seq} {
     return [expr {$w + 6.0 * max(0, $maxcut - $::glimmet::place::tracks) + $::glimmet::place::over_weight * $over + 0.05 * $span + 0.5 * $sep}]
 }
 
-# An order item with the given halves flipped (a half the column lacks stays).
-proc glimmet::place::flip {cols item args} {
-    set col [coldict $cols $item]
-    foreach side $args {
-        set k [expr {$side eq "n" ? 1 : 2}]
-        if {[dict get $col $side] ne ""} { lset item $k [expr {1 - [lindex $item $k]}] }
-    }
-    return $item
-}
-
-# The split column of two order items, an NMOS-only and a PMOS-only column of
-# different gate nets, in either order; "" when they are not such.
-proc glimmet::place::merge {cols x y} {
-    if {[llength $x] > 3 || [llength $y] > 3} { return "" }
-    set cx [lindex $cols [lindex $x 0]]; set cy [lindex $cols [lindex $y 0]]
-    if {[dict get $cx p] eq "" && [dict get $cy n] eq ""} {
-        lassign [list $x $y] in ip
-    } elseif {[dict get $cx n] eq "" && [dict get $cy p] eq ""} {
-        lassign [list $y $x] in ip
-    } else { return "" }
-    if {[dict get [lindex $cols [lindex $in 0]] gate] eq [dict get [lindex $cols [lindex $ip 0]] gate]} { return "" }
-    return [list [lindex $in 0] [lindex $in 1] [lindex $ip 2] [lindex $ip 0]]
-}
-
-# The distance (half-sites) between the diffusions of each storage-node pair
-# to keep apart, in the order of `separate`.
-proc glimmet::place::pair_gaps {cols seq} {
-    set state {-1 0 {} {}}
-    array set xs {}
-    foreach item $seq {
-        lassign $item c on op
-        set col [coldict $cols $item]
-        lassign [step $state $col $on $op] state
-        set g [lindex $state 0]
-        foreach side {n p} o [list $on $op] {
-            set d [dict get $col $side]
-            if {$d eq ""} continue
-            lassign [terms $d $o] l r
-            lappend xs($l) [expr {$g - 1}]; lappend xs($r) [expr {$g + 1}]
-        }
-    }
-    set res {}
-    foreach pair $::glimmet::place::separate {
-        lassign $pair a b
-        set d 1000
-        if {[info exists xs($a)] && [info exists xs($b)]} {
-            foreach xa $xs($a) { foreach xb $xs($b) { set d [expr {min($d, abs($xa - $xb))}] } }
-        }
-        lappend res $d
-    }
-    return $res
-}
-
-# Whether no storage-node pair of an order is closer than in the order `keep`
-# holds the gaps of.
-proc glimmet::place::apart {cols seq keep} {
-    foreach d [pair_gaps $cols $seq] k $keep { if {$d < $k} { return 0 } }
-    return 1
-}
-
-# Simulated annealing from the best order so far: swap two columns, move one,
-# reverse a run (flipping every column in it) or flip one half; with split,
-# also put an NMOS-only and a PMOS-only column that stand side by side into one
-# split column, or part one, and never take an order with a split column whose
-# neighbours do not carry its gates' contacts, or with a storage-node pair
-# closer than in the order it starts from.
-proc glimmet::place::anneal {cols moves T split} {
+# Simulated annealing from the greedy order: swap two columns, move one,
+# reverse a run (flipping every column in it) or flip one half.
+proc glimmet::place::anneal {cols} {
     variable best; variable bestseq
-    set keep [expr {$split ? [pair_gaps $cols $bestseq] : {}}]
+    set n [llength $cols]
     set cur $bestseq; set curw [cost_of $cols $cur]; set bestc $curw
-    for {set it 0} {$it < $moves} {incr it} {
+    set T 3.0
+    for {set it 0} {$it < $::glimmet::place::anneal_moves} {incr it} {
         set new $cur
-        set n [llength $new]
         set a [expr {int(rand() * $n)}]; set b [expr {int(rand() * $n)}]
-        switch [expr {int(rand() * ($split ? 6 : 4))}] {
+        switch [expr {int(rand() * 4)}] {
             0 { set t [lindex $new $a]; lset new $a [lindex $new $b]; lset new $b $t }
             1 { set t [lindex $new $a]; set new [linsert [lreplace $new $a $a] $b $t] }
             2 {
                 if {$a > $b} { lassign [list $b $a] a b }
                 set run {}
-                foreach x [lreverse [lrange $new $a $b]] { lappend run [flip $cols $x n p] }
+                foreach x [lreverse [lrange $new $a $b]] {
+                    lassign $x c on op
+                    set col [lindex $cols $c]
+                    lappend run [list $c [expr {[dict get $col n] eq "" ? 0 : 1 - $on}] [expr {[dict get $col p] eq "" ? 0 : 1 - $op}]]
+                }
                 set new [concat [lrange $new 0 [expr {$a - 1}]] $run [lrange $new [expr {$b + 1}] end]]
             }
-            3 { lset new $a [flip $cols [lindex $new $a] [expr {rand() < 0.5 ? "n" : "p"}]] }
-            4 {
-                if {$a + 1 >= $n} continue
-                set m [merge $cols [lindex $new $a] [lindex $new $a+1]]
-                if {$m eq ""} continue
-                set new [lreplace $new $a $a+1 $m]
-            }
-            5 {
-                set x [lindex $new $a]
-                if {[llength $x] < 4} continue
-                lassign $x c on op c2
-                set parts [list [list $c $on 0] [list $c2 0 $op]]
-                if {rand() < 0.5} { set parts [lreverse $parts] }
-                set new [lreplace $new $a $a {*}$parts]
+            3 {
+                lassign [lindex $new $a] c on op
+                set col [lindex $cols $c]
+                if {rand() < 0.5} { if {[dict get $col n] ne ""} { set on [expr {1 - $on}] } } elseif {[dict get $col p] ne ""} { set op [expr {1 - $op}] }
+                lset new $a [list $c $on $op]
             }
         }
-        if {$split && (![anchored $cols $new] || ![apart $cols $new $keep])} continue
         set w [cost_of $cols $new]
         if {$w <= $curw || rand() < exp(($curw - $w) / $T)} {
             set cur $new; set curw $w
@@ -232,56 +120,6 @@ proc glimmet::place::anneal {cols moves T split} {
         }
         set T [expr {max(0.05, $T * 0.9995)}]
     }
-}
-
-# Whether every split column of an order stands between the columns that
-# carry its gates' contacts.
-proc glimmet::place::anchored {cols seq} {
-    set n [llength $seq]
-    for {set k 0} {$k < $n} {incr k} {
-        set item [lindex $seq $k]
-        if {[llength $item] < 4} continue
-        set l [expr {$k > 0 ? [coldict $cols [lindex $seq $k-1]] : ""}]
-        set r [expr {$k < $n - 1 ? [coldict $cols [lindex $seq $k+1]] : ""}]
-        if {![llength [anchors [coldict $cols $item] $l $r]]} { return 0 }
-    }
-    return 1
-}
-
-# After the search: put an NMOS-only and a PMOS-only column into one split
-# column, moved in between two neighbouring columns that carry the contacts of
-# its two gate nets, wherever that lowers the cost and keeps every
-# storage-node pair as far apart, until none does.
-proc glimmet::place::compact {cols} {
-    variable best; variable bestseq
-    set keep [pair_gaps $cols $bestseq]
-    set cost [cost_of $cols $bestseq]
-    set again 1
-    while {$again} {
-        set again 0
-        set n [llength $bestseq]
-        for {set i 0} {$i < $n && !$again} {incr i} {
-            for {set j 0} {$j < $n && !$again} {incr j} {
-                if {$i == $j} continue
-                set m [merge $cols [lindex $bestseq $i] [lindex $bestseq $j]]
-                if {$m eq ""} continue
-                set rest [lreplace [lreplace $bestseq [expr {max($i, $j)}] [expr {max($i, $j)}]] [expr {min($i, $j)}] [expr {min($i, $j)}]]
-                set col [coldict $cols $m]
-                for {set k 1} {$k < [llength $rest]} {incr k} {
-                    set l [coldict $cols [lindex $rest $k-1]]; set r [coldict $cols [lindex $rest $k]]
-                    if {![llength [anchors $col $l $r]]} continue
-                    foreach mm [list $m [flip $cols $m n p]] {
-                        set new [linsert $rest $k $mm]
-                        if {![apart $cols $new $keep]} continue
-                        set c [cost_of $cols $new]
-                        if {$c < $cost} { set cost $c; set bestseq $new; set again 1; break }
-                    }
-                    if {$again} break
-                }
-            }
-        }
-    }
-    set best [width_of $cols $bestseq]
 }
 
 # Randomised greedy over the whole cell: repeatedly extend the row with the
@@ -401,8 +239,6 @@ proc glimmet::place::step {state col on op} {
     if {$lastg >= 0 && $g == $lastg + 2} {
         if {$run + 1 > $::glimmet::tpl::pad_run_max} { incr g; set run 1 } else { set run [expr {$run + 1}] }
     } else { set run 1 }
-    # a split column has no gate contact: the next one starts a new run
-    if {[dict exists $col pgate]} { set run 0 }
     set nst $ns; set pst $ps
     if {[dict get $col n] ne ""} { set nst [list $g [lindex [terms [dict get $col n] $on] 1] [dict get $col n w]] }
     if {[dict get $col p] ne ""} { set pst [list $g [lindex [terms [dict get $col p] $op] 1] [dict get $col p w]] }
@@ -458,9 +294,10 @@ proc glimmet::place::dfs {cols used seq state} {
 }
 
 # Returns a placement dict: width (half-sites), cols (each with g, gate, n, p,
-# on, op; a split column also pgate, an, ap), contacts (side i0 i1 net),
-# islands per side. seed: the random seed of a large cell's search (another
-# seed, another placement; small cells are searched exactly and do not use it).
+# on, op), contacts (side i0 i1 net), islands per side, breaks (and per row:
+# row_breaks {n N p P}). seed: the random seed
+# of a large cell's search (another seed, another placement; small cells are
+# searched exactly and do not use it).
 proc glimmet::place::run {devs {separate {}} {seed ""}} {
     variable best; variable bestseq; variable nodes
     set ::glimmet::place::separate $separate
@@ -469,13 +306,7 @@ proc glimmet::place::run {devs {separate {}} {seed ""}} {
     set best 1000000; set bestseq {}; set nodes 0
     if {[llength $cols] > $::glimmet::place::exact_max} {
         greedy $cols
-        anneal $cols $::glimmet::place::anneal_moves $::glimmet::place::anneal_t0 0
-        # split columns only where they make the cell narrower: a placement of
-        # the same width but lower cost may route wider
-        lassign [list $best $bestseq] w0 seq0
-        anneal $cols $::glimmet::place::split_moves $::glimmet::place::split_t0 1
-        compact $cols
-        if {$best >= $w0} { lassign [list $w0 $seq0] best bestseq }
+        anneal $cols
     } elseif {[llength $cols]} {
         dfs $cols [lrepeat [llength $cols] 0] {} {-1 0 {} {}}
     }
@@ -511,26 +342,11 @@ proc glimmet::place::layout {cols seq gaps} {
     set k 0
     foreach item $seq {
         lassign $item c on op
-        set col [coldict $cols $item]
+        set col [lindex $cols $c]
         if {$k in $gaps} { lset state 0 [expr {[lindex $state 0] + 2}] }
         lassign [step $state $col $on $op] state
         lappend placed [dict merge $col [dict create g [lindex $state 0] on $on op $op]]
         incr k
-    }
-    # a split column's straps: the gate position of the column that carries
-    # the contact of its NMOS gate (an) and of its PMOS gate (ap)
-    set n [llength $placed]
-    for {set k 0} {$k < $n} {incr k} {
-        set col [lindex $placed $k]
-        if {![dict exists $col pgate]} continue
-        set l [expr {$k > 0 ? [lindex $placed $k-1] : ""}]
-        set r [expr {$k < $n - 1 ? [lindex $placed $k+1] : ""}]
-        set sides [anchors $col $l $r]
-        if {![llength $sides]} { error "split column of [dict get $col gate] and [dict get $col pgate] without neighbours carrying their contacts" {} GLIMMET }
-        foreach side {n p} s $sides {
-            dict set col a$side [dict get [expr {$s < 0 ? $l : $r}] g]
-        }
-        lset placed $k $col
     }
     set lastg [expr {[llength $placed] ? [lindex $state 0] : 0}]
     set width [expr {$lastg + 3}]
@@ -543,7 +359,7 @@ proc glimmet::place::maxcut {placed} {
     array set lo {}; array set hi {}
     foreach c $placed {
         set g [dict get $c g]
-        set pts [lmap net [gates $c] {list $net $g}]
+        set pts [list [list [dict get $c gate] $g]]
         foreach side {n p} {
             set d [dict get $c $side]
             if {$d eq ""} continue

@@ -89,12 +89,13 @@ namespace eval glimmet::tpl {
     # other take 0.17 + 0.05 + 0.21 + 0.05 + 0.17 = 0.65. Side by side they need
     # 0.48 (two 0.27 pads and poly.2), and each pad 0.21 from the neighbours'
     # gates, which the 0.46 column pitch does not leave even with one more
-    # half-site (reports/split_columns.md). So a split column has no contact of its own: its NMOS
-    # gate is strapped in poly along the low band to the neighbour that
-    # carries that net's contact, its PMOS gate along the high band to the
-    # neighbour on the other side. Low band: poly.4 (0.075) above the widest
-    # ndiff, one poly width tall; high band: poly.2 (0.21) above it, and
-    # poly.4 below the widest pdiff (2.085 - 0.595 - 0.075 = 1.415).
+    # half-site. What fits is a split column without contacts of its own: its
+    # NMOS gate strapped in poly along a low band to a neighbour that carries
+    # that net's contact, its PMOS gate along a high band to the neighbour on
+    # the other side. Low band: poly.4 (0.075) above the widest ndiff, one poly
+    # width tall; high band: poly.2 (0.21) above it, and poly.4 below the
+    # widest pdiff (2.085 - 0.595 - 0.075 = 1.415). `make split-probe` draws all
+    # three (reports/split_columns.md); the placer makes no split columns.
     variable strap_n_lo [expr {$ndiff_bot + $wn_max + [dict get $rules poly_diff_space]}]
     variable strap_n_hi [expr {$strap_n_lo + [dict get $rules poly_width]}]
     variable strap_p_lo [expr {$strap_n_hi + [dict get $rules poly_space]}]

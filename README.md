@@ -59,13 +59,10 @@ iverilog, Python 3 with the `klayout` module); `make deps` installs the Python m
 1. Read the schematic (errors name the file and line: unknown device, bad W/L, missing pins).
 2. Fold wide devices into fingers; pair NMOS and PMOS fingers with the same gate net into gate
    columns; order and flip all columns of the cell (branch and bound over the whole cell, not
-   stage by stage) for the fewest half-sites, sharing diffusion wherever nets allow. Then, in a large
-   cell, put an NMOS-only and a PMOS-only column of different gate nets into one split column wherever
-   that lowers the cost: the split column has no gate contact of its own, its NMOS gate runs in poly
-   along the channel's low band to the neighbour on one side that carries that net's contact, its PMOS
-   gate along the high band to the neighbour on the other side (tech/template.tcl `strap_*`). The
-   channel has room for one gate contact per column position: two contacts of different nets at one
-   x break poly.2 whichever way they are drawn (`make split-probe`, reports/split_columns.md).
+   stage by stage) for the fewest half-sites, sharing diffusion wherever nets allow. An NMOS and a
+   PMOS of different gate nets never share a column: the channel has room for one gate contact per
+   column position, and two contacts of different nets at one x break poly.2 whichever way they are
+   drawn (`make split-probe`, reports/split_columns.md).
 3. Draw diffusion, gates, contacts (none on a node that is only a series junction), strap
    same-net neighbouring gates with poly so that they share one gate contact.
 4. Place pins on free tracks next to their terminals and route every net on the grid. Small cells:
@@ -95,8 +92,8 @@ signed off (Magic and KLayout DRC between taps and in an abutment array of every
 rows; LVS; LEF access; XOR against the kit; damaged copies), characterised from their extractions, in the
 routed block and in the benches. Quatro-Hazucha carries a `seed 19` placement hint (its lowest-cost
 placement does not route with the met2 keep-out around the pin bars): see staging/README.md.
-`reports/cells.md` gives sizes, diffusion breaks against their lower bound (per row for the flip-flops,
-with their split columns), the separation of each
+`reports/cells.md` gives sizes, diffusion breaks against their lower bound (per row for the flip-flops),
+the separation of each
 sensitive storage-node pair and the storage nodes' extracted capacitance.
 
 In the library LEF a signal pin is its pin bar (the labelled met1 segment with its two via1 landings)
