@@ -84,6 +84,43 @@ Other figures, before / after:
 - Reference critical charge of C2MOS (reports/seu.md, tt, extracted): 11.52 / 9.91 fC; DICE-C2MOS and PDFF-SE hold at
   3x the new value (29.74 fC) and their negative controls flip.
 
+## Split gate columns tried (not in the library)
+
+A split column puts an NMOS and a PMOS of different gate nets at one x. With a contact of its own for each gate it
+cannot be drawn on this row: `make split-probe` (reports/split_columns.md) draws it with the two contacts side by
+side and stacked, at the narrowest and the widest fingers, and both DRC tools find poly.2 errors in every one. What
+the rules allow is a split column with no contact of its own, each gate strapped in poly (low band for the NMOS
+gate, high band for the PMOS gate, tech/template.tcl) to a neighbour that carries its net's contact; clean in both
+tools in the probe.
+
+That column was built into the synthesiser at commit f5656d9 (placer: after the usual annealing, a second one that
+may also join an NMOS-only and a PMOS-only column, only between two such neighbours and keeping every storage-node
+pair at least as far apart; its result kept only where the placement gets narrower) and the library rebuilt:
+`make -j7 cells`, `make -k -j4 signoff` (1022 PASS, 0 FAIL: every cell, the abutment array and the damaged copies),
+`make -j8 lib`. Before: the same flip-flops built at a5239ad in a second checkout. CLK->Q at the Liberty point
+(tt, CLK slew 0.1225 ns, Q load 7.67 fF; ps, rise / fall): *bench* = `benches/clkq.py --corner tt --views pex`
+on the library's R+C netlists of each build (no code shared with char/); *Liberty* = table point (3,3) of
+`lib/glimmet_sc7t__tt_025C_1v80.lib` of a5239ad and of the f5656d9 run, read by `char/compare_kit.py 0.1224745 0.0076681`.
+
+| flip-flop | placement sites a5239ad / f5656d9 | split columns | cell sites a5239ad / f5656d9 | bench a5239ad | bench f5656d9 | Liberty a5239ad | Liberty f5656d9 | CLK cap fF |
+|---|---|---|---|---|---|---|---|---|
+| dfxtp_c2mos_1 | 24 / 24 | 0 | 24 / 24 | 473 / 529 | 473 / 529 | 474 / 527 | 474 / 527 | 1.86 / 1.86 |
+| dfxtp_dicec2mos_1 | 44 / 43 | 0 | 44 / 43 | 572 / 812 | 653 / 836 | 573 / 811 | 652 / 835 | 2.45 / 2.65 |
+| dfxtp_dicehazucha_1 | 44 / 44 | 0 | 45 / 45 | 647 / 535 | 647 / 535 | 646 / 531 | 646 / 531 | 1.99 / 1.99 |
+| dfxtp_pdffse_1 | 42 / 42 | 0 | 44 / 44 | 931 / 909 | 931 / 909 | 926 / 906 | 926 / 906 | 3.65 / 3.65 |
+| dfxtp_quatroc2mos_1 | 41 / 41 | 0 | 41 / 41 | 653 / 739 | 653 / 739 | 654 / 738 | 654 / 738 | 2.40 / 2.40 |
+| dfxtp_quatrohazucha_1 | 55 / 52 | 2 | 56 / 56 | 730 / 740 | 736 / 774 | 728 / 738 | 734 / 772 | 1.99 / 2.12 |
+| dfxtp_satgse_1 | 46 / 44 | 1 | 47 / 45 | 617 / 639 | 662 / 688 | 618 / 638 | 663 / 686 | 2.15 / 3.22 |
+
+Four flip-flops kept their layout (byte-identical .mag). The three that changed are narrower by at most 2 sites
+(Quatro-Hazucha's narrower placement asked the router for 4 sites of routing space instead of 1) and all three
+are slower, by up to 14 % (DICE-C2MOS rise): their wiring capacitance went up (C-only extraction, all nets:
+DICE-C2MOS 63.3 -> 66.6 fF, SATG-SE 66.0 -> 69.9, Quatro-Hazucha 79.3 -> 83.0; most on s_n2 and m_a, on clkn and
+CLK, on s_ib and clkn). Of the two cells narrower only SATG-SE holds a split column; DICE-C2MOS's site came from the
+second annealing alone. The placer's cost weighs width and congestion but hardly wire length, so it trades wire for
+width. Not worth a slower flip-flop: the placer makes no split columns (the code stays in the history at f5656d9);
+reaching the narrower widths without losing speed is the work of whole-cell placement.
+
 ## Tables
 - NLDM `del_1_7_7`: 7 input slews (20-80 %), geometric from 0.01 ns to 1.5 ns, x 7 loads, geometric from 0.5 fF to Cmax.
   Cmax = 0.28 pF/um x (nfet width on the output net in the schematic). For inv_1 at w 0.65 that gives 0.182 pF, the same as the kit's inv_1 max_capacitance.
