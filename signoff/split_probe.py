@@ -17,7 +17,7 @@ PROBE = os.path.join(ROOT, "tests", "cases", "split_column", "probe.tcl")
 TAP = "glimmet_sc7t__tapvpwrvgnd_1"
 VARIANTS = [("stagger", "own two contacts side by side, 0.48 apart, one more half-site to the right neighbour"),
             ("stack", "own two contacts at one x, one above the other"),
-            ("strap", "no contact of its own: gates strapped to the neighbours' contacts (the library's split column)")]
+            ("strap", "no contact of its own: each gate strapped in poly to a neighbour's contact")]
 FINGERS = [("042", "0.42 / 0.42"), ("max", "0.535 / 0.595")]
 
 
@@ -89,7 +89,8 @@ def main():
                  "for every contact in the channel; two contacts of different nets then need 0.48 side by side "
                  "(two 0.27 pads and poly.2), and each pad 0.21 from the neighbours' gates, which the 0.46 column "
                  "pitch does not leave even with one more half-site. Strapping each gate along its own band to a "
-                 "neighbour's contact needs no room of its own.\n")
+                 "neighbour's contact needs no room of its own; the placer does not make such columns "
+                 "(reports/characterisation.md, 'Split gate columns tried').\n")
 
 
 if __name__ == "__main__":
