@@ -33,18 +33,19 @@ LVS: netgen against the hand-written schematic. Kit area: the sky130_fd_sc_hd ce
 
 Area and area per transistor (schematic devices; kit: its CDL). Routing: the layers the cell uses inside, and the sites of
 routing space the router asked for in the placement. Kit cells are 2.72 um tall (9 tracks), ours 2.38 um (7 tracks).
+Breaks per diffusion row (NMOS, PMOS) against that row's lower bound (Euler paths of the row's diffusion graph).
 
-| cell | area um2 | transistors | um2 / transistor | breaks / bound | routing |
-|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 (kit) | 20.02 | 24 | 0.834 | - | - |
-| sky130_fd_sc_hd__dfrtp_1 (kit) | 25.02 | 28 | 0.894 | - | - |
-| glimmet_sc7t__dfxtp_c2mos_1 | 26.28 | 27 | 0.973 | 4 / 3 | li1+met1 |
-| glimmet_sc7t__dfxtp_dicec2mos_1 | 48.17 | 45 | 1.070 | 16 / 5 | li1+met1+met2 |
-| glimmet_sc7t__dfxtp_dicehazucha_1 | 49.27 | 43 | 1.146 | 14 / 5 | li1+met1+met2, 1 routing sites |
-| glimmet_sc7t__dfxtp_pdffse_1 | 48.17 | 40 | 1.204 | 16 / 8 | li1+met1+met2, 2 routing sites |
-| glimmet_sc7t__dfxtp_quatroc2mos_1 | 44.89 | 43 | 1.044 | 14 / 5 | li1+met1+met2 |
-| glimmet_sc7t__dfxtp_quatrohazucha_1 | 61.31 | 51 | 1.202 | 19 / 7 | li1+met1+met2, 2 routing sites |
-| glimmet_sc7t__dfxtp_satgse_1 | 51.46 | 45 | 1.143 | 17 / 8 | li1+met1+met2, 2 routing sites |
+| cell | area um2 | transistors | um2 / transistor | NMOS breaks / bound | PMOS breaks / bound | routing |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 (kit) | 20.02 | 24 | 0.834 | - | - | - |
+| sky130_fd_sc_hd__dfrtp_1 (kit) | 25.02 | 28 | 0.894 | - | - | - |
+| glimmet_sc7t__dfxtp_c2mos_1 | 26.28 | 27 | 0.973 | 2 / 2 | 2 / 1 | li1+met1 |
+| glimmet_sc7t__dfxtp_dicec2mos_1 | 48.17 | 45 | 1.070 | 8 / 3 | 8 / 2 | li1+met1+met2 |
+| glimmet_sc7t__dfxtp_dicehazucha_1 | 49.27 | 43 | 1.146 | 7 / 3 | 7 / 2 | li1+met1+met2, 1 routing sites |
+| glimmet_sc7t__dfxtp_pdffse_1 | 48.17 | 40 | 1.204 | 8 / 4 | 8 / 4 | li1+met1+met2, 2 routing sites |
+| glimmet_sc7t__dfxtp_quatroc2mos_1 | 44.89 | 43 | 1.044 | 8 / 3 | 6 / 2 | li1+met1+met2 |
+| glimmet_sc7t__dfxtp_quatrohazucha_1 | 61.31 | 51 | 1.202 | 10 / 5 | 9 / 2 | li1+met1+met2, 2 routing sites |
+| glimmet_sc7t__dfxtp_satgse_1 | 51.46 | 45 | 1.143 | 8 / 4 | 9 / 4 | li1+met1+met2, 2 routing sites |
 
 ## Storage nodes of the hardened cells
 
