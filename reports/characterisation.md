@@ -1,4 +1,4 @@
-# Characterisation (issue 5): char/
+# Characterisation: char/
 
 Tools: tclsh 8.6 drives ngspice-45 in batch mode (`-b`), using the kit models `libs.tech/combined/sky130.lib.spice`, section `tt` (1.80 V, 25 C)
 or `ss` (1.60 V, 100 C). Every table point of a cell is a separate copy of the DUT in ONE deck, and each copy has its own supply source
@@ -184,7 +184,7 @@ of the hardened variants that share a topology. Measure again on an unloaded mac
 Development run (schematics, dev cells inv_1/buf_2/conb_1/decap_4/fill_1 + test case): everything passed except conb_1, a made-up cross-coupled
 tie that really flips under the 10 uA load. So the tie check bites. Values are close to the kit's (inv_1 fall power -0.296 pJ at 0.182 pF, against the kit's -0.294).
 
-## Library run on the laid-out cells (issue 5, helper h6): extracted R+C netlists, 14 cells + the flip-flop
+## Library run on the laid-out cells: extracted R+C netlists, 14 cells + the flip-flop
 Netlists: `build/cells/<cell>/<cell>_pex.spice` from `make -j8 signoff-cells` (Magic extresist R+C). All cells use pex; no schematic fall-back.
 Verilog models `cells/<cell>/<cell>.v` (14, written here): power pins under `USE_POWER_PINS` (then the output is X unless VPWR=1/VGND=0),
 `supply1/supply0` otherwise; conb_1 drives HI=1 (pullup) and LO=0 (pulldown); tap (VPWR, VGND only, as its LEF and schematic), fill and decap have only power pins.
@@ -260,7 +260,7 @@ The 10-minute target for the 14 cells is met only on an unloaded machine (about 
 (ideas: run the bisection inside one ngspice process with a .control loop so each step simulates one copy at a time instead of 42 copies
 sharing one time step; 6-7 bisection steps (20-35 ps); or characterise the flip-flop only when its pex changes, with the cached fragment in CI).
 
-### Measured speed, session 2 (flip-flop one DUT per process; 8-core machine shared with two helper sessions, load 20-60)
+### Measured speed, second run (flip-flop one DUT per process; 8-core machine shared with two other jobs, load 20-60)
 | item | value |
 |---|---|
 | dfxtp_c2mos_1, one corner, alone (nice -15, load about 30) | 244 s wall before the leakage fix, 420 s with the 5 us leakage runs at load 30-45; 397 transients actually run (49 tables, 82 for pins, leakage and pulse width, 136 setup, 130 hold; the .stats print 697, the upper bound) |
@@ -280,7 +280,7 @@ expected to cost about twice the C2MOS one (a larger netlist per run, the same n
 - New (diode-tied, 4 transistors, commit ce118cb) on its pex: **PASS**: unloaded 1.800/0.000 V, under 10 uA HI 1.705 V (94.7 %) LO 0.028 V (tt);
   HI 1.473 V (92.1 %), LO 0.044 V (ss). The ss HI margin to the 90 % limit is 0.033 V.
 
-### Measured speed, session 3 (seven flip-flops, 8-core machine)
+### Measured speed, third run (seven flip-flops, 8-core machine)
 
 | run | result |
 |---|---|
@@ -296,7 +296,7 @@ and make starts the flip-flops' fragments of both corners first. The suite is st
 characterisation (about 2 h on 2 cores): the table deck (49 transients of 17.6 ns at a 20 ps
 maximum step, about 40 % of a fragment) and the bisections are what to cut next.
 
-### Session 4 (three flip-flops in the library; 8-core machine)
+### Fourth run (three flip-flops in the library; 8-core machine)
 
 | item | value |
 |---|---|
@@ -316,14 +316,14 @@ wiring of 12-14 gates on clkn/clkb (6.7 / 4.3 fF) driven by 0.42 / 0.535 um cloc
 0.1225 ns, load 7.67 fF, tt: C2MOS 0.618 / 0.633 ns, DICE-C2MOS 0.798 / 1.090 ns, PDFF-SE 1.198 / 1.198 ns
 (rise / fall) against the kit's dfxtp_1 0.361 / 0.340 and dfrtp_1 0.377 / 0.409 ns.
 
-### Session 5: what made the flip-flops slow (8-core machine)
+### Fifth run: what made the flip-flops slow (8-core machine)
 
 | item | value |
 |---|---|
 | ngspice threads | ngspice-45 starts a second OpenMP thread for device evaluation and ignores `OMP_NUM_THREADS=1`; on a flip-flop it gains nothing (the C2MOS table deck: 19.0 s wall / 37.1 s CPU with it, 19.7 s / 19.1 s with `.option num_threads=1`, the same 49 x 8 measurements) but it spins a whole core, so `make -jN` ran 2N busy threads on N cores. Every deck now says `num_threads=1` |
 | model loading | `.lib sky130.lib.spice tt` parsed every device family of the kit: 8.4 s per ngspice process before the first time point. `char/models.tcl` (`make models`) writes `build/models/sky130_<corner>.spice`: the section's `.param` lines, `.include` of its parameter files and models_global.spice where they lie, and only the subckts of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from models_fet.spice. A 4-transient deck: 11.9 s -> 3.4 s, the same measurements to the last printed digit |
 | `make -j4 lib`, 17 cells, both corners, from stale fragments | **3.6 min wall, 10.4 CPU-min**; both Liberty files byte-identical to the committed ones |
-| flip-flop fragments (ngspice s, tt / ss) | C2MOS 59 / 64, DICE-C2MOS 115 / 126, PDFF-SE 114 / 135 (session 4 in the suite: 425-736 s each) |
+| flip-flop fragments (ngspice s, tt / ss) | C2MOS 59 / 64, DICE-C2MOS 115 / 126, PDFF-SE 114 / 135 (fourth run, in the suite: 425-736 s each) |
 | `make -j4 char-check`, fragments cached | 43 s wall, 1.9 CPU-min, 46 results, 0 FAIL |
 | the whole suite on 2 cores (`taskset -c 6,7 bash .ci/run`, clean clone of aeffddb, 17 cells, 3 flip-flops) | **1813 s (30.2 min), 202 passed, 0 failed**: cells 1.8 min, sign-off 2.1, char-check 6.5, block 11.5 (8.2 of it the damage test, since cut to about 1 min), bench-check 8.3 |
 | the same, clean clone of 576bf13 (20 cells, 6 flip-flops) | **2564 s (42.7 min), 247 passed, 0 failed**: cells 5.6 min, sign-off 2.9, char-check 12.3, block 4.5, bench-check about 18 |
@@ -363,7 +363,7 @@ ss_100C_1v60:
 
 The kit's ss leakage (dfxtp_1 14.7 nW, inv_1 4.03 nW) is not what the kit's ngspice models give: its own inv_1
 schematic at ss, 1.60 V, 100 C, operating point, draws 0.0071 nW with the same models (ours 0.0027 nW); at ss our
-leakage is of that scale too. Our flip-flops are 1.3-2.7x slower than dfxtp_1's Liberty at tt (see the session 4 note above on
+leakage is of that scale too. Our flip-flops are 1.3-2.7x slower than dfxtp_1's Liberty at tt (see the fourth run above on
 contact resistance and clock-net wiring capacitance).
 
 Clean clone of 7069ee2 (21 cells, all 7 flip-flops), `.ci/run` on the 8-core machine: **1048 s, 263 passed, 0 failed**
