@@ -23,6 +23,8 @@ proc result {build check cell} {
     set fh [open $f]; set l [gets $fh]; close $fh
     return [lindex $l 0]
 }
+# a cell's diffusion breaks or their bound ({n N p P} in its .info), both rows together
+proc both_rows {rows} { return [::tcl::mathop::+ {*}[dict values $rows]] }
 proc kitname {cell} {
     set k [string map {glimmet_sc7t__ sky130_fd_sc_hd__} $cell]
     regsub {__dfxtp_[a-z0-9]+_1$} $k {__dfxtp_1} k
@@ -41,13 +43,13 @@ foreach c $cells {
     set area [expr {$sites * $site_area}]
     fig area $c [format %.4f $area] um2
     fig transistors $c [dict get $info devices] -
-    fig breaks $c [dict get $info breaks] -
-    fig breaks_bound $c [dict get $info bound] -
+    fig breaks $c [both_rows [dict get $info breaks]] -
+    fig breaks_bound $c [both_rows [dict get $info bound]] -
     set k [kitname $c]
     set kcol "-"
     if {[info exists kit($k)]} { set kcol [format "%s %.2f (%.0f %%)" [string map {sky130_fd_sc_hd__ ""} $k] $kit($k) [expr {100.0 * $area / $kit($k)}]] }
     lappend rows [format "| %s | %d | %.3f | %d | %s / %s | %s | %s | %s | %s |" $c $sites $area [dict get $info devices] \
-        [dict get $info breaks] [dict get $info bound] [result $build drc_magic $c] [result $build drc_klayout $c] \
+        [both_rows [dict get $info breaks]] [both_rows [dict get $info bound]] [result $build drc_magic $c] [result $build drc_klayout $c] \
         [result $build lvs $c] $kcol]
 }
 set fh [open $out w]
@@ -136,7 +138,7 @@ foreach c $cells {
     set area [expr {[dict get $info sites] * $site_area}]
     set n [dict get $info devices]
     lappend ffrows [format "| %s | %.2f | %d | %.3f | %s / %s | %s / %s | %s%s |" $c $area $n [expr {$area / $n}] \
-        [dict get $info row_breaks n] [dict get $info row_bound n] [dict get $info row_breaks p] [dict get $info row_bound p] \
+        [dict get $info breaks n] [dict get $info bound n] [dict get $info breaks p] [dict get $info bound p] \
         [expr {[dict get $info met2] ? "li1+met1+met2" : "li1+met1"}] \
         [expr {[dict exists $info gap_sites] && [dict get $info gap_sites] ? ", [dict get $info gap_sites] routing sites" : ""}]]
 }

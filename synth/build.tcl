@@ -242,7 +242,7 @@ proc glimmet::build::cell {root cell build} {
         set width [expr {2 * max(1, [dict get $h width])}]
         ::glimmet::cell::frame $width
         if {$class eq "tap"} { ::glimmet::cell::draw_tap $width; ::glimmet::cell::tap_hints $width }
-        dict set info breaks 0; dict set info bound 0; dict set info row_breaks {n 0 p 0}; dict set info row_bound {n 0 p 0}
+        dict set info breaks {n 0 p 0}; dict set info bound {n 0 p 0}
     } else {
         set pl [::glimmet::place::run $devs [dict get $h separate] [dict get $h seed]]
         set width [expr {max([dict get $pl width], 2 * [dict get $h width])}]
@@ -291,9 +291,7 @@ proc glimmet::build::cell {root cell build} {
             ::glimmet::paint::label_port $p metal1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}] $k [pin_class $p $devs] signal
         }
         ::glimmet::paint::close_gaps
-        set bound [::glimmet::place::break_bound $devs]
-        dict set info breaks [dict get $pl breaks]; dict set info bound [::tcl::mathop::+ {*}[dict values $bound]]
-        dict set info row_breaks [dict get $pl row_breaks]; dict set info row_bound $bound
+        dict set info breaks [dict get $pl breaks]; dict set info bound [::glimmet::place::break_bound $devs]
         # diffusion junctions per net (um, row) for the storage-node report
         set junctions {}
         foreach ct [dict get $pl contacts] {

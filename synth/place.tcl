@@ -294,10 +294,9 @@ proc glimmet::place::dfs {cols used seq state} {
 }
 
 # Returns a placement dict: width (half-sites), cols (each with g, gate, n, p,
-# on, op), contacts (side i0 i1 net), islands per side, breaks (and per row:
-# row_breaks {n N p P}). seed: the random seed
-# of a large cell's search (another seed, another placement; small cells are
-# searched exactly and do not use it).
+# on, op), contacts (side i0 i1 net), islands and breaks ({n N p P}) per row.
+# seed: the random seed of a large cell's search (another seed, another
+# placement; small cells are searched exactly and do not use it).
 proc glimmet::place::run {devs {separate {}} {seed ""}} {
     variable best; variable bestseq; variable nodes
     set ::glimmet::place::separate $separate
@@ -387,7 +386,7 @@ proc glimmet::place::maxcut {placed} {
 
 # Walk each row: islands of shared diffusion and the contacts on them.
 proc glimmet::place::diffusion {placed} {
-    set contacts {}; set islands {n {} p {}}; set breaks 0; set rows {}
+    set contacts {}; set islands {n {} p {}}; set breaks {}
     foreach side {n p} {
         set prev {}
         set isl {}
@@ -421,10 +420,9 @@ proc glimmet::place::diffusion {placed} {
             lappend contacts [list $side [expr {[lindex $prev 0] + 1}] [expr {[lindex $prev 0] + 1}] [lindex $prev 1]]
         }
         dict set islands $side $isl
-        dict set rows $side [expr {max(0, [llength $isl] - 1)}]
-        incr breaks [dict get $rows $side]
+        dict set breaks $side [expr {max(0, [llength $isl] - 1)}]
     }
-    return [list contacts $contacts islands $islands breaks $breaks row_breaks $rows]
+    return [list contacts $contacts islands $islands breaks $breaks]
 }
 
 # Lower bound on diffusion breaks per row ({n N p P}): each connected
