@@ -132,6 +132,14 @@ proc glimmet::cell::draw_tap {w} {
     rect locali [expr {$x - 0.085}] [expr {$H - 0.735}] [expr {$x + 0.085}] $H
 }
 
+# A gate contact centred at (x, y): a 0.27 x 0.33 poly pad (licon.8 0.05 across,
+# licon.8a 0.08 along the gate), its licon, and li1 over it.
+proc glimmet::cell::gate_contact {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
 # Devices of a placement: diffusion, gates, contacts; claims the li nodes of
 # every contact and gate pad and returns the terminal groups per net.
 proc glimmet::cell::draw_devices {pl ports} {
@@ -282,15 +290,13 @@ proc glimmet::cell::draw_devices {pl ports} {
             set o [expr {$::glimmet::tpl::pad_fan * ($k - ($r - 1) / 2.0)}]
             incr k
             set x [expr {[dict get $c g] * $gx + $o}]
-            rect poly [expr {$x - 0.135}] [expr {$yc - 0.165}] [expr {$x + 0.135}] [expr {$yc + 0.165}]
-            rect polycont [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+            gate_contact $x $yc
             dict lappend ::glimmet::cell::pads [dict get $c gate] [format %.3f $x]
             # the pad's li1 also covers the grid nodes (rows 6-7) that routing
             # paints on it, so that a fanned pad leaves no 5 nm notch
             set xg [expr {[dict get $c g] * $gx}]
             rect locali [expr {min($x, $xg) - 0.085}] [expr {[lindex $::glimmet::tpl::gate_pad_rows_all 0] * $::glimmet::tpl::gy - 0.085}] \
                 [expr {max($x, $xg) + 0.085}] [expr {[lindex $::glimmet::tpl::gate_pad_rows_all end] * $::glimmet::tpl::gy + 0.085}]
-            rect locali [expr {$x - 0.085}] [expr {$yc - 0.165}] [expr {$x + 0.085}] [expr {$yc + 0.165}]
             set net [dict get $c gate]
             set grp {}
             foreach j $::glimmet::tpl::gate_pad_rows_all {

@@ -22,13 +22,6 @@ set gx $::glimmet::tpl::gx
 set yc $::glimmet::tpl::gate_y
 set ec [::glimmet::tpl::rule poly_endcap]
 
-# gate contact: 0.27 x 0.33 poly pad (licon.8 / licon.8a), licon, li1 over it
-proc pad {x y} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-}
-
 # one probe cell: gates {g kind} in half-sites (kind paired | split), fingers wn wp
 proc probe {name variant gates width wn wp} {
     global gx yc ec
@@ -59,7 +52,7 @@ proc probe {name variant gates width wn wp} {
         rect pmoshvt [expr {$x - 0.075}] $pbot [expr {$x + 0.075}] $pt
         if {$kind eq "paired"} {
             rect poly [expr {$x - 0.075}] [expr {$nb - $ec}] [expr {$x + 0.075}] [expr {$pt + $ec}]
-            pad $x $yc
+            ::glimmet::cell::gate_contact $x $yc
             continue
         }
         switch $variant {
@@ -72,10 +65,10 @@ proc probe {name variant gates width wn wp} {
                 set yn [expr {$ntop + [::glimmet::tpl::rule polycont_diff] + 0.085}]
                 set yp [expr {min($pbot - 0.235, $pt - $::glimmet::tpl::wp_max - 0.125 - 0.11) - 0.085}]
                 rect poly [expr {$x - 0.075}] [expr {$nb - $ec}] [expr {$x + 0.075}] $yn
-                pad $xn $yn
+                ::glimmet::cell::gate_contact $xn $yn
                 rect poly [expr {$x - 0.075}] $yp [expr {$x + 0.075}] [expr {$pt + $ec}]
                 rect poly [expr {$x - 0.075}] [expr {$yp - 0.075}] $xp [expr {$yp + 0.075}]
-                pad $xp $yp
+                ::glimmet::cell::gate_contact $xp $yp
             }
             stack {
                 # the NMOS gate's licon 0.19 above the ndiff, the PMOS gate's
@@ -83,9 +76,9 @@ proc probe {name variant gates width wn wp} {
                 set yn [expr {$ntop + [::glimmet::tpl::rule polycont_diff] + 0.085}]
                 set yp [expr {$pbot - 0.235 - 0.085}]
                 rect poly [expr {$x - 0.075}] [expr {$nb - $ec}] [expr {$x + 0.075}] $yn
-                pad $x $yn
+                ::glimmet::cell::gate_contact $x $yn
                 rect poly [expr {$x - 0.075}] $yp [expr {$x + 0.075}] [expr {$pt + $ec}]
-                pad $x $yp
+                ::glimmet::cell::gate_contact $x $yp
             }
             strap {
                 rect poly [expr {$x - 0.075}] [expr {$nb - $ec}] [expr {$x + 0.075}] $::glimmet::tpl::strap_n_hi
