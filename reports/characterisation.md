@@ -214,7 +214,7 @@ Slew axis 0.01..1.5 ns (20-80 %), load axis 0.5 fF..Cmax, Cmax = 0.28 pF/um x ou
 | conb_1, tap, fill_1/2/4/8, decap_4/8 | - | - | - | - | - | <= 1e-7 |
 
 Negative cell_fall at the slowest input ramp and smallest load (inv_2/inv_4) is the usual NLDM effect (output crosses 50 % before the input does).
-**Finding (for the lead):** the Cmax rule counts only the nfet width; with pfet/nfet = 0.59/0.42 (hvt) the rising output at Cmax takes 2.4 ns (tt) and
+**Finding:** the Cmax rule counts only the nfet width; with pfet/nfet = 0.59/0.42 (hvt) the rising output at Cmax takes 2.4 ns (tt) and
 3.5 ns (ss) 20-80 %, more than the 1.5 ns max_transition that the inputs accept. A Cmax based on the weaker (pull-up) side, or wider pfets, would
 keep the tables inside the range the tools use.
 
